@@ -1,0 +1,116 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import trim  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def linear(step_mv=7.9, low=0.928):
+    return {code: low + code * step_mv / 1000 for code in range(32)}
+
+
+# SEARCH
+
+def test_known_answer():
+    table = linear()
+    code, seen = trim.search(trim.from_table(table))
+    assert code == 15  # 1.0465 V lies 3.5 mV below, code 16 at 1.0544 V lies 4.4 mV above
+    assert len(seen) <= 6
+
+
+def test_known_answer_shifted():
+    table = {code: 0.900 + code * 0.008 for code in range(32)}
+    code, _ = trim.search(trim.from_table(table))
+    assert code == 19  # 1.052 V, against 1.044 V at code 18
+
+
+def test_unequal_neighbours_lower_nearer():
+    table = linear()
+    table[16], table[17] = 1.0505, 1.0560
+    table[15] = 1.0420
+    assert trim.search(trim.from_table(table))[0] == 16
+
+
+def test_unequal_neighbours_upper_nearer():
+    table = linear()
+    table[15], table[16] = 1.0440, 1.0510
+    assert trim.search(trim.from_table(table))[0] == 16
+    table[15], table[16] = 1.0490, 1.0580
+    assert trim.search(trim.from_table(table))[0] == 15
+
+
+def test_tie_goes_to_lower_code():
+    table = linear()
+    table[15], table[16] = 1.046, 1.054
+    assert trim.search(trim.from_table(table))[0] == 15
+
+
+def test_ends_of_range():
+    assert trim.search(trim.from_table({code: 1.2 + code * 0.008 for code in range(32)}))[0] == 0
+    assert trim.search(trim.from_table({code: 0.7 + code * 0.008 for code in range(32)}))[0] == 31
+
+
+def test_not_monotonic_fails():
+    table = linear()
+    table[8] = 1.060  # above code 16, which the search visits first
+    with pytest.raises(trim.TrimError, match="do not rise"):
+        trim.search(trim.from_table(table))
+
+
+def test_missing_code_fails():
+    table = linear()
+    del table[16]
+    with pytest.raises(trim.TrimError, match="code 16 is missing"):
+        trim.search(trim.from_table(table))
+
+
+# NGSPICE OUTPUT
+
+def test_parse_fall():
+    assert trim.parse_fall((CASES / "threshold_ok.log").read_text()) == pytest.approx(1.04872)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("threshold_failed.log", "not a number"),
+    ("threshold_empty.log", "has no fall_v"),
+    ("threshold_garbled.log", "not a number"),
+    ("threshold_twice.log", "2 values"),
+    ("threshold_millivolts.log", "outside any threshold"),
+])
+def test_bad_output_fails(name, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.parse_fall((CASES / name).read_text())
+
+
+def test_missing_output_fails():
+    with pytest.raises(FileNotFoundError):
+        trim.parse_fall((CASES / "no_such.log").read_text())
+
+
+# HEADER
+
+def test_nominal_header():
+    header = (CASES / "header_mismatch.spice").read_text()
+    nominal = trim.nominal_header(header)
+    assert "_mismatch" not in nominal
+    assert ".lib /kit/cornerMOSlv.lib mos_ss\n" in nominal
+    assert ".temp 27\n" in nominal and ".temp -40" not in nominal
+
+
+def test_header_without_temp_fails():
+    with pytest.raises(trim.TrimError, match="0 .temp lines"):
+        trim.nominal_header(".lib /kit/cornerMOSlv.lib mos_tt\n")
+
+
+def test_deck_text_sets_bits():
+    text = trim.deck_text("@HEADER@\n.include @NETLIST@\n@TRIM@\n", "* header", "cells.spice", 0b10110)
+    assert ".param trim0=0 trim1=1 trim2=1 trim3=0 trim4=1" in text
+
+
+def test_deck_without_placeholder_fails():
+    with pytest.raises(trim.TrimError, match="@TRIM@"):
+        trim.deck_text("@HEADER@\n@NETLIST@\n", "", "x", 3)
