@@ -1,20 +1,27 @@
 # Netlists from the xschem schematics, the unit tests and the sign-off.
 
+export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(notdir $(wildcard cells/*))
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 PYTHON   ?= python3
 
 .PHONY: all netlists test unit signoff crossings clean
+.SECONDEXPANSION:
 
 all: netlists
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: cells/%/%.sch
+# xschem exits without a netlist when HOME has no .xschem
+build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	mkdir -p $(dir $@) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	test -s $@
+
+crossings: netlists
+	$(PYTHON) benches/crossings/crossings.py build/netlist
 
 unit:
 	$(PYTHON) -m pytest -q tests
