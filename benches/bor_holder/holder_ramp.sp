@@ -1,0 +1,27 @@
+bor_holder: switching supply of HOLD_N on a slow ramp 0 -> {vdd} -> 0
+* 0.1 V/ms both ways, so that the 50 us timer adds at most about 5 mV to the rise.
+* Fed from the real bias; supply through 10 ohm; EN tied to VDD through 1 kohm.
+* sv_rise_v / sv_fall_v: the supply-valid decision alone (the discharge signal dis).
+.param trise={vdd*10m}
+Vsup sup 0 PWL(0 0 {trise} {vdd} {trise+0.2m} {vdd} {2*trise+0.2m} 0 27m 0)
+Rsup sup vdd 10
+Ren vdd en 1k
+X1 vdd 0 en ibr ibc ibh bor_bias
+X2 vdd 0 ibr vref bor_reference
+XMC ibc ibc 0 0 sg13_lv_nmos w=2u l=2u
+X3 vdd 0 en ibh hold_n bor_holder
+Cl hold_n 0 10f
+.options method=gear reltol=1e-4
+.control
+save v(vdd) v(hold_n) v(x3.dis)
+tran 1u 27m
+let hn = v(hold_n) - 0.5*v(vdd)
+let dv = v(x3.dis) - 0.5*v(vdd)
+meas tran hold_rise_v find v(vdd) when hn=0 rise=1
+meas tran hold_fall_v find v(vdd) when hn=0 fall=1
+print hold_rise_v hold_fall_v
+meas tran sv_rise_v find v(vdd) when dv=0 fall=1 td=10u
+meas tran sv_fall_v find v(vdd) when dv=0 rise=2 td=10u
+print sv_rise_v sv_fall_v
+.endc
+.end
