@@ -10,6 +10,7 @@ from pathlib import Path
 TARGET_V = 1.050
 BITS = 5
 CODES = 1 << BITS
+ROOT = Path(__file__).resolve().parents[1]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -77,8 +78,8 @@ def nominal_header(text, temp=27):
     return text
 
 
-def parse_fall(text, name="fall_v"):
-    """The falling threshold that a threshold run printed as 'fall_v = number'."""
+def parse_value(text, name):
+    """The one value that a run printed as 'name = number'."""
     found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
     if not found:
         raise TrimError(f"the ngspice output has no {name}")
@@ -86,44 +87,85 @@ def parse_fall(text, name="fall_v"):
         raise TrimError(f"the ngspice output has {len(found)} values of {name}")
     if not re.fullmatch(NUMBER, found[0]):
         raise TrimError(f"{name} is not a number: {found[0]!r}")
-    value = float(found[0])
+    return float(found[0])
+
+
+def parse_fall(text, name="fall_v"):
+    """The falling threshold that a threshold run printed as 'fall_v = number'."""
+    value = parse_value(text, name)
     if not 0.5 < value < 1.5:
         raise TrimError(f"{name} = {value} V lies outside any threshold of this supervisor")
     return value
 
 
+def declared_figures(template):
+    """The figures that a bench deck names on its '* figures:' line."""
+    found = re.findall(r"(?m)^\*\s*figures:\s*(.+)$", template)
+    if len(found) != 1:
+        raise TrimError(f"the bench deck has {len(found)} '* figures:' lines, expected one")
+    return found[0].split()
+
+
 def deck_text(template, header, netlist, code):
-    """A threshold deck at one code. The template sets each TRIM pin from the 0 or 1 in trim0 to trim4."""
+    """A deck at one code. The template sets each TRIM pin from the 0 or 1 in trim0 to trim4."""
     bits = " ".join(f"trim{bit}={code >> bit & 1}" for bit in range(BITS))
     for key in ("@HEADER@", "@NETLIST@", "@TRIM@"):
         if key not in template:
             raise TrimError(f"the threshold deck has no {key}")
-    return template.replace("@HEADER@", header).replace("@NETLIST@", str(netlist)).replace("@TRIM@", f".param {bits}")
+    text = template.replace("@HEADER@", header).replace("@NETLIST@", str(netlist))
+    return text.replace("@TRIM@", f".param {bits}").replace("@ROOT@", str(ROOT))
 
 
-def run_code(template, header, netlist, code, folder):
-    deck = Path(folder) / f"threshold_{code:02d}.sp"
+def simulate(template, header, netlist, code, folder, stem):
+    deck = Path(folder) / f"{stem}_{code:02d}.sp"
     deck.write_text(deck_text(template, header, netlist, code))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (Path(folder) / f"threshold_{code:02d}.log").write_text(log)
+    deck.with_suffix(".log").write_text(log)
     if done.returncode != 0:
         raise TrimError(f"ngspice failed on code {code} (exit {done.returncode}); see {deck.with_suffix('.log')}")
-    return parse_fall(log)
+    return log
+
+
+def run_code(template, header, netlist, code, folder):
+    return parse_fall(simulate(template, header, netlist, code, folder, "threshold"))
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: trim.py THRESHOLD_DECK_TEMPLATE")
+    """trim.py THRESHOLD_DECK [--code N] [--bench DECK]
+
+    Finds the corner's code (or takes N), then runs DECK (default: the threshold deck) at that code
+    on the corner's own header and prints the figures that DECK declares.
+    """
+    args = argv[1:]
+    options = {}
+    while len(args) > 1 and args[-2] in ("--code", "--bench"):
+        options[args[-2]] = args[-1]
+        args = args[:-2]
+    if len(args) != 1:
+        raise SystemExit("usage: trim.py THRESHOLD_DECK [--code N] [--bench DECK]")
     header_path, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header_path or not netlist:
         raise SystemExit("trim.py needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
-    template = Path(argv[1]).read_text()
-    header = nominal_header(Path(header_path).read_text())
+    template = Path(args[0]).read_text()
+    bench = Path(options.get("--bench", args[0])).read_text()
+    names = declared_figures(bench)
+    corner_header = Path(header_path).read_text()
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="trim")
-    code, seen = search(lambda one: run_code(template, header, netlist, one, folder))
-    for one, volts in seen.items():
-        print(f"* code {one:2d}: {volts:.5f} V")
+
+    if "--code" in options:
+        code = int(options["--code"])
+        if not 0 <= code < CODES:
+            raise TrimError(f"code {code} is outside 0 to {CODES - 1}")
+    else:
+        header = nominal_header(corner_header)
+        code, seen = search(lambda one: run_code(template, header, netlist, one, folder))
+        for one, volts in seen.items():
+            print(f"* code {one:2d}: {volts:.5f} V at 27 C, nominal models")
+
+    log = simulate(bench, corner_header, netlist, code, folder, "bench")
+    for name in names:
+        print(f"{name} = {parse_value(log, name):.6g}")
     print(f"code = {code}")
     return 0
 

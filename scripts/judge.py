@@ -1,0 +1,212 @@
+"""Judges RESET_N against the supply in a whole-supervisor run written by ngspice's wrdata."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VMIN = 0.6           # below this supply nothing is promised
+FALL_LOW = 1.025     # lowest falling threshold the specification allows
+RISE_HIGH = 1.135    # highest rising threshold: 1.075 V plus 60 mV of hysteresis
+TRIP = 1.050         # the supply level that starts the detection delay
+DELAY = 3e-6         # detection delay allowed after the supply falls through TRIP
+EN_DELAY = 1e-6      # RESET_N must follow EN low within this time
+HOLD_RATIO = 0.1     # RESET_N at most this share of the supply while held
+
+
+class JudgeError(Exception):
+    pass
+
+
+# DATA
+
+def load(path, names=("v(vdd)", "v(reset_n)", "v(en)")):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise JudgeError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise JudgeError(f"{path} is empty")
+    header = lines[0].split()
+    missing = [name for name in ("time",) + tuple(names) if name not in header]
+    if missing:
+        raise JudgeError(f"{path} lacks the columns {' '.join(missing)}")
+    try:
+        table = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise JudgeError(f"{path} holds a value that is not a number: {error}") from None
+    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != len(header):
+        raise JudgeError(f"{path} has too few rows or ragged rows")
+    if np.any(np.diff(table[:, header.index("time")]) <= 0):
+        raise JudgeError(f"{path}: time does not rise")
+    return {name: table[:, header.index(name)] for name in ("time",) + tuple(names)}
+
+
+def crossings(time, signal, level, direction):
+    """Times at which signal crosses level (arrays or scalar), rising (+1) or falling (-1)."""
+    above = (signal - level) > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    result = []
+    for k in index:
+        rising = above[k + 1]
+        if (direction > 0) != bool(rising):
+            continue
+        d0, d1 = (signal - level)[k], (signal - level)[k + 1]
+        result.append(time[k] + (time[k + 1] - time[k]) * d0 / (d0 - d1))
+    return result
+
+
+def reset_edges(data):
+    """RESET_N crossing half the supply, with the supply at that instant."""
+    time, vdd, rst = data["time"], data["v(vdd)"], data["v(reset_n)"]
+    live = vdd > 0.3
+    margin = np.where(live, rst - 0.5 * vdd, -1.0)
+    edges = [(t, "release") for t in crossings(time, margin, 0.0, +1)]
+    edges += [(t, "assert") for t in crossings(time, margin, 0.0, -1)]
+    return sorted((t, kind, float(np.interp(t, time, vdd))) for t, kind in edges)
+
+
+# FUNCTION
+
+def _since(time, events, window):
+    """True where the latest of events lies within window before the sample."""
+    mark = np.full(time.shape, -np.inf)
+    for t in events:
+        mark = np.where(time >= t, np.maximum(mark, t), mark)
+    return time - mark <= window
+
+
+def _held_for(time, condition, duration):
+    """True where condition has held without a break for at least duration."""
+    start = np.full(time.shape, np.nan)
+    begun = None
+    for k, ok in enumerate(condition):
+        if ok and begun is None:
+            begun = time[k]
+        if not ok:
+            begun = None
+        start[k] = np.nan if begun is None else begun
+    return np.nan_to_num(time - start, nan=-1.0) >= duration
+
+
+def _intervals(time, flags):
+    runs, begun = [], None
+    for k, bad in enumerate(flags):
+        if bad and begun is None:
+            begun = k
+        if not bad and begun is not None:
+            runs.append((time[begun], time[k - 1]))
+            begun = None
+    if begun is not None:
+        runs.append((time[begun], time[-1]))
+    return runs
+
+
+def function_errors(data, settle):
+    """Missed and false events of RESET_N: (errors, lines to print).
+
+    RESET_N must be under 0.1 of the supply wherever the supply is at least VMIN and either EN has
+    been low for EN_DELAY or the supply has been under FALL_LOW for longer than DELAY since it last
+    fell through TRIP. It must be above half the supply wherever EN and a supply above RISE_HIGH
+    have both held for settle seconds.
+    """
+    time, vdd, rst, en = data["time"], data["v(vdd)"], data["v(reset_n)"], data["v(en)"]
+    enabled = en > 0.5 * vdd
+    disabled_long = _held_for(time, ~enabled, EN_DELAY)
+    fell = crossings(time, vdd, TRIP, -1)
+    low_supply = (vdd < FALL_LOW) & ~_since(time, fell, DELAY)
+    must_low = (vdd >= VMIN) & (disabled_long | low_supply)
+    must_high = _held_for(time, enabled & (vdd > RISE_HIGH), settle)
+
+    lines = []
+    for t, kind, volts in reset_edges(data):
+        lines.append(f"* event: RESET_N {kind} at {t * 1e6:.2f} us, VDD {volts:.4f} V")
+    errors = 0
+    for begin, end in _intervals(time, must_low & (rst > HOLD_RATIO * vdd)):
+        errors += 1
+        lines.append(f"* error: RESET_N high while it must be held, {begin * 1e6:.2f} to {end * 1e6:.2f} us")
+    for begin, end in _intervals(time, must_high & (rst < 0.5 * vdd)):
+        errors += 1
+        lines.append(f"* error: RESET_N low while it must be released, {begin * 1e6:.2f} to {end * 1e6:.2f} us")
+    return errors, lines
+
+
+def dip_delays(data):
+    """Detection delay of each supply fall through TRIP: to RESET_N crossing half the supply."""
+    asserts = [t for t, kind, _ in reset_edges(data) if kind == "assert"]
+    delays = []
+    for t in crossings(data["time"], data["v(vdd)"], TRIP, -1):
+        later = [a for a in asserts if a >= t - 1e-9]
+        if not later:
+            raise JudgeError(f"no RESET_N assert after the supply fell through {TRIP} V at {t * 1e6:.2f} us")
+        delays.append(later[0] - t)
+    if not delays:
+        raise JudgeError(f"the supply never fell through {TRIP} V")
+    return delays
+
+
+# LOW SUPPLY
+
+def low_voltage(data):
+    """(release_v, hold_ratio, fall_v) of a slow ramp from 0 up to the top and back down.
+
+    release_v is the supply at the first release. hold_ratio is the highest RESET_N over the supply
+    while the supply lies between VMIN and the falling threshold of the same run, on the way up and
+    on the way down once the falling edge has passed.
+    """
+    time, vdd, rst = data["time"], data["v(vdd)"], data["v(reset_n)"]
+    edges = reset_edges(data)
+    releases = [e for e in edges if e[1] == "release"]
+    asserts = [e for e in edges if e[1] == "assert"]
+    if not releases:
+        raise JudgeError("RESET_N was never released")
+    if not asserts:
+        raise JudgeError("RESET_N never fell on the way down")
+    release_t, _, release_v = releases[0]
+    fall_t, _, fall_v = asserts[-1]
+    if fall_t < release_t:
+        raise JudgeError("the last assert comes before the first release")
+    settled = _since(time, [fall_t], 5e-6)
+    judged = (vdd >= VMIN) & (vdd <= fall_v) & ~settled & ((time < release_t) | (time > fall_t))
+    if not np.any(judged):
+        raise JudgeError("no sample lies between VMIN and the falling threshold")
+    hold_ratio = float(np.max(rst[judged] / vdd[judged]))
+    return release_v, hold_ratio, fall_v
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("function", "dip", "lv"):
+        raise SystemExit("usage: judge.py function|dip|lv [WAVES] [--settle-us N]")
+    args = argv[2:]
+    settle = 400e-6
+    if "--settle-us" in args:
+        k = args.index("--settle-us")
+        settle = float(args[k + 1]) * 1e-6
+        args = args[:k] + args[k + 2:]
+    path = args[0] if args else Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt"
+    data = load(path)
+    if argv[1] == "function":
+        errors, lines = function_errors(data, settle)
+        print("\n".join(lines))
+        print(f"errors = {errors}")
+    elif argv[1] == "dip":
+        delays = dip_delays(data)
+        for k, delay in enumerate(delays):
+            print(f"* dip {k + 1}: {delay * 1e6:.3f} us")
+        print(f"delay_us = {max(delays) * 1e6:.4f}")
+    else:
+        release_v, hold_ratio, fall_v = low_voltage(data)
+        print(f"release_v = {release_v:.5f}")
+        print(f"hold_ratio = {hold_ratio:.5f}")
+        print(f"* falling threshold of the run: {fall_v:.5f} V")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except JudgeError as error:
+        print(f"judge.py: {error}", file=sys.stderr)
+        sys.exit(1)

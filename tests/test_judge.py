@@ -1,0 +1,153 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import judge  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+STEP = 0.1e-6
+
+
+def supply(points):
+    """Piecewise-linear supply on a 0.1 us grid from (time, volts) pairs."""
+    times, volts = zip(*points)
+    time = np.arange(0, times[-1] + STEP / 2, STEP)
+    return time, np.interp(time, times, volts)
+
+
+def ideal_reset(time, vdd, fall=1.050, rise=1.085, delay=1e-6, settle=60e-6):
+    """A supervisor that works: thresholds with hysteresis, a release timer and a detection delay."""
+    rst = np.zeros_like(vdd)
+    state, since = False, None
+    for k, (t, v) in enumerate(zip(time, vdd)):
+        if state and v < fall:
+            since = since if since is not None else t
+            if t - since >= delay:
+                state, since = False, None
+        elif not state and v > rise:
+            since = since if since is not None else t
+            if t - since >= settle:
+                state, since = True, None
+        else:
+            since = None
+        rst[k] = v if state else 0.0
+    return rst
+
+
+def run(time, vdd, rst, en=None):
+    return {"time": time, "v(vdd)": vdd, "v(reset_n)": rst, "v(en)": vdd if en is None else en}
+
+
+def write(tmp_path, data):
+    path = tmp_path / "waves.txt"
+    names = ["time", "v(vdd)", "v(reset_n)", "v(en)"]
+    rows = np.column_stack([data[name] for name in names])
+    path.write_text(" " + " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows) + "\n")
+    return path
+
+
+RAMPS = [(0, 0), (1000e-6, 1.2), (1600e-6, 1.2), (2600e-6, 0), (2700e-6, 0)]
+
+
+# FUNCTION
+
+def test_working_supervisor_has_no_error():
+    time, vdd = supply(RAMPS)
+    errors, lines = judge.function_errors(run(time, vdd, ideal_reset(time, vdd)), settle=400e-6)
+    assert errors == 0
+    assert sum("release" in line for line in lines) == 1 and sum("assert" in line for line in lines) == 1
+
+
+def test_early_release_is_an_error():
+    time, vdd = supply(RAMPS)
+    errors, _ = judge.function_errors(run(time, vdd, ideal_reset(time, vdd, fall=0.90, rise=0.95)), settle=400e-6)
+    assert errors == 2  # released too low on the way up, and held high too long on the way down
+
+
+def test_missed_release_is_an_error():
+    time, vdd = supply(RAMPS)
+    errors, lines = judge.function_errors(run(time, vdd, np.zeros_like(vdd)), settle=400e-6)
+    assert errors == 1 and "must be released" in lines[-1]
+
+
+def test_inverted_reset_fails():
+    time, vdd = supply(RAMPS)
+    rst = vdd - ideal_reset(time, vdd)
+    errors, _ = judge.function_errors(run(time, vdd, rst), settle=400e-6)
+    assert errors >= 2
+
+
+def test_en_low_must_hold():
+    time, vdd = supply([(0, 0), (100e-6, 1.2), (1000e-6, 1.2)])
+    en = np.where((time > 700e-6) & (time < 800e-6), 0.0, vdd)
+    rst = ideal_reset(time, vdd)
+    assert judge.function_errors(run(time, vdd, rst, en), settle=100e-6)[0] == 1
+    assert judge.function_errors(run(time, vdd, np.where(en > 0.6, rst, 0.0), en), settle=100e-6)[0] == 0
+
+
+# DIP
+
+def dip_run(first, second):
+    points = [(0, 1.2), (10e-6, 1.2), (10.1e-6, 0.9), (20e-6, 0.9), (20.1e-6, 1.2), (40e-6, 1.2),
+              (40.1e-6, 0.9), (50e-6, 0.9), (50.1e-6, 1.2), (70e-6, 1.2)]
+    time, vdd = supply(points)
+    rst = vdd.copy()
+    for start, delay in ((10e-6, first), (40e-6, second)):
+        rst[(time >= start + delay) & (time < start + 10.5e-6)] = 0.0
+    return run(time, vdd, rst)
+
+
+def test_dip_delay_known_answer():
+    delays = judge.dip_delays(dip_run(2.0e-6, 2.0e-6))
+    # the supply crosses 1.050 V half way down its 100 ns edge
+    assert delays == pytest.approx([1.95e-6, 1.95e-6], abs=0.06e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.0e-6, 2.5e-6), (2.5e-6, 1.0e-6)])
+def test_dip_worst_in_both_orders(first, second):
+    assert max(judge.dip_delays(dip_run(first, second))) == pytest.approx(2.45e-6, abs=0.06e-6)
+
+
+def test_dip_without_assert_fails():
+    time, vdd = supply([(0, 1.2), (10e-6, 1.2), (10.1e-6, 0.9), (20e-6, 0.9)])
+    with pytest.raises(judge.JudgeError, match="no RESET_N assert"):
+        judge.dip_delays(run(time, vdd, vdd.copy()))
+
+
+# LOW SUPPLY
+
+def test_low_voltage_known_answer():
+    time, vdd = supply([(0, 0), (1320e-6, 1.32), (1400e-6, 1.32), (2720e-6, 0)])
+    release_v, hold_ratio, fall_v = judge.low_voltage(run(time, vdd, ideal_reset(time, vdd, settle=0)))
+    assert release_v == pytest.approx(1.085, abs=0.002)
+    assert fall_v == pytest.approx(1.049, abs=0.002)
+    assert hold_ratio == 0.0
+
+
+def test_low_voltage_sees_a_partial_rise():
+    time, vdd = supply([(0, 0), (1320e-6, 1.32), (1400e-6, 1.32), (2720e-6, 0)])
+    rst = ideal_reset(time, vdd, settle=0)
+    rst[(vdd > 0.7) & (vdd < 0.8) & (time < 1000e-6)] *= 0  # keep the edges clean
+    rst = np.where((vdd > 0.7) & (vdd < 0.8) & (time < 1000e-6), 0.3 * vdd, rst)
+    assert judge.low_voltage(run(time, vdd, rst))[1] == pytest.approx(0.3)
+
+
+# INPUT
+
+def test_round_trip(tmp_path):
+    time, vdd = supply(RAMPS)
+    data = judge.load(write(tmp_path, run(time, vdd, ideal_reset(time, vdd))))
+    assert judge.function_errors(data, settle=400e-6)[0] == 0
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_such_waves.txt", "no waveform file"),
+    ("waves_garbled.txt", "not a number"),
+    ("waves_no_reset.txt", "lacks the columns v\\(reset_n\\)"),
+])
+def test_bad_input_fails(name, message):
+    with pytest.raises(judge.JudgeError, match=message):
+        judge.load(CASES / name)
