@@ -20,8 +20,15 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	test -s $@
 
-crossings: netlists
-	$(PYTHON) benches/crossings/crossings.py build/netlist
+# R8: the triode multiplier (bor_bias) against the rejected rppd candidate (bor_bias_rppd)
+build/netlist/bor_bias_rppd.spice: cells/bor_bias/bor_bias_rppd.sch cells/bor_bias/bor_bias_rppd.sym
+	mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	test -s $@
+
+crossings: netlists build/netlist/bor_bias_rppd.spice
+	$(PYTHON) benches/crossings/crossings.py build/netlist bor_bias bor_bias_rppd
 
 unit:
 	$(PYTHON) -m pytest -q tests

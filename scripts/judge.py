@@ -176,17 +176,29 @@ def low_voltage(data):
     return release_v, hold_ratio, fall_v
 
 
+def check_end(data, end):
+    """A run that stopped early (a simulator error) must not be judged on its first part."""
+    if end is not None and data["time"][-1] < end * (1 - 1e-6):
+        raise JudgeError(f"the run ends at {data['time'][-1] * 1e6:.2f} us, before {end * 1e6:.2f} us")
+
+
 def main(argv):
     if len(argv) < 2 or argv[1] not in ("function", "dip", "lv"):
-        raise SystemExit("usage: judge.py function|dip|lv [WAVES] [--settle-us N]")
+        raise SystemExit("usage: judge.py function|dip|lv [WAVES] [--settle-us N] [--end-us N]")
     args = argv[2:]
     settle = 400e-6
+    end = None
+    if "--end-us" in args:
+        k = args.index("--end-us")
+        end = float(args[k + 1]) * 1e-6
+        args = args[:k] + args[k + 2:]
     if "--settle-us" in args:
         k = args.index("--settle-us")
         settle = float(args[k + 1]) * 1e-6
         args = args[:k] + args[k + 2:]
     path = args[0] if args else Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt"
     data = load(path)
+    check_end(data, end)
     if argv[1] == "function":
         errors, lines = function_errors(data, settle)
         print("\n".join(lines))

@@ -100,7 +100,7 @@ def parse_fall(text, name="fall_v"):
 
 def declared_figures(template):
     """The figures that a bench deck names on its '* figures:' line."""
-    found = re.findall(r"(?m)^\*\s*figures:\s*(.+)$", template)
+    found = re.findall(r"(?m)^\*[ \t]*figures:[ \t]*(.*)$", template)
     if len(found) != 1:
         raise TrimError(f"the bench deck has {len(found)} '* figures:' lines, expected one")
     return found[0].split()
@@ -116,13 +116,47 @@ def deck_text(template, header, netlist, code):
     return text.replace("@TRIM@", f".param {bits}").replace("@ROOT@", str(ROOT))
 
 
+# The SG13G2 MOS models stop now and then with "Timestep too small" where a regenerative stage
+# flips (design notes, entry on the time step). Such a run gave no result; it is run again with a
+# smaller largest time step, up to three times, and the retry is printed.
+RETRY_SCALES = (0.5, 0.25, 0.125)
+TRAN = re.compile(r"(?m)^(\.tran\s+)(\S+)(.*)$")
+
+
+def smaller_step(text, scale):
+    """The deck with the step of its one .tran line scaled."""
+    lines = TRAN.findall(text)
+    if len(lines) != 1:
+        raise TrimError(f"the deck has {len(lines)} .tran lines; a retry needs exactly one")
+    step = parse_number(lines[0][1])
+    return TRAN.sub(lambda m: f"{m.group(1)}{step * scale:.6g}{m.group(3)}", text)
+
+
+def parse_number(text):
+    """A SPICE number with its scale suffix (1u, 0.1u, 5n)."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkgt]?)\w*", text.strip(), re.I)
+    if not match or not re.fullmatch(NUMBER, match.group(1)):
+        raise TrimError(f"{text!r} is not a SPICE number")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6, "g": 1e9, "t": 1e12}[match.group(2).lower()]
+    return float(match.group(1)) * scale
+
+
 def simulate(template, header, netlist, code, folder, stem):
+    text = deck_text(template, header, netlist, code)
     deck = Path(folder) / f"{stem}_{code:02d}.sp"
-    deck.write_text(deck_text(template, header, netlist, code))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(log)
-    if done.returncode != 0:
+    for attempt, scale in enumerate((1.0,) + RETRY_SCALES):
+        run_text = text if scale == 1.0 else smaller_step(text, scale)
+        deck.write_text(run_text)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        deck.with_suffix(".log").write_text(log)
+        if "Timestep too small" in log and attempt < len(RETRY_SCALES):
+            print(f"* code {code}: ngspice stopped on a too small time step; run again with "
+                  f"{RETRY_SCALES[attempt]:g} of the largest step")
+            continue
+        break
+    if done.returncode != 0 or "Timestep too small" in log:
         raise TrimError(f"ngspice failed on code {code} (exit {done.returncode}); see {deck.with_suffix('.log')}")
     return log
 
@@ -131,28 +165,53 @@ def run_code(template, header, netlist, code, folder):
     return parse_fall(simulate(template, header, netlist, code, folder, "threshold"))
 
 
+def sweep_figures(table):
+    """(lowest_v, highest_v, step_max_mv) of a full table of falling thresholds by code."""
+    seen = {code: table[code] for code in table}
+    missing = [code for code in range(CODES) if code not in seen]
+    if missing:
+        raise TrimError(f"the sweep lacks the codes {missing}")
+    _check_monotonic(seen)
+    steps = [seen[code + 1] - seen[code] for code in range(CODES - 1)]
+    return seen[0], seen[CODES - 1], max(steps) * 1000
+
+
 def main(argv):
-    """trim.py THRESHOLD_DECK [--code N] [--bench DECK]
+    """trim.py THRESHOLD_DECK [--code N | --sweep] [--bench DECK]
 
     Finds the corner's code (or takes N), then runs DECK (default: the threshold deck) at that code
-    on the corner's own header and prints the figures that DECK declares.
+    on the corner's own header and prints the figures that DECK declares. --sweep runs the
+    threshold deck at every code on the corner's own header and prints the trim range and step.
     """
     args = argv[1:]
     options = {}
+    if "--sweep" in args:
+        options["--sweep"] = True
+        args.remove("--sweep")
     while len(args) > 1 and args[-2] in ("--code", "--bench"):
         options[args[-2]] = args[-1]
         args = args[:-2]
-    if len(args) != 1:
-        raise SystemExit("usage: trim.py THRESHOLD_DECK [--code N] [--bench DECK]")
+    if len(args) != 1 or ("--sweep" in options and len(options) > 1):
+        raise SystemExit("usage: trim.py THRESHOLD_DECK [--code N | --sweep] [--bench DECK]")
     header_path, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header_path or not netlist:
         raise SystemExit("trim.py needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
     template = Path(args[0]).read_text()
-    bench = Path(options.get("--bench", args[0])).read_text()
-    names = declared_figures(bench)
     corner_header = Path(header_path).read_text()
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="trim")
 
+    if "--sweep" in options:
+        table = {code: run_code(template, corner_header, netlist, code, folder) for code in range(CODES)}
+        for code, volts in table.items():
+            print(f"* code {code:2d}: {volts:.5f} V")
+        lowest, highest, step = sweep_figures(table)
+        print(f"lowest_v = {lowest:.6g}")
+        print(f"highest_v = {highest:.6g}")
+        print(f"step_max_mv = {step:.4g}")
+        return 0
+
+    bench = Path(options.get("--bench", args[0])).read_text()
+    names = declared_figures(bench)
     if "--code" in options:
         code = int(options["--code"])
         if not 0 <= code < CODES:

@@ -151,3 +151,11 @@ def test_round_trip(tmp_path):
 def test_bad_input_fails(name, message):
     with pytest.raises(judge.JudgeError, match=message):
         judge.load(CASES / name)
+
+
+def test_run_that_stopped_early_fails(tmp_path):
+    time, vdd = supply(RAMPS)
+    data = judge.load(write(tmp_path, run(time, vdd, ideal_reset(time, vdd))))
+    judge.check_end(data, 2700e-6)
+    with pytest.raises(judge.JudgeError, match="before 5900.00 us"):
+        judge.check_end(data, 5900e-6)

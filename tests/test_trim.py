@@ -114,3 +114,62 @@ def test_deck_text_sets_bits():
 def test_deck_without_placeholder_fails():
     with pytest.raises(trim.TrimError, match="@TRIM@"):
         trim.deck_text("@HEADER@\n@NETLIST@\n", "", "x", 3)
+
+
+# SWEEP AND RETRY
+
+def test_sweep_figures_known_answer():
+    table = {code: 0.92 + 0.0079 * code for code in range(32)}
+    table[10] += 0.001          # steps 9 to 10 become 8.9 mV, 10 to 11 become 6.9 mV
+    lowest, highest, step = trim.sweep_figures(table)
+    assert lowest == pytest.approx(0.92)
+    assert highest == pytest.approx(0.92 + 0.0079 * 31)
+    assert step == pytest.approx(8.9, abs=1e-6)
+
+
+def test_sweep_figures_largest_step_either_order():
+    table = {code: 0.92 + 0.0079 * code for code in range(32)}
+    table[31] += 0.002          # the largest step is the last one
+    assert trim.sweep_figures(table)[2] == pytest.approx(9.9, abs=1e-6)
+    table = {code: 0.92 + 0.0079 * code for code in range(32)}
+    table[0] -= 0.002           # the largest step is the first one
+    assert trim.sweep_figures(table)[2] == pytest.approx(9.9, abs=1e-6)
+
+
+def test_sweep_figures_missing_code_fails():
+    table = {code: 0.92 + 0.0079 * code for code in range(32)}
+    del table[7]
+    with pytest.raises(trim.TrimError, match="lacks the codes"):
+        trim.sweep_figures(table)
+
+
+def test_sweep_figures_not_monotonic_fails():
+    table = {code: 0.92 + 0.0079 * code for code in range(32)}
+    table[12] = table[11] - 0.001
+    with pytest.raises(trim.TrimError, match="do not rise"):
+        trim.sweep_figures(table)
+
+
+def test_smaller_step_scales_the_tran_line():
+    text = "x\n.tran 0.1u 620u\n.end\n"
+    assert ".tran 5e-08 620u" in trim.smaller_step(text, 0.5)
+
+
+def test_smaller_step_needs_one_tran_line():
+    with pytest.raises(trim.TrimError, match="0 .tran lines"):
+        trim.smaller_step("x\n.dc v1 0 1 0.1\n", 0.5)
+    with pytest.raises(trim.TrimError, match="2 .tran lines"):
+        trim.smaller_step(".tran 1u 2u\n.tran 1u 3u\n", 0.5)
+
+
+def test_parse_number_suffixes_and_garbage():
+    assert trim.parse_number("0.1u") == pytest.approx(1e-7)
+    assert trim.parse_number("5n") == pytest.approx(5e-9)
+    assert trim.parse_number("2meg") == pytest.approx(2e6)
+    with pytest.raises(trim.TrimError):
+        trim.parse_number("fast")
+
+
+def test_empty_figures_line_declares_nothing():
+    assert trim.declared_figures("title\n* figures:\n@HEADER@\n") == []
+    assert trim.declared_figures("title\n* figures: fall_v rise_v\n") == ["fall_v", "rise_v"]

@@ -1,0 +1,32 @@
+iq: supply current of the whole supervisor at 1.2 V with RESET_N released, code 16
+* The current hardly depends on the code; 16 is the middle of the range.
+.include $ROOT/top/assurebor.spice
+.options method=gear reltol=1e-4
+* SUPPLY AND PINS: 1 us ramp to {vdd}, EN high, TRIM = 10000 through 1 kohm
+Vsup sup 0 pwl(0 0 1u {vdd} 400u {vdd})
+Vi sup vdd 0
+Ren vdd en 1k
+Rt4 vdd trim4 1k
+Rt3 trim3 0 1k
+Rt2 trim2 0 1k
+Rt1 trim1 0 1k
+Rt0 trim0 0 1k
+Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n assurebor
+Cl reset_n 0 0.5p
+* The SG13G2 models stop with a too small time step on larger steps (design notes).
+.tran 0.1u 400u
+.save v(vdd) v(reset_n) i(vi)
+.control
+run
+meas tran idd avg i(vi) from=350u to=400u
+meas tran rst find v(reset_n) at=400u
+meas tran vend find v(vdd) at=400u
+* the supply pin current, counted only with RESET_N released (above 90 % of the supply)
+if rst > 0.9 * vend
+  let idd_ua = idd * 1e6
+  print idd_ua
+else
+  echo iq: RESET_N is not released at 400 us
+end
+.endc
+.end
