@@ -1,11 +1,13 @@
-iq: supply current of the whole supervisor at 1.2 V with RESET_N released, code 16
+iq: supply current of the whole supervisor at 1.2 V with RESET_N released, and with EN low, code 16
 * The current hardly depends on the code; 16 is the middle of the range.
 .include $ROOT/top/assurebor.spice
 .options method=gear reltol=1e-4
-* SUPPLY AND PINS: 1 us ramp to {vdd}, EN high, TRIM = 10000 through 1 kohm
-Vsup sup 0 pwl(0 0 1u {vdd} 400u {vdd})
+* SUPPLY AND PINS: 1 us ramp to {vdd}, EN high until 400 us and low after, TRIM = 10000
+Vsup sup 0 pwl(0 0 1u {vdd} 500u {vdd})
 Vi sup vdd 0
-Ren vdd en 1k
+Ven en_low 0 pwl(0 0 400u 0 400.1u 1)
+Ben en_src 0 v=v(vdd) * (1 - v(en_low))
+Ren en_src en 1k
 Rt4 vdd trim4 1k
 Rt3 trim3 0 1k
 Rt2 trim2 0 1k
@@ -14,13 +16,13 @@ Rt0 trim0 0 1k
 Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n assurebor
 Cl reset_n 0 0.5p
 * The SG13G2 models stop with a too small time step on larger steps (design notes).
-.tran 0.1u 400u
+.tran 0.1u 500u
 .save v(vdd) v(reset_n) i(vi)
 .control
 run
-meas tran idd avg i(vi) from=350u to=400u
-meas tran rst find v(reset_n) at=400u
-meas tran vend find v(vdd) at=400u
+meas tran idd avg i(vi) from=350u to=399u
+meas tran rst find v(reset_n) at=399u
+meas tran vend find v(vdd) at=399u
 * the supply pin current, counted only with RESET_N released (above 90 % of the supply)
 if rst > 0.9 * vend
   let idd_ua = idd * 1e6
@@ -28,5 +30,9 @@ if rst > 0.9 * vend
 else
   echo iq: RESET_N is not released at 400 us
 end
+* with EN low (review finding R9: no path through the ladder); the B source draws nothing from vdd
+meas tran idd_off avg i(vi) from=450u to=500u
+let idd_en_low_na = idd_off * 1e9
+print idd_en_low_na
 .endc
 .end

@@ -184,7 +184,7 @@ def check_end(data, end):
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in ("function", "dip", "lv"):
-        raise SystemExit("usage: judge.py function|dip|lv [WAVES] [--settle-us N] [--end-us N]")
+        raise SystemExit("usage: judge.py function|dip|lv [WAVES[:END_US] ...] [--settle-us N] [--end-us N]")
     args = argv[2:]
     settle = 400e-6
     end = None
@@ -196,23 +196,32 @@ def main(argv):
         k = args.index("--settle-us")
         settle = float(args[k + 1]) * 1e-6
         args = args[:k] + args[k + 2:]
-    path = args[0] if args else Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt"
-    data = load(path)
-    check_end(data, end)
+    paths = args or [str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt")]
+    if argv[1] != "function" and len(paths) != 1:
+        raise SystemExit("judge.py: dip and lv judge one run")
+    total = 0
+    for item in paths:
+        # WAVES or WAVES:END_US, the time at which that run must end
+        path, _, end_us = item.partition(":")
+        data = load(path)
+        check_end(data, float(end_us) * 1e-6 if end_us else end)
+        if argv[1] == "function":
+            errors, lines = function_errors(data, settle)
+            print(f"* run {Path(path).name}")
+            print("\n".join(lines))
+            total += errors
+        elif argv[1] == "dip":
+            delays = dip_delays(data)
+            for k, delay in enumerate(delays):
+                print(f"* dip {k + 1}: {delay * 1e6:.3f} us")
+            print(f"delay_us = {max(delays) * 1e6:.4f}")
+        else:
+            release_v, hold_ratio, fall_v = low_voltage(data)
+            print(f"release_v = {release_v:.5f}")
+            print(f"hold_ratio = {hold_ratio:.5f}")
+            print(f"* falling threshold of the run: {fall_v:.5f} V")
     if argv[1] == "function":
-        errors, lines = function_errors(data, settle)
-        print("\n".join(lines))
-        print(f"errors = {errors}")
-    elif argv[1] == "dip":
-        delays = dip_delays(data)
-        for k, delay in enumerate(delays):
-            print(f"* dip {k + 1}: {delay * 1e6:.3f} us")
-        print(f"delay_us = {max(delays) * 1e6:.4f}")
-    else:
-        release_v, hold_ratio, fall_v = low_voltage(data)
-        print(f"release_v = {release_v:.5f}")
-        print(f"hold_ratio = {hold_ratio:.5f}")
-        print(f"* falling threshold of the run: {fall_v:.5f} V")
+        print(f"errors = {total}")
     return 0
 
 

@@ -118,8 +118,8 @@ def deck_text(template, header, netlist, code):
 
 # The SG13G2 MOS models stop now and then with "Timestep too small" where a regenerative stage
 # flips (design notes, entry on the time step). Such a run gave no result; it is run again with a
-# smaller largest time step, up to three times, and the retry is printed.
-RETRY_SCALES = (0.5, 0.25, 0.125)
+# smaller largest time step, up to four times, and each retry is printed.
+RETRY_SCALES = (0.7, 0.5, 0.35, 0.25)
 TRAN = re.compile(r"(?m)^(\.tran\s+)(\S+)(.*)$")
 
 
@@ -177,10 +177,10 @@ def sweep_figures(table):
 
 
 def main(argv):
-    """trim.py THRESHOLD_DECK [--code N | --sweep] [--bench DECK]
+    """trim.py THRESHOLD_DECK [--code N | --sweep] [--bench DECK ...]
 
-    Finds the corner's code (or takes N), then runs DECK (default: the threshold deck) at that code
-    on the corner's own header and prints the figures that DECK declares. --sweep runs the
+    Finds the corner's code (or takes N), then runs each DECK (default: the threshold deck) at that
+    code on the corner's own header and prints the figures that it declares. --sweep runs the
     threshold deck at every code on the corner's own header and prints the trim range and step.
     """
     args = argv[1:]
@@ -188,11 +188,17 @@ def main(argv):
     if "--sweep" in args:
         options["--sweep"] = True
         args.remove("--sweep")
+    benches = []
     while len(args) > 1 and args[-2] in ("--code", "--bench"):
-        options[args[-2]] = args[-1]
+        if args[-2] == "--bench":
+            benches.insert(0, args[-1])
+        else:
+            options["--code"] = args[-1]
         args = args[:-2]
+    if benches:
+        options["--bench"] = benches
     if len(args) != 1 or ("--sweep" in options and len(options) > 1):
-        raise SystemExit("usage: trim.py THRESHOLD_DECK [--code N | --sweep] [--bench DECK]")
+        raise SystemExit("usage: trim.py THRESHOLD_DECK [--code N | --sweep] [--bench DECK ...]")
     header_path, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header_path or not netlist:
         raise SystemExit("trim.py needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
@@ -210,8 +216,10 @@ def main(argv):
         print(f"step_max_mv = {step:.4g}")
         return 0
 
-    bench = Path(options.get("--bench", args[0])).read_text()
-    names = declared_figures(bench)
+    bench_paths = options.get("--bench", [args[0]])
+    benches = [(Path(path).stem, Path(path).read_text()) for path in bench_paths]
+    for _, text in benches:
+        declared_figures(text)
     if "--code" in options:
         code = int(options["--code"])
         if not 0 <= code < CODES:
@@ -222,9 +230,10 @@ def main(argv):
         for one, volts in seen.items():
             print(f"* code {one:2d}: {volts:.5f} V at 27 C, nominal models")
 
-    log = simulate(bench, corner_header, netlist, code, folder, "bench")
-    for name in names:
-        print(f"{name} = {parse_value(log, name):.6g}")
+    for stem, text in benches:
+        log = simulate(text, corner_header, netlist, code, folder, stem)
+        for name in declared_figures(text):
+            print(f"{name} = {parse_value(log, name):.6g}")
     print(f"code = {code}")
     return 0
 

@@ -159,3 +159,16 @@ def test_run_that_stopped_early_fails(tmp_path):
     judge.check_end(data, 2700e-6)
     with pytest.raises(judge.JudgeError, match="before 5900.00 us"):
         judge.check_end(data, 5900e-6)
+
+
+def test_main_sums_errors_over_runs(tmp_path, capsys):
+    time, vdd = supply(RAMPS)
+    good = run(time, vdd, ideal_reset(time, vdd))
+    bad = run(time, vdd, np.zeros_like(vdd))      # never released: one missed release
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    first, second = write(tmp_path / "a", good), write(tmp_path / "b", bad)
+    assert judge.main(["judge.py", "function", f"{first}:2700", f"{second}:2700"]) == 0
+    assert capsys.readouterr().out.strip().endswith("errors = 1")
+    with pytest.raises(judge.JudgeError, match="before"):
+        judge.main(["judge.py", "function", f"{first}:2800"])

@@ -1,0 +1,43 @@
+supervisor, part 2 of 4: 1 ms ramp from 1.2 V to 0 at the trimmed code
+* figures:
+@HEADER@
+.include @NETLIST@
+.include @ROOT@/top/assurebor.spice
+@TRIM@
+.options method=gear reltol=1e-4
+
+* SUPPLY, through 10 ohm
+* 0 to 1.2 V in 1 us, held 500 us, down to 0 in 1 ms, 100 us at 0.
+Vsup sup 0 pwl(0 0 1u 1.2 500u 1.2 1500u 0 1600u 0)
+Rsup sup vdd 10
+Ven en_low 0 pwl(0 0 1600u 0)
+
+* PINS
+* EN follows the rail through 1 kohm except while it is pulsed low; each TRIM pin is tied to VDD or
+* VSS through 1 kohm, the open side 1 Tohm.
+Ben en_src 0 v=v(vdd) * (1 - v(en_low))
+Ren en_src en 1k
+Rt4h vdd trim4 {trim4 > 0 ? 1k : 1T}
+Rt4l trim4 0 {trim4 > 0 ? 1T : 1k}
+Rt3h vdd trim3 {trim3 > 0 ? 1k : 1T}
+Rt3l trim3 0 {trim3 > 0 ? 1T : 1k}
+Rt2h vdd trim2 {trim2 > 0 ? 1k : 1T}
+Rt2l trim2 0 {trim2 > 0 ? 1T : 1k}
+Rt1h vdd trim1 {trim1 > 0 ? 1k : 1T}
+Rt1l trim1 0 {trim1 > 0 ? 1T : 1k}
+Rt0h vdd trim0 {trim0 > 0 ? 1k : 1T}
+Rt0l trim0 0 {trim0 > 0 ? 1T : 1k}
+Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n assurebor
+Xload load reset_n vdd 0 sg13g2_buf_4
+Cwire reset_n 0 0.5p
+
+* The SG13G2 models stop with a too small time step on larger steps (design notes).
+.tran 0.1u 1600u
+.save v(vdd) v(reset_n) v(en) v(xdut.hold_n)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ramp_1ms_down.txt v(vdd) v(reset_n) v(en) v(xdut.hold_n)
+.endc
+.end
