@@ -98,9 +98,16 @@ reduced deck (bias, reference, divider, comparator, output stage) linear resisto
 the kit's rppd model cured it, but not in the whole chain, so the kit's resistors stay.
 
 Fix: whole-circuit transients run at a largest step of 0.1 us, and scripts/trim.py runs a deck
-again at 0.5, 0.25 and 0.125 of that step when ngspice stops this way, printing each retry; a run
+again at 0.7, 0.5, 0.35, 0.25, 0.18 and 0.125 of that step when ngspice stops this way, printing each retry; a run
 that still stops fails. The threshold itself is taken from DC sweeps (next entry), which never
 meet the problem. A whole-circuit transient costs about 3 ms of CPU per time point.
+
+The supply's series resistance is part of it: the dip deck that stops at 0.1 us with the
+specified 10 ohm runs through with 1 mohm (tt, code 16, direct ngspice runs); the benches keep
+10 ohm. The supervisor sequence in one 5.9 ms run stopped even at 0.0125 us and ran into
+signoff's 30-minute limit, so the supervisor bench is four runs (1 ms ramp up; 1 ms ramp down;
+1 us ramps and the dip; EN toggled at 0.9 V and at 1.2 V), each from 0 V, judged together; in the
+sign-off run of 2026-12-22 each went through at 0.1 us.
 
 DC threshold sweeps jump early near the edge
 --------------------------------------------
@@ -125,6 +132,9 @@ Measurement bugs found while bringing the benches up
   a figure; the pattern now stops at the end of the line, with a unit test.
 - The event judge read a transient that had stopped early and reported no error for its first
   part. Each command bench now passes ``--end-us`` and a shorter run fails, with a unit test.
+- ngspice's smallest steps printed the same time twice in a wrdata file, and the judge refused the
+  power_cycle run at fast as "time does not rise"; it now keeps the later of two equal times and
+  still fails on a time that falls, with a unit test.
 - The crossings script first ran ngspice without the kit's start-up file, so the OSDI models were
   missing; each run now gets its own folder with that file and one thread.
 
@@ -144,3 +154,13 @@ Block notes from the first cut
   the plan asks for a switching point above it (R1, R18). The timer (49.5 us at tt, holder_timer)
   and the restart from EN work; the whole-circuit power_cycle bench at tt holds RESET_N low in all
   three starts at 1.00 V. Open and listed as ``holder_switching_point``.
+
+Untrimmed threshold mismatch (threshold_sigma)
+----------------------------------------------
+
+Attempt 1 (sign-off run of 2026-12-22, schematic, tt, code 16, 30 samples): mean 1.0536 V,
+sigma 18.0 mV, range 1.0141 to 1.0931 V; the limit is 12 mV. Referred to the comparator input
+through G = 1.90 and the supply magnification of 1.7 (entry "VREF rises with VDD") this is
+5.6 mV, twice the plan's 2.9 mV. Cause, not yet split by source: the magnification alone takes
+the plan's 2.9 mV to 9.4 mV at the threshold. Next attempts: a bias whose current does not follow
+VDD, then larger reference and comparator input devices. Open in signoff/pending.

@@ -39,8 +39,11 @@ def load(path, names=("v(vdd)", "v(reset_n)", "v(en)")):
         raise JudgeError(f"{path} holds a value that is not a number: {error}") from None
     if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != len(header):
         raise JudgeError(f"{path} has too few rows or ragged rows")
-    if np.any(np.diff(table[:, header.index("time")]) <= 0):
+    step = np.diff(table[:, header.index("time")])
+    if np.any(step < 0):
         raise JudgeError(f"{path}: time does not rise")
+    # ngspice's smallest steps can print the same time twice; keep the later sample
+    table = table[np.append(step > 0, True)]
     return {name: table[:, header.index(name)] for name in ("time",) + tuple(names)}
 
 

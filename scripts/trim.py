@@ -118,8 +118,8 @@ def deck_text(template, header, netlist, code):
 
 # The SG13G2 MOS models stop now and then with "Timestep too small" where a regenerative stage
 # flips (design notes, entry on the time step). Such a run gave no result; it is run again with a
-# smaller largest time step, up to four times, and each retry is printed.
-RETRY_SCALES = (0.7, 0.5, 0.35, 0.25)
+# smaller largest time step, up to six times, and each retry is printed.
+RETRY_SCALES = (0.7, 0.5, 0.35, 0.25, 0.18, 0.125)
 TRAN = re.compile(r"(?m)^(\.tran\s+)(\S+)(.*)$")
 
 

@@ -172,3 +172,17 @@ def test_main_sums_errors_over_runs(tmp_path, capsys):
     assert capsys.readouterr().out.strip().endswith("errors = 1")
     with pytest.raises(judge.JudgeError, match="before"):
         judge.main(["judge.py", "function", f"{first}:2800"])
+
+
+def test_repeated_time_is_kept_once_and_falling_time_fails(tmp_path):
+    time, vdd = supply(RAMPS)
+    data = run(time, vdd, ideal_reset(time, vdd))
+    path = write(tmp_path, data)
+    lines = path.read_text().splitlines()
+    lines.insert(100, lines[100])                     # the same time twice
+    path.write_text("\n".join(lines) + "\n")
+    assert len(judge.load(path)["time"]) == len(time)
+    lines[200], lines[201] = lines[201], lines[200]   # time runs backwards once
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(judge.JudgeError, match="time does not rise"):
+        judge.load(path)
