@@ -141,10 +141,6 @@ Measurement bugs found while bringing the benches up
 Block notes from the first cut
 ------------------------------
 
-- bor_bias: the multiplier's K = 8 side was first one device with m=8, which gives all eight units
-  one mismatch draw (tool notes); it is now eight repeated devices M2A to M2H, so the Monte Carlo
-  sees their averaging. Nominal figures are unchanged by this.
-
 - bor_divider: long sg13_lv_nmos leak more than short ones here (reverse short-channel effect),
   so the hysteresis switch is at minimum length; the PMOS halves of the tap transmission gates
   are narrow to keep well leakage small; a short NMOS alone does not pass VREF-level taps at

@@ -17,6 +17,12 @@ C {lab_pin.sym} -20 100 0 1 {name=l_M1_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 20 130 0 0 {name=l_M1_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l_M1_B sig_type=std_logic lab=VSS}
 T {unit leg, 2/2 long for matching, weak inversion at 250 nA} 60 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M2 w=2u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 70 0 0 {name=l_M2_D sig_type=std_logic lab=vp}
+C {lab_pin.sym} 280 100 0 1 {name=l_M2_G sig_type=std_logic lab=vn}
+C {lab_pin.sym} 320 130 0 0 {name=l_M2_S sig_type=std_logic lab=vr}
+C {lab_pin.sym} 320 100 0 0 {name=l_M2_B sig_type=std_logic lab=VSS}
+T {K=8 units: dVgs = n*UT*ln8 across degeneration} 360 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=MT w=0.5u l=52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l_MT_D sig_type=std_logic lab=vr}
 C {lab_pin.sym} 580 100 0 1 {name=l_MT_G sig_type=std_logic lab=VDD}
@@ -101,44 +107,3 @@ C {lab_pin.sym} 880 600 0 1 {name=l_MS4_G sig_type=std_logic lab=EN}
 C {lab_pin.sym} 920 630 0 0 {name=l_MS4_S sig_type=std_logic lab=ns}
 C {lab_pin.sym} 920 600 0 0 {name=l_MS4_B sig_type=std_logic lab=VSS}
 T {start-up disabled when EN low} 960 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 100 0 0 {name=M2A w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 70 0 0 {name=l_M2A_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1900 100 0 1 {name=l_M2A_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1940 130 0 0 {name=l_M2A_S sig_type=std_logic lab=vr}
-C {lab_pin.sym} 1940 100 0 0 {name=l_M2A_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 100 0 0 {name=M2B w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2140 70 0 0 {name=l_M2B_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 2100 100 0 1 {name=l_M2B_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 2140 130 0 0 {name=l_M2B_S sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2140 100 0 0 {name=l_M2B_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 100 0 0 {name=M2C w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2340 70 0 0 {name=l_M2C_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 2300 100 0 1 {name=l_M2C_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 2340 130 0 0 {name=l_M2C_S sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2340 100 0 0 {name=l_M2C_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 100 0 0 {name=M2D w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 70 0 0 {name=l_M2D_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 2500 100 0 1 {name=l_M2D_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 2540 130 0 0 {name=l_M2D_S sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2540 100 0 0 {name=l_M2D_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 100 0 0 {name=M2E w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2740 70 0 0 {name=l_M2E_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 2700 100 0 1 {name=l_M2E_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 2740 130 0 0 {name=l_M2E_S sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2740 100 0 0 {name=l_M2E_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 100 0 0 {name=M2F w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2940 70 0 0 {name=l_M2F_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 2900 100 0 1 {name=l_M2F_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 2940 130 0 0 {name=l_M2F_S sig_type=std_logic lab=vr}
-C {lab_pin.sym} 2940 100 0 0 {name=l_M2F_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 100 0 0 {name=M2G w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3140 70 0 0 {name=l_M2G_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 3100 100 0 1 {name=l_M2G_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 3140 130 0 0 {name=l_M2G_S sig_type=std_logic lab=vr}
-C {lab_pin.sym} 3140 100 0 0 {name=l_M2G_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3320 100 0 0 {name=M2H w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3340 70 0 0 {name=l_M2H_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 3300 100 0 1 {name=l_M2H_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 3340 130 0 0 {name=l_M2H_S sig_type=std_logic lab=vr}
-C {lab_pin.sym} 3340 100 0 0 {name=l_M2H_B sig_type=std_logic lab=VSS}
-T {M2A to M2H: K=8 units repeated, not m=8, so each draws its own mismatch; dVgs = n*UT*ln8 across degeneration} 1920 160 0 0 0.2 0.2 {}
