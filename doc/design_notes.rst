@@ -141,6 +141,12 @@ Measurement bugs found while bringing the benches up
 Block notes from the first cut
 ------------------------------
 
+- bor_bias: the multiplier's K = 8 side is one device with m=8, which gives all eight units one
+  mismatch draw (tool notes). Eight repeated devices were tried (a clean-clone CI run of
+  2026-12-22): the nominal thresholds were unchanged and the untrimmed sigma read 19.3 mV, but
+  power_cycle at slow then stopped on the too small time step at every retry, so the change was
+  taken back and the m=8 device stands, listed as ``bias_m8``.
+
 - bor_divider: long sg13_lv_nmos leak more than short ones here (reverse short-channel effect),
   so the hysteresis switch is at minimum length; the PMOS halves of the tap transmission gates
   are narrow to keep well leakage small; a short NMOS alone does not pass VREF-level taps at
