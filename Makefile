@@ -14,18 +14,19 @@ all: netlists
 netlists: $(NETLISTS)
 
 # xschem exits without a netlist when HOME has no .xschem
-build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
+define xschem_netlist
 	mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	test -s $@
+endef
+
+build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
+	$(xschem_netlist)
 
 # R8: the triode multiplier (bor_bias) against the rejected rppd candidate (bor_bias_rppd)
 build/netlist/bor_bias_rppd.spice: cells/bor_bias/bor_bias_rppd.sch cells/bor_bias/bor_bias_rppd.sym
-	mkdir -p $(dir $@) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
-	test -s $@
+	$(xschem_netlist)
 
 crossings: netlists build/netlist/bor_bias_rppd.spice
 	$(PYTHON) benches/crossings/crossings.py build/netlist bor_bias bor_bias_rppd

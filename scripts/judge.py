@@ -185,20 +185,22 @@ def check_end(data, end):
         raise JudgeError(f"the run ends at {data['time'][-1] * 1e6:.2f} us, before {end * 1e6:.2f} us")
 
 
+def _take_seconds(args, option, default):
+    """Removes 'option N' (N in microseconds) from args and returns N in seconds, or default."""
+    if option not in args:
+        return default
+    k = args.index(option)
+    value = float(args[k + 1]) * 1e-6
+    del args[k:k + 2]
+    return value
+
+
 def main(argv):
     if len(argv) < 2 or argv[1] not in ("function", "dip", "lv"):
         raise SystemExit("usage: judge.py function|dip|lv [WAVES[:END_US] ...] [--settle-us N] [--end-us N]")
     args = argv[2:]
-    settle = 400e-6
-    end = None
-    if "--end-us" in args:
-        k = args.index("--end-us")
-        end = float(args[k + 1]) * 1e-6
-        args = args[:k] + args[k + 2:]
-    if "--settle-us" in args:
-        k = args.index("--settle-us")
-        settle = float(args[k + 1]) * 1e-6
-        args = args[:k] + args[k + 2:]
+    end = _take_seconds(args, "--end-us", None)
+    settle = _take_seconds(args, "--settle-us", 400e-6)
     paths = args or [str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt")]
     if argv[1] != "function" and len(paths) != 1:
         raise SystemExit("judge.py: dip and lv judge one run")

@@ -167,13 +167,12 @@ def run_code(template, header, netlist, code, folder):
 
 def sweep_figures(table):
     """(lowest_v, highest_v, step_max_mv) of a full table of falling thresholds by code."""
-    seen = {code: table[code] for code in table}
-    missing = [code for code in range(CODES) if code not in seen]
+    missing = [code for code in range(CODES) if code not in table]
     if missing:
         raise TrimError(f"the sweep lacks the codes {missing}")
-    _check_monotonic(seen)
-    steps = [seen[code + 1] - seen[code] for code in range(CODES - 1)]
-    return seen[0], seen[CODES - 1], max(steps) * 1000
+    _check_monotonic(table)
+    steps = [table[code + 1] - table[code] for code in range(CODES - 1)]
+    return table[0], table[CODES - 1], max(steps) * 1000
 
 
 def main(argv):
@@ -217,9 +216,11 @@ def main(argv):
         return 0
 
     bench_paths = options.get("--bench", [args[0]])
-    benches = [(Path(path).stem, Path(path).read_text()) for path in bench_paths]
-    for _, text in benches:
-        declared_figures(text)
+    # each bench's figures are read before any simulation, so a bad deck fails at once
+    benches = []
+    for path in bench_paths:
+        text = Path(path).read_text()
+        benches.append((Path(path).stem, text, declared_figures(text)))
     if "--code" in options:
         code = int(options["--code"])
         if not 0 <= code < CODES:
@@ -230,9 +231,9 @@ def main(argv):
         for one, volts in seen.items():
             print(f"* code {one:2d}: {volts:.5f} V at 27 C, nominal models")
 
-    for stem, text in benches:
+    for stem, text, names in benches:
         log = simulate(text, corner_header, netlist, code, folder, stem)
-        for name in declared_figures(text):
+        for name in names:
             print(f"{name} = {parse_value(log, name):.6g}")
     print(f"code = {code}")
     return 0
