@@ -72,10 +72,26 @@ def nominal_header(text, temp=27):
     The search must trim for the corner, never for one mismatch sample.
     """
     text = re.sub(r"(?m)^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text)
+    return header_at(text, temp)
+
+
+def header_at(text, temp):
+    """The header with its one .temp line set to temp; the model sections stay as they are."""
     text, count = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp}", text)
     if count != 1:
         raise TrimError(f"the header has {count} .temp lines, expected one")
     return text
+
+
+def parse_temps(text):
+    """The temperatures of --temps, a comma-separated list of whole degrees."""
+    try:
+        temps = [int(one) for one in text.split(",")]
+    except ValueError:
+        raise TrimError(f"--temps needs whole degrees separated by commas, not {text!r}") from None
+    if not temps or any(not -55 <= one <= 150 for one in temps):
+        raise TrimError(f"--temps {text!r} lies outside -55 to 150 C")
+    return temps
 
 
 def parse_value(text, name):
@@ -176,34 +192,40 @@ def sweep_figures(table):
 
 
 def main(argv):
-    """trim.py THRESHOLD_DECK [--code N | --sweep] [--bench DECK ...]
+    """trim.py THRESHOLD_DECK [--code N | --sweep] [--own-models] [--temps T1,T2,...] [--bench DECK ...]
 
     Finds the corner's code (or takes N), then runs each DECK (default: the threshold deck) at that
     code on the corner's own header and prints the figures that it declares. --sweep runs the
     threshold deck at every code on the corner's own header and prints the trim range and step.
+    --own-models trims each mismatch sample on its own models (at 27 C) instead of the corner's
+    nominal ones; --temps runs the benches at each of those temperatures in turn.
     """
     args = argv[1:]
     options = {}
-    if "--sweep" in args:
-        options["--sweep"] = True
-        args.remove("--sweep")
+    for flag in ("--sweep", "--own-models"):
+        if flag in args:
+            options[flag] = True
+            args.remove(flag)
     benches = []
-    while len(args) > 1 and args[-2] in ("--code", "--bench"):
+    while len(args) > 1 and args[-2] in ("--code", "--bench", "--temps"):
         if args[-2] == "--bench":
             benches.insert(0, args[-1])
         else:
-            options["--code"] = args[-1]
+            options[args[-2]] = args[-1]
         args = args[:-2]
     if benches:
         options["--bench"] = benches
-    if len(args) != 1 or ("--sweep" in options and len(options) > 1):
-        raise SystemExit("usage: trim.py THRESHOLD_DECK [--code N | --sweep] [--bench DECK ...]")
+    if len(args) != 1 or ("--sweep" in options and len(options) > 1) or \
+            ("--own-models" in options and "--code" in options):
+        raise SystemExit("usage: trim.py THRESHOLD_DECK [--code N | --sweep] [--own-models] "
+                         "[--temps T1,T2,...] [--bench DECK ...]")
     header_path, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header_path or not netlist:
         raise SystemExit("trim.py needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
     template = Path(args[0]).read_text()
     corner_header = Path(header_path).read_text()
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="trim")
+    temps = parse_temps(options["--temps"]) if "--temps" in options else None
 
     if "--sweep" in options:
         table = {code: run_code(template, corner_header, netlist, code, folder) for code in range(CODES)}
@@ -226,17 +248,28 @@ def main(argv):
         if not 0 <= code < CODES:
             raise TrimError(f"code {code} is outside 0 to {CODES - 1}")
     else:
-        header = nominal_header(corner_header)
+        own = "--own-models" in options
+        header = header_at(corner_header, 27) if own else nominal_header(corner_header)
         code, seen = search(lambda one: run_code(template, header, netlist, one, folder))
+        models = "the sample's own models" if own else "nominal models"
         for one, volts in seen.items():
-            print(f"* code {one:2d}: {volts:.5f} V at 27 C, nominal models")
+            print(f"* code {one:2d}: {volts:.5f} V at 27 C, {models}")
 
-    for stem, text, names in benches:
-        log = simulate(text, corner_header, netlist, code, folder, stem)
-        for name in names:
-            print(f"{name} = {parse_value(log, name):.6g}")
+    runs = [(corner_header, "")] if temps is None else \
+        [(header_at(corner_header, temp), f"_{temp}c".replace("-", "m")) for temp in temps]
+    for header, suffix in runs:
+        if suffix:
+            print(f"* at {header_temp(header)} C")
+        for stem, text, names in benches:
+            log = simulate(text, header, netlist, code, folder, stem + suffix)
+            for name in names:
+                print(f"{name} = {parse_value(log, name):.6g}")
     print(f"code = {code}")
     return 0
+
+
+def header_temp(header):
+    return re.search(r"(?m)^\.temp\s+(\S+)", header).group(1)
 
 
 if __name__ == "__main__":

@@ -106,6 +106,26 @@ def test_header_without_temp_fails():
         trim.nominal_header(".lib /kit/cornerMOSlv.lib mos_tt\n")
 
 
+def test_own_models_header_keeps_mismatch():
+    header = (CASES / "header_mismatch.spice").read_text()
+    own = trim.header_at(header, 27)
+    assert ".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n" in own
+    assert ".option seed=7\n" in own
+    assert ".temp 27\n" in own and ".temp -40" not in own
+    assert ".temp 125\n" in trim.header_at(header, 125)
+
+
+def test_parse_temps():
+    assert trim.parse_temps("-40,27,125") == [-40, 27, 125]
+    assert trim.parse_temps("125,-40") == [125, -40]
+
+
+@pytest.mark.parametrize("text", ["", "-40;27", "cold", "27,", "-40,27,400"])
+def test_parse_temps_garbage_fails(text):
+    with pytest.raises(trim.TrimError):
+        trim.parse_temps(text)
+
+
 def test_deck_text_sets_bits():
     text = trim.deck_text("@HEADER@\n.include @NETLIST@\n@TRIM@\n", "* header", "cells.spice", 0b10110)
     assert ".param trim0=0 trim1=1 trim2=1 trim3=0 trim4=1" in text
