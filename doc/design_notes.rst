@@ -97,9 +97,19 @@ event to event with any of these, which points at the device models rather than 
 reduced deck (bias, reference, divider, comparator, output stage) linear resistors in place of
 the kit's rppd model cured it, but not in the whole chain, so the kit's resistors stay.
 
+Cause: the simulator, not the netlist. One large step spans a regenerative flip and Newton fails
+with absurd iterates (VDD near 200 V). ngspice-45 then starts the shorter retry from that failed
+iterate, not from the last accepted time point; the OSDI PSP103 model returns NaN there (the
+square root of a negative number) and every smaller retry starts from NaN, so the run stops
+however small the step becomes. A run restarted from the beginning at a smaller largest step
+never visits that iterate, which is why rerunning the whole deck works where ngspice's own step
+cut does not. We keep the circuit as it is.
+
 Fix: whole-circuit transients run at a largest step of 0.1 us, and scripts/trim.py runs a deck
-again at 0.7, 0.5, 0.35, 0.25, 0.18 and 0.125 of that step when ngspice stops this way, printing each retry; a run
-that still stops fails. The threshold itself is taken from DC sweeps (next entry), which never
+again from the start at 0.7, 0.5, 0.35, 0.25, 0.18 and 0.125 of that step when ngspice stops this
+way, printing each retry; a run that still stops fails. The retry is kept only for this
+simulator cause; an integrator who simulates assurebor in ngspice should expect the same stop at
+RESET_N edges and rerun at a smaller largest step. The threshold itself is taken from DC sweeps (next entry), which never
 meet the problem. A whole-circuit transient costs about 3 ms of CPU per time point.
 
 The supply's series resistance is part of it: the dip deck that stops at 0.1 us with the
@@ -152,9 +162,12 @@ Block notes from the first cut
   are narrow to keep well leakage small; a short NMOS alone does not pass VREF-level taps at
   0.9 V, hence full transmission gates. Tap leakage at ff, 125 C, code 31 moves VTAP by
   +0.73 mV (bor_divider_dc, block bench), over the 0.5 mV aimed for; open in the budget.
-- bor_comparator: VREF falls with VDD (581 mV at 1.2 V, 518 mV at 0.9 V), so at the dip the pair
-  sees a larger overdrive than the divider alone gives; tail headroom at the dip 344 mV
-  (bor_comparator_step, tt).
+- bor_comparator: tail headroom at the dip 344 mV (bor_comparator_step, tt). The first version
+  of this note said that the pair sees a larger overdrive at the dip because VREF falls with VDD.
+  That was wrong: with VREF following VDD at 0.22 V/V, VREF falls by about 63 mV while VTAP falls
+  by some 160 mV on the 1.2 to 0.9 V dip, so the overdrive at 0.9 V is about 44 mV, half the
+  85 mV that a VREF independent of VDD would give. The bias that replaced the first cut's no
+  longer follows VDD (entry "Bias independent of the supply").
 - bor_holder: its supply-valid decision switches HOLD_N at 0.28 V at tt and 0.44 V at slow on a
   0.1 V/ms ramp (holder_ramp), below the comparator's valid supply (0.61 V tt, 0.66 V slow), where
   the plan asks for a switching point above it (R1, R18). The timer (49.5 us at tt, holder_timer)
