@@ -6,7 +6,7 @@ CELLS    := $(notdir $(wildcard cells/*))
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists test unit signoff crossings clean
+.PHONY: all netlists layout test unit signoff crossings clean
 .SECONDEXPANSION:
 
 all: netlists
@@ -27,6 +27,18 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 # R8: the triode multiplier (bor_bias) against the rejected rppd candidate (bor_bias_rppd)
 build/netlist/bor_bias_rppd.spice: cells/bor_bias/bor_bias_rppd.sch cells/bor_bias/bor_bias_rppd.sym
 	$(xschem_netlist)
+
+# LAYOUT
+# One Magic Tcl script a drawn cell, layout/CELL.tcl; add a cell to LAYOUTS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS  := bor_comparator
+
+layout: $(foreach cell,$(LAYOUTS),build/gds/$(cell).gds)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 </dev/null
+	test -s $@
 
 crossings: netlists build/netlist/bor_bias_rppd.spice
 	$(PYTHON) benches/crossings/crossings.py build/netlist bor_bias bor_bias_rppd
