@@ -46,7 +46,7 @@ crossings: netlists build/netlist/bor_bias_rppd.spice
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/assurebor.toml
 
 test: unit signoff
