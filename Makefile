@@ -31,7 +31,7 @@ build/netlist/bor_bias_rppd.spice: cells/bor_bias/bor_bias_rppd.sch cells/bor_bi
 # LAYOUT
 # One Magic Tcl script a drawn cell, layout/CELL.tcl; add a cell to LAYOUTS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS  := bor_comparator
+LAYOUTS  := bor_comparator bor_reference
 
 layout: $(foreach cell,$(LAYOUTS),build/gds/$(cell).gds)
 
@@ -39,6 +39,7 @@ build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 </dev/null
 	test -s $@
+	$(PYTHON) scripts/gds_extblock.py $@
 
 crossings: netlists build/netlist/bor_bias_rppd.spice
 	$(PYTHON) benches/crossings/crossings.py build/netlist bor_bias bor_bias_rppd
