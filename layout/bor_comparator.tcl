@@ -251,10 +251,10 @@ drop MA1 DX P o3;  drop MA1 GX P o2
 drop MA3 DX P OUT; drop MA3 GX P o3
 
 # LINKS AND TRUNKS
-# links between channels, one metal3 column a net, left of the rows
-set XL -11.0
-set xc -3.85
-foreach n {tail VREF VTAP d1 d2 o2 EN enb o3 OUT} {
+# links between channels, one metal3 column a net: the pair's nets left of the rows,
+# the others right of them (shorter trunks on o2 and d2's neighbours)
+proc link {n xc} {
+    global TR X
     set ys {}
     foreach ch {B N P} {
         if {[info exists TR($ch,$n)]} {
@@ -264,9 +264,14 @@ foreach n {tail VREF VTAP d1 d2 o2 EN enb o3 OUT} {
         }
     }
     m3v $xc [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    set xc [expr {$xc - 0.7}]
 }
-foreach n {EN IB VREF VTAP OUT} {lappend X(N,$n) $XL}
+set XL -11.0
+set xc -3.85
+foreach n {tail VREF VTAP d1 d2} {link $n $xc; set xc [expr {$xc - 0.7}]}
+set XR [expr {max($xn,$xp) + 1.0}]
+set xc $XR
+foreach n {o2 EN enb o3 OUT} {link $n $xc; set xc [expr {$xc + 0.7}]}
+foreach n {IB VREF VTAP} {lappend X(N,$n) $XL}
 # each trunk only as long as its taps
 foreach key [array names TR] {
     set y $TR($key)
@@ -288,9 +293,14 @@ proc pad {net layer x1 y1 x2 y2} {
     label $net c $layer
     port make
 }
-foreach n {EN IB VREF VTAP OUT} {
+foreach n {IB VREF VTAP} {
     set y $TR(N,$n)
     pad $n metal2 [expr {$XL-0.15}] [expr {$y-0.15}] [expr {$XL+0.15}] [expr {$y+0.15}]
+}
+foreach n {EN OUT} {
+    set x [tcl::mathfunc::max {*}$X(N,$n)]
+    set y $TR(N,$n)
+    pad $n metal2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
 }
 pad VSS metal1 $XL [expr {$RT-0.23}] [expr {$XL+0.3}] [expr {$RT+0.07}]
 pad VDD metal1 $XL [expr {$RB-0.07}] [expr {$XL+0.3}] [expr {$RB+0.23}]
