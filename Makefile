@@ -1,4 +1,4 @@
-# Netlists from the xschem schematics, the unit tests and the sign-off.
+# Netlists from the xschem schematics, layouts, the unit tests and the sign-off.
 
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -47,8 +47,14 @@ crossings: netlists build/netlist/bor_bias_rppd.spice
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each with its CPU time (user and sys include ngspice and Magic)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists layout
-	signoff run signoff/assurebor.toml
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    /usr/bin/time -f "== $$config: %U s user, %S s sys, %e s wall" signoff run $$config || status=1; \
+	done; exit $$status
 
 test: unit signoff
 
