@@ -119,7 +119,7 @@ C {lab_pin.sym} 1480 600 0 1 {name=l_M2P_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1520 630 0 0 {name=l_M2P_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1520 600 0 0 {name=l_M2P_B sig_type=std_logic lab=VSS}
 T {K side unit} 1560 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=MK w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=MK w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 820 0 0 {name=l_MK_D sig_type=std_logic lab=vp}
 C {lab_pin.sym} -20 850 0 1 {name=l_MK_G sig_type=std_logic lab=vg}
 C {lab_pin.sym} 20 880 0 0 {name=l_MK_S sig_type=std_logic lab=vc}
@@ -137,37 +137,37 @@ C {lab_pin.sym} 580 850 0 1 {name=l_MB_G sig_type=std_logic lab=vg}
 C {lab_pin.sym} 620 880 0 0 {name=l_MB_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 850 0 0 {name=l_MB_B sig_type=std_logic lab=VSS}
 T {gate diode: vg near VT + 0.3 V, VT cancels in MT} 660 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 850 0 0 {name=M3 w=8u l=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 850 0 0 {name=M3 w=4u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 880 0 0 {name=l_M3_D sig_type=std_logic lab=vn}
 C {lab_pin.sym} 880 850 0 1 {name=l_M3_G sig_type=std_logic lab=vp}
 C {lab_pin.sym} 920 820 0 0 {name=l_M3_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 850 0 0 {name=l_M3_B sig_type=std_logic lab=VDD}
-T {mirror to the unit leg, 256 um2 for matching} 960 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 850 0 0 {name=M4 w=8u l=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror to the unit leg, 64 um2: matching against start-up speed} 960 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 850 0 0 {name=M4 w=4u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 880 0 0 {name=l_M4_D sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1180 850 0 1 {name=l_M4_G sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1220 820 0 0 {name=l_M4_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 850 0 0 {name=l_M4_B sig_type=std_logic lab=VDD}
 T {mirror diode} 1260 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 850 0 0 {name=MBP w=8u l=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 850 0 0 {name=MBP w=4u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 880 0 0 {name=l_MBP_D sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1480 850 0 1 {name=l_MBP_G sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1520 820 0 0 {name=l_MBP_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 850 0 0 {name=l_MBP_B sig_type=std_logic lab=VDD}
 T {feeds the gate diode MB} 1560 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M5 w=8u l=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M5 w=4u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l_M5_D sig_type=std_logic lab=IB_REF}
 C {lab_pin.sym} -20 1100 0 1 {name=l_M5_G sig_type=std_logic lab=vp}
 C {lab_pin.sym} 20 1070 0 0 {name=l_M5_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1100 0 0 {name=l_M5_B sig_type=std_logic lab=VDD}
 T {1:1 output} 60 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=M6 w=8u l=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=M6 w=4u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1130 0 0 {name=l_M6_D sig_type=std_logic lab=IB_COMP}
 C {lab_pin.sym} 280 1100 0 1 {name=l_M6_G sig_type=std_logic lab=vp}
 C {lab_pin.sym} 320 1070 0 0 {name=l_M6_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 1100 0 0 {name=l_M6_B sig_type=std_logic lab=VDD}
 T {1:1 output} 360 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=M7 w=8u l=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=M7 w=4u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1130 0 0 {name=l_M7_D sig_type=std_logic lab=IB_HOLD}
 C {lab_pin.sym} 580 1100 0 1 {name=l_M7_G sig_type=std_logic lab=vp}
 C {lab_pin.sym} 620 1070 0 0 {name=l_M7_S sig_type=std_logic lab=VDD}
@@ -190,34 +190,40 @@ C {lab_pin.sym} 1520 1130 0 0 {name=l_MC1_D sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1480 1100 0 1 {name=l_MC1_G sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1520 1070 0 0 {name=l_MC1_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1100 0 0 {name=l_MC1_B sig_type=std_logic lab=VDD}
-T {clamp: EN low pulls vp to VDD, long for low leakage when off} 1560 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MC2 w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1320 0 0 {name=l_MC2_D sig_type=std_logic lab=vn}
-C {lab_pin.sym} -20 1350 0 1 {name=l_MC2_G sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 1380 0 0 {name=l_MC2_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1350 0 0 {name=l_MC2_B sig_type=std_logic lab=VSS}
-T {clamp: EN low pulls vn to VSS, long for low leakage when off} 60 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1350 0 0 {name=MS1 w=0.15u l=50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1380 0 0 {name=l_MS1_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 280 1350 0 1 {name=l_MS1_G sig_type=std_logic lab=enb}
-C {lab_pin.sym} 320 1320 0 0 {name=l_MS1_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 1350 0 0 {name=l_MS1_B sig_type=std_logic lab=VDD}
-T {start-up weak pull-up, L=50u keeps it well under the M1-mirror sink} 360 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1350 0 0 {name=MS2 w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1320 0 0 {name=l_MS2_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 580 1350 0 1 {name=l_MS2_G sig_type=std_logic lab=vn}
-C {lab_pin.sym} 620 1380 0 0 {name=l_MS2_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 1350 0 0 {name=l_MS2_B sig_type=std_logic lab=VSS}
-T {senses loop current, 4x the M1 density, holds x near VSS once running} 660 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1350 0 0 {name=MS3 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1320 0 0 {name=l_MS3_D sig_type=std_logic lab=ns}
-C {lab_pin.sym} 880 1350 0 1 {name=l_MS3_G sig_type=std_logic lab=x}
-C {lab_pin.sym} 920 1380 0 0 {name=l_MS3_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 1350 0 0 {name=l_MS3_B sig_type=std_logic lab=VSS}
-T {injector, 0.15/10 so that it leaks well under 1 nA at ff, 125 C} 960 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1350 0 0 {name=MS4 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1320 0 0 {name=l_MS4_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1180 1350 0 1 {name=l_MS4_G sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1220 1380 0 0 {name=l_MS4_S sig_type=std_logic lab=ns}
-C {lab_pin.sym} 1220 1350 0 0 {name=l_MS4_B sig_type=std_logic lab=VSS}
-T {start-up disabled when EN low} 1260 1390 0 0 0.2 0.2 {}
+T {clamp: EN low pulls vp to VDD and turns every mirror off} 1560 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1350 0 0 {name=MS1 w=0.15u l=50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1380 0 0 {name=l_MS1_D sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 1350 0 1 {name=l_MS1_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 1320 0 0 {name=l_MS1_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1350 0 0 {name=l_MS1_B sig_type=std_logic lab=VDD}
+T {start-up pull-up, about 110 nA at tt} 60 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1350 0 0 {name=MS2 w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1320 0 0 {name=l_MS2_D sig_type=std_logic lab=x}
+C {lab_pin.sym} 280 1350 0 1 {name=l_MS2_G sig_type=std_logic lab=vn}
+C {lab_pin.sym} 320 1380 0 0 {name=l_MS2_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1350 0 0 {name=l_MS2_B sig_type=std_logic lab=VSS}
+T {senses loop current, holds x near VSS once running} 360 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1350 0 0 {name=MS3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1320 0 0 {name=l_MS3_D sig_type=std_logic lab=ns}
+C {lab_pin.sym} 580 1350 0 1 {name=l_MS3_G sig_type=std_logic lab=x}
+C {lab_pin.sym} 620 1380 0 0 {name=l_MS3_S sig_type=std_logic lab=nt}
+C {lab_pin.sym} 620 1350 0 0 {name=l_MS3_B sig_type=std_logic lab=VSS}
+T {injector, three in series: minimum L leaks least here (halo)} 660 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1350 0 0 {name=MS5 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1320 0 0 {name=l_MS5_D sig_type=std_logic lab=nt}
+C {lab_pin.sym} 880 1350 0 1 {name=l_MS5_G sig_type=std_logic lab=x}
+C {lab_pin.sym} 920 1380 0 0 {name=l_MS5_S sig_type=std_logic lab=nu}
+C {lab_pin.sym} 920 1350 0 0 {name=l_MS5_B sig_type=std_logic lab=VSS}
+T {injector stack} 960 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1350 0 0 {name=MS6 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1320 0 0 {name=l_MS6_D sig_type=std_logic lab=nu}
+C {lab_pin.sym} 1180 1350 0 1 {name=l_MS6_G sig_type=std_logic lab=x}
+C {lab_pin.sym} 1220 1380 0 0 {name=l_MS6_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1350 0 0 {name=l_MS6_B sig_type=std_logic lab=VSS}
+T {injector stack} 1260 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1350 0 0 {name=MS4 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1320 0 0 {name=l_MS4_D sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1480 1350 0 1 {name=l_MS4_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1520 1380 0 0 {name=l_MS4_S sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1520 1350 0 0 {name=l_MS4_B sig_type=std_logic lab=VSS}
+T {start-up disabled when EN low} 1560 1390 0 0 0.2 0.2 {}
