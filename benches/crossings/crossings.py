@@ -3,7 +3,7 @@
 
 Usage: crossings.py NETDIR CELL [CELL ...]
 Runs each bias cell with the reference leg at tt, ss with wcs, ff with bcs, ss with bcs and ff with
-wcs resistors, each at -40, 27 and 125 C, at 1.2 V, with ideal sinks on the other two bias outputs.
+wcs resistors, each at -40, 27 and 125 C, at VDD = 1.05 V (the trip), with ideal sinks on the other two bias outputs.
 Judges against the plan's pass line (Architecture, Budgets: VREF within -8 % and +10.8 % of its tt
 value; the earlier line was -9 % and +11.5 %) and the ZTC budget at the comparator input (VREF(T) -
 VREF(27 C) within +-4 mV). Needs ngspice and $PDK_ROOT; each run has the kit's start-up file and one thread.
@@ -18,6 +18,7 @@ from pathlib import Path
 LOW, HIGH, DRIFT = -8.0, 10.8, 4.0
 COMBOS = [("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"), ("ss", "bcs"), ("ff", "wcs")]
 TEMPS = [-40, 27, 125]
+VDD = 1.05
 
 
 def run(net, cell, mos, res):
@@ -28,8 +29,8 @@ def run(net, cell, mos, res):
 .include {net}/{cell}.spice
 .include {net}/bor_reference.spice
 .options method=gear reltol=1e-4
-VDD vdd 0 1.2
-VEN en 0 1.2
+VDD vdd 0 {VDD}
+VEN en 0 {VDD}
 Vib ibr ib 0
 Vc ibc 0 0.6
 Vh ibh 0 0.6
