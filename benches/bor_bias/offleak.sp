@@ -10,7 +10,7 @@ XMC ibc ibc 0 0 sg13_lv_nmos w=5u l=4u
 XMH ibh ibh 0 0 sg13_lv_nmos w=5u l=4u
 
 * OFF DEVICES REMOVED
-* mult on the kit's inner PSP instance takes the injector stack and the vp clamp out of the netlist
+* mult on the kit's inner PSP instance takes a device out; MS3 opens the whole injector stack
 .control
 op
 let with_na = i(Vloop) * 1e9
@@ -18,7 +18,8 @@ alter n.x1.xms3.nsg13_lv_nmos mult=1e-9
 alter n.x1.xmc1.nsg13_lv_pmos mult=1e-9
 op
 let without_na = i(Vloop) * 1e9
-let delta_na = abs(op1.with_na - without_na)
-print op1.with_na without_na delta_na
+let with_na = op1.with_na
+let delta_na = abs(with_na - without_na)
+print with_na without_na delta_na
 .endc
 .end
