@@ -81,8 +81,11 @@ def total(lengths):
     return below(lengths)[0] + sum(ohms(lengths[f"RT{i}"]) for i in range(8))
 
 
-def tune(table, lengths, lowest, step):
-    """New lengths that put code c at lowest + c * step; the total and RH stay.
+def tune(table, lengths, lowest, step, hysteresis=None):
+    """New lengths that put code c at lowest + c * step; the total stays.
+
+    With hysteresis (volts) RH is set so that code 16 rises that much above its fall, for a VREF
+    that does not follow VDD; otherwise RH stays.
 
     The trip satisfies VDD * k(code) = F(VDD), where F is VREF plus the offset, both depending on
     VDD. F is sampled at the measured thresholds and fitted by a quadratic.
@@ -95,9 +98,13 @@ def tune(table, lengths, lowest, step):
     target = lowest + step * np.arange(CODES)
     wanted = total(lengths) * np.polyval(fit, target) / target
     tuned = dict(lengths)
+    if hysteresis is not None:
+        # fall / rise = k / k_reset, k_reset = (below - RH) / (total - RH)
+        share, whole = hysteresis / target[16], total(lengths)
+        tuned["RH"] = length_for(share * whole * wanted[16] / ((1 + share) * whole - wanted[16]))
     for i in range(CODES - 1):
         tuned[f"RS{i}"] = length_for(wanted[i] - wanted[i + 1])
-    bottom = (wanted[-1] - ohms(lengths["RH"])) / 10
+    bottom = (wanted[-1] - ohms(tuned["RH"])) / 10
     top = (total(lengths) - wanted[0]) / 8
     for i in range(10):
         tuned[f"RB{i}"] = length_for(bottom)
@@ -108,13 +115,14 @@ def tune(table, lengths, lowest, step):
 
 
 def main(argv):
-    if len(argv) != 5:
-        raise SystemExit("usage: tune_divider.py SWEEP_LOG SCHEMATIC LOWEST_V STEP_MV")
+    if len(argv) not in (5, 6):
+        raise SystemExit("usage: tune_divider.py SWEEP_LOG SCHEMATIC LOWEST_V STEP_MV [HYSTERESIS_MV]")
     table = read_sweep(Path(argv[1]).read_text())
     path = Path(argv[2])
     schematic = path.read_text()
     lengths = read_lengths(schematic)
-    tuned, residual = tune(table, lengths, float(argv[3]), float(argv[4]) / 1000)
+    hysteresis = float(argv[5]) / 1000 if len(argv) == 6 else None
+    tuned, residual = tune(table, lengths, float(argv[3]), float(argv[4]) / 1000, hysteresis)
     print(f"* fit residual {residual * 1e6:.1f} uV at the comparator input")
     for name in ladder_names():
         if tuned[name] != lengths[name]:

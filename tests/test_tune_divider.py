@@ -83,3 +83,13 @@ def test_falling_table_fails():
 def test_schematic_without_ladder_fails():
     with pytest.raises(tune.TuneError, match="ladder"):
         tune.read_lengths("C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RT0 w=0.5e-6 l=1e-6 model=rppd}\n")
+
+
+def test_hysteresis_segment_sets_the_rise():
+    lengths = tune.read_lengths(SCHEMATIC.read_text())
+    tuned, _ = tune.tune(thresholds(lengths, slope=0.0), lengths, 0.927, 0.0078, hysteresis=0.035)
+    ratio = tune.below(tuned)[16] / tune.total(tuned)
+    ratio_reset = (tune.below(tuned)[16] - tune.ohms(tuned["RH"])) / (tune.total(tuned) - tune.ohms(tuned["RH"]))
+    fall, rise = 0.5 / ratio, 0.5 / ratio_reset
+    assert fall == pytest.approx(0.927 + 16 * 0.0078, abs=3e-4)
+    assert (rise - fall) == pytest.approx(0.035, abs=1e-3)
