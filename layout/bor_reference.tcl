@@ -1,4 +1,4 @@
-# bor_reference layout: five series 0.5/10 NMOS units and the rppd output tap.
+# bor_reference layout: five series 1.6/10 NMOS units and the rppd output tap.
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bor_reference.tcl
 #
@@ -7,7 +7,7 @@
 # Series joints are metal2 jumpers over the shared ring; gates and MR1's drain on one metal3 line (IB).
 # Sizes are set here only: unit W and L, the unit count N, and RO's length RL.
 
-set W 0.5
+set W 1.6
 set L 10
 set N 5
 set RL 2
