@@ -408,6 +408,16 @@ foreach n {EN IB_REF IB_COMP IB_HOLD} {
     set y $TR(P,$n)
     pad $n metal2 [expr {$XE-0.15}] [expr {$y-0.15}] [expr {$XE+0.15}] [expr {$y+0.15}]
 }
+# internal nets named on their trunks, for benches that set or probe them
+foreach key [array names TR] {
+    lassign [split $key ,] ch n
+    if {[string match {[a-z]*} $n]} {
+        set x [tcl::mathfunc::min {*}$X($key)]
+        set y $TR($key)
+        box [snap [expr {$x-0.15}]] [snap [expr {$y-0.15}]] [snap [expr {$x+0.15}]] [snap [expr {$y+0.15}]]
+        label $n c metal2
+    }
+}
 pad VSS metal1 $XL [expr {$RT-0.23}] [expr {$XL+0.3}] [expr {$RT+0.07}]
 pad VDD metal1 $XL [expr {$RB-0.07}] [expr {$XL+0.3}] [expr {$RB+0.23}]
 
