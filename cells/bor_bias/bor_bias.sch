@@ -134,114 +134,138 @@ C {lab_pin.sym} 320 880 0 0 {name=l_MK_S sig_type=std_logic lab=vc}
 C {lab_pin.sym} 320 850 0 0 {name=l_MK_B sig_type=std_logic lab=VSS}
 T {5x MKD: M2 drain near vn + dVgs, so M1 and M2 see equal VDS} 360 890 0 0 0.2 0.2 {}
 T {DEGENERATION} -100 980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MT w=1u l=33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MT w=1u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l_MT_D sig_type=std_logic lab=vr}
 C {lab_pin.sym} -20 1100 0 1 {name=l_MT_G sig_type=std_logic lab=vg}
 C {lab_pin.sym} 20 1130 0 0 {name=l_MT_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1100 0 0 {name=l_MT_B sig_type=std_logic lab=VSS}
-T {triode, sets the loop current} 60 1140 0 0 0.2 0.2 {}
+T {triode, sets the loop current; L for 257 nA} 60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=MB w=1u l=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 0 {name=l_MB_D sig_type=std_logic lab=vg}
 C {lab_pin.sym} 280 1100 0 1 {name=l_MB_G sig_type=std_logic lab=vg}
-C {lab_pin.sym} 320 1130 0 0 {name=l_MB_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1130 0 0 {name=l_MB_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 320 1100 0 0 {name=l_MB_B sig_type=std_logic lab=VSS}
-T {gate diode near VT + 0.3 V; same W as MT so VT cancels} 360 1140 0 0 0.2 0.2 {}
+T {gate diode; same W as MT so VT cancels; source on vr so MT's overdrive gains vr/2 instead of losing it: lower loop gain} 360 1140 0 0 0.2 0.2 {}
 T {MIRROR} -100 1230 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1350 0 0 {name=M3 w=2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1380 0 0 {name=l_M3_D sig_type=std_logic lab=vk}
-C {lab_pin.sym} -20 1350 0 1 {name=l_M3_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 20 1320 0 0 {name=l_M3_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1350 0 0 {name=l_M3_B sig_type=std_logic lab=VDD}
-T {L=8u: 16 um2 against start-up time} 60 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1350 0 0 {name=M4 w=2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1380 0 0 {name=l_M4_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 280 1350 0 1 {name=l_M4_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 320 1320 0 0 {name=l_M4_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 1350 0 0 {name=l_M4_B sig_type=std_logic lab=VDD}
-T {mirror diode} 360 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1350 0 0 {name=MBP w=2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1380 0 0 {name=l_MBP_D sig_type=std_logic lab=vg}
-C {lab_pin.sym} 580 1350 0 1 {name=l_MBP_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 620 1320 0 0 {name=l_MBP_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 1350 0 0 {name=l_MBP_B sig_type=std_logic lab=VDD}
-T {feeds MB} 660 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1350 0 0 {name=M5 w=2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1380 0 0 {name=l_M5_D sig_type=std_logic lab=IB_REF}
-C {lab_pin.sym} 880 1350 0 1 {name=l_M5_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 920 1320 0 0 {name=l_M5_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 1350 0 0 {name=l_M5_B sig_type=std_logic lab=VDD}
-T {1:1 output} 960 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1350 0 0 {name=M6 w=2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1380 0 0 {name=l_M6_D sig_type=std_logic lab=IB_COMP}
-C {lab_pin.sym} 1180 1350 0 1 {name=l_M6_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1220 1320 0 0 {name=l_M6_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 1350 0 0 {name=l_M6_B sig_type=std_logic lab=VDD}
-T {1:1 output} 1260 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1350 0 0 {name=M7 w=2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1380 0 0 {name=l_M7_D sig_type=std_logic lab=IB_HOLD}
-C {lab_pin.sym} 1480 1350 0 1 {name=l_M7_G sig_type=std_logic lab=vp}
-C {lab_pin.sym} 1520 1320 0 0 {name=l_M7_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 1350 0 0 {name=l_M7_B sig_type=std_logic lab=VDD}
-T {1:1 output} 1560 1390 0 0 0.2 0.2 {}
-T {ENABLE} -100 1480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MI1 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1630 0 0 {name=l_MI1_D sig_type=std_logic lab=enb}
-C {lab_pin.sym} -20 1600 0 1 {name=l_MI1_G sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 1570 0 0 {name=l_MI1_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1600 0 0 {name=l_MI1_B sig_type=std_logic lab=VDD}
-T {EN inverter} 60 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1600 0 0 {name=MI2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1570 0 0 {name=l_MI2_D sig_type=std_logic lab=enb}
-C {lab_pin.sym} 280 1600 0 1 {name=l_MI2_G sig_type=std_logic lab=EN}
-C {lab_pin.sym} 320 1630 0 0 {name=l_MI2_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 1600 0 0 {name=l_MI2_B sig_type=std_logic lab=VSS}
-T {EN inverter} 360 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MC1 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1630 0 0 {name=l_MC1_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} 580 1600 0 1 {name=l_MC1_G sig_type=std_logic lab=EN}
-C {lab_pin.sym} 620 1570 0 0 {name=l_MC1_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 1600 0 0 {name=l_MC1_B sig_type=std_logic lab=VDD}
-T {EN low: vp to VDD, every mirror off} 660 1640 0 0 0.2 0.2 {}
-T {START-UP} -100 1730 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1850 0 0 {name=MS1 w=0.15u l=50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1880 0 0 {name=l_MS1_D sig_type=std_logic lab=x}
-C {lab_pin.sym} -20 1850 0 1 {name=l_MS1_G sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 1820 0 0 {name=l_MS1_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1850 0 0 {name=l_MS1_B sig_type=std_logic lab=VDD}
-T {pull-up, about 110 nA at tt} 60 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1850 0 0 {name=MS2 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1820 0 0 {name=l_MS2_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 280 1850 0 1 {name=l_MS2_G sig_type=std_logic lab=vg}
-C {lab_pin.sym} 320 1880 0 0 {name=l_MS2_S sig_type=std_logic lab=xm}
-C {lab_pin.sym} 320 1850 0 0 {name=l_MS2_B sig_type=std_logic lab=VSS}
-T {senses vg, releases x near 80 % of the loop current; stacked to leak under MS1 at ff, 125 C} 360 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1850 0 0 {name=MS7 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1820 0 0 {name=l_MS7_D sig_type=std_logic lab=xm}
-C {lab_pin.sym} 580 1850 0 1 {name=l_MS7_G sig_type=std_logic lab=vg}
-C {lab_pin.sym} 620 1880 0 0 {name=l_MS7_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 1850 0 0 {name=l_MS7_B sig_type=std_logic lab=VSS}
-T {sense stack} 660 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1850 0 0 {name=MS3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1820 0 0 {name=l_MS3_D sig_type=std_logic lab=ns}
-C {lab_pin.sym} 880 1850 0 1 {name=l_MS3_G sig_type=std_logic lab=x}
-C {lab_pin.sym} 920 1880 0 0 {name=l_MS3_S sig_type=std_logic lab=nt}
-C {lab_pin.sym} 920 1850 0 0 {name=l_MS3_B sig_type=std_logic lab=VSS}
-T {injector, three in series: minimum L leaks least here} 960 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1850 0 0 {name=MS5 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1820 0 0 {name=l_MS5_D sig_type=std_logic lab=nt}
-C {lab_pin.sym} 1180 1850 0 1 {name=l_MS5_G sig_type=std_logic lab=x}
-C {lab_pin.sym} 1220 1880 0 0 {name=l_MS5_S sig_type=std_logic lab=nu}
-C {lab_pin.sym} 1220 1850 0 0 {name=l_MS5_B sig_type=std_logic lab=VSS}
-T {injector stack} 1260 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1850 0 0 {name=MS6 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1820 0 0 {name=l_MS6_D sig_type=std_logic lab=nu}
-C {lab_pin.sym} 1480 1850 0 1 {name=l_MS6_G sig_type=std_logic lab=x}
-C {lab_pin.sym} 1520 1880 0 0 {name=l_MS6_S sig_type=std_logic lab=vn}
-C {lab_pin.sym} 1520 1850 0 0 {name=l_MS6_B sig_type=std_logic lab=VSS}
-T {injector stack; source at vn gives VGS = -vn once running} 1560 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MS4 w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 0 {name=l_MS4_D sig_type=std_logic lab=vp}
-C {lab_pin.sym} -20 2100 0 1 {name=l_MS4_G sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 2130 0 0 {name=l_MS4_S sig_type=std_logic lab=ns}
-C {lab_pin.sym} 20 2100 0 0 {name=l_MS4_B sig_type=std_logic lab=VSS}
-T {EN gate; long to limit the overshoot} 60 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1350 0 0 {name=M3A w=2u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1380 0 0 {name=l_M3A_D sig_type=std_logic lab=vk}
+C {lab_pin.sym} -20 1350 0 1 {name=l_M3A_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 20 1320 0 0 {name=l_M3A_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1350 0 0 {name=l_M3A_B sig_type=std_logic lab=VDD}
+T {unit, 24 um2; L=12u: inversion against headroom} 60 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1350 0 0 {name=M3B w=2u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1380 0 0 {name=l_M3B_D sig_type=std_logic lab=vk}
+C {lab_pin.sym} 280 1350 0 1 {name=l_M3B_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 320 1320 0 0 {name=l_M3B_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 1350 0 0 {name=l_M3B_B sig_type=std_logic lab=VDD}
+T {unit} 360 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1350 0 0 {name=M4A w=2u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1380 0 0 {name=l_M4A_D sig_type=std_logic lab=vp}
+C {lab_pin.sym} 580 1350 0 1 {name=l_M4A_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 620 1320 0 0 {name=l_M4A_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1350 0 0 {name=l_M4A_B sig_type=std_logic lab=VDD}
+T {mirror diode unit} 660 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1350 0 0 {name=M4B w=2u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1380 0 0 {name=l_M4B_D sig_type=std_logic lab=vp}
+C {lab_pin.sym} 880 1350 0 1 {name=l_M4B_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 920 1320 0 0 {name=l_M4B_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 1350 0 0 {name=l_M4B_B sig_type=std_logic lab=VDD}
+T {mirror diode unit} 960 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1350 0 0 {name=MBPA w=2u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1380 0 0 {name=l_MBPA_D sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1180 1350 0 1 {name=l_MBPA_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1220 1320 0 0 {name=l_MBPA_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1350 0 0 {name=l_MBPA_B sig_type=std_logic lab=VDD}
+T {feeds MB, unit} 1260 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1350 0 0 {name=MBPB w=2u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1380 0 0 {name=l_MBPB_D sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1480 1350 0 1 {name=l_MBPB_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1520 1320 0 0 {name=l_MBPB_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 1350 0 0 {name=l_MBPB_B sig_type=std_logic lab=VDD}
+T {feeds MB, unit} 1560 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=M5A w=2u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 0 {name=l_M5A_D sig_type=std_logic lab=IB_REF}
+C {lab_pin.sym} -20 1600 0 1 {name=l_M5A_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 20 1570 0 0 {name=l_M5A_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1600 0 0 {name=l_M5A_B sig_type=std_logic lab=VDD}
+T {1:1 output unit} 60 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=M5B w=2u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1630 0 0 {name=l_M5B_D sig_type=std_logic lab=IB_REF}
+C {lab_pin.sym} 280 1600 0 1 {name=l_M5B_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 320 1570 0 0 {name=l_M5B_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 1600 0 0 {name=l_M5B_B sig_type=std_logic lab=VDD}
+T {1:1 output unit} 360 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=M6 w=4u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1630 0 0 {name=l_M6_D sig_type=std_logic lab=IB_COMP}
+C {lab_pin.sym} 580 1600 0 1 {name=l_M6_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 620 1570 0 0 {name=l_M6_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1600 0 0 {name=l_M6_B sig_type=std_logic lab=VDD}
+T {1:1 output, two units wide} 660 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=M7 w=4u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1630 0 0 {name=l_M7_D sig_type=std_logic lab=IB_HOLD}
+C {lab_pin.sym} 880 1600 0 1 {name=l_M7_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 920 1570 0 0 {name=l_M7_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 1600 0 0 {name=l_M7_B sig_type=std_logic lab=VDD}
+T {1:1 output, two units wide} 960 1640 0 0 0.2 0.2 {}
+T {ENABLE} -100 1730 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1850 0 0 {name=MI1 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1880 0 0 {name=l_MI1_D sig_type=std_logic lab=enb}
+C {lab_pin.sym} -20 1850 0 1 {name=l_MI1_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 1820 0 0 {name=l_MI1_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1850 0 0 {name=l_MI1_B sig_type=std_logic lab=VDD}
+T {EN inverter} 60 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1850 0 0 {name=MI2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1820 0 0 {name=l_MI2_D sig_type=std_logic lab=enb}
+C {lab_pin.sym} 280 1850 0 1 {name=l_MI2_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 320 1880 0 0 {name=l_MI2_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1850 0 0 {name=l_MI2_B sig_type=std_logic lab=VSS}
+T {EN inverter} 360 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1850 0 0 {name=MC1 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1880 0 0 {name=l_MC1_D sig_type=std_logic lab=vp}
+C {lab_pin.sym} 580 1850 0 1 {name=l_MC1_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 620 1820 0 0 {name=l_MC1_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1850 0 0 {name=l_MC1_B sig_type=std_logic lab=VDD}
+T {EN low: vp to VDD, every mirror off} 660 1890 0 0 0.2 0.2 {}
+T {START-UP} -100 1980 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MS1 w=0.15u l=50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 0 {name=l_MS1_D sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 2100 0 1 {name=l_MS1_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 2070 0 0 {name=l_MS1_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2100 0 0 {name=l_MS1_B sig_type=std_logic lab=VDD}
+T {pull-up, about 110 nA at tt} 60 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2100 0 0 {name=MS2 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2070 0 0 {name=l_MS2_D sig_type=std_logic lab=x}
+C {lab_pin.sym} 280 2100 0 1 {name=l_MS2_G sig_type=std_logic lab=vg}
+C {lab_pin.sym} 320 2130 0 0 {name=l_MS2_S sig_type=std_logic lab=xm}
+C {lab_pin.sym} 320 2100 0 0 {name=l_MS2_B sig_type=std_logic lab=VSS}
+T {senses vg, releases x near 80 % of the loop current; stacked to leak under MS1 at ff, 125 C} 360 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2100 0 0 {name=MS7 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2070 0 0 {name=l_MS7_D sig_type=std_logic lab=xm}
+C {lab_pin.sym} 580 2100 0 1 {name=l_MS7_G sig_type=std_logic lab=vg}
+C {lab_pin.sym} 620 2130 0 0 {name=l_MS7_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 2100 0 0 {name=l_MS7_B sig_type=std_logic lab=VSS}
+T {sense stack} 660 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2100 0 0 {name=MS3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2070 0 0 {name=l_MS3_D sig_type=std_logic lab=ns}
+C {lab_pin.sym} 880 2100 0 1 {name=l_MS3_G sig_type=std_logic lab=x}
+C {lab_pin.sym} 920 2130 0 0 {name=l_MS3_S sig_type=std_logic lab=nt}
+C {lab_pin.sym} 920 2100 0 0 {name=l_MS3_B sig_type=std_logic lab=VSS}
+T {injector, three in series: minimum L leaks least here} 960 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MS5 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 0 {name=l_MS5_D sig_type=std_logic lab=nt}
+C {lab_pin.sym} 1180 2100 0 1 {name=l_MS5_G sig_type=std_logic lab=x}
+C {lab_pin.sym} 1220 2130 0 0 {name=l_MS5_S sig_type=std_logic lab=nu}
+C {lab_pin.sym} 1220 2100 0 0 {name=l_MS5_B sig_type=std_logic lab=VSS}
+T {injector stack} 1260 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2100 0 0 {name=MS6 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2070 0 0 {name=l_MS6_D sig_type=std_logic lab=nu}
+C {lab_pin.sym} 1480 2100 0 1 {name=l_MS6_G sig_type=std_logic lab=x}
+C {lab_pin.sym} 1520 2130 0 0 {name=l_MS6_S sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1520 2100 0 0 {name=l_MS6_B sig_type=std_logic lab=VSS}
+T {injector stack; source at vn gives VGS = -vn once running} 1560 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2350 0 0 {name=MS4 w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2320 0 0 {name=l_MS4_D sig_type=std_logic lab=vp}
+C {lab_pin.sym} -20 2350 0 1 {name=l_MS4_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 2380 0 0 {name=l_MS4_S sig_type=std_logic lab=ns}
+C {lab_pin.sym} 20 2350 0 0 {name=l_MS4_B sig_type=std_logic lab=VSS}
+T {EN gate; long to limit the overshoot} 60 2390 0 0 0.2 0.2 {}
