@@ -12,109 +12,109 @@ C {iopin.sym} 240 -100 0 0 {name=p4 lab=IB_REF}
 C {iopin.sym} 320 -100 0 0 {name=p5 lab=IB_COMP}
 C {iopin.sym} 400 -100 0 0 {name=p6 lab=IB_HOLD}
 T {PAIR} -100 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1A w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1A w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l_M1A_D sig_type=std_logic lab=vn}
 C {lab_pin.sym} -20 100 0 1 {name=l_M1A_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 20 130 0 0 {name=l_M1A_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l_M1A_B sig_type=std_logic lab=VSS}
-T {unit, 128 um2: offset; W/L keeps weak inversion} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M1B w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit, 32 um2} 60 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M1B w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l_M1B_D sig_type=std_logic lab=vn}
 C {lab_pin.sym} 280 100 0 1 {name=l_M1B_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 320 130 0 0 {name=l_M1B_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 100 0 0 {name=l_M1B_B sig_type=std_logic lab=VSS}
 T {unit} 360 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M2A w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M2A w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l_M2A_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 580 100 0 1 {name=l_M2A_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 620 130 0 0 {name=l_M2A_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 620 100 0 0 {name=l_M2A_B sig_type=std_logic lab=VSS}
 T {K = 8: sixteen units} 660 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M2B w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M2B w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 0 {name=l_M2B_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 880 100 0 1 {name=l_M2B_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 920 130 0 0 {name=l_M2B_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 920 100 0 0 {name=l_M2B_B sig_type=std_logic lab=VSS}
 T {unit} 960 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M2C w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M2C w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l_M2C_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1180 100 0 1 {name=l_M2C_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1220 130 0 0 {name=l_M2C_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1220 100 0 0 {name=l_M2C_B sig_type=std_logic lab=VSS}
 T {unit} 1260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M2D w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M2D w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l_M2D_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1480 100 0 1 {name=l_M2D_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1520 130 0 0 {name=l_M2D_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1520 100 0 0 {name=l_M2D_B sig_type=std_logic lab=VSS}
 T {unit} 1560 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=M2E w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=M2E w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 0 {name=l_M2E_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} -20 350 0 1 {name=l_M2E_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 20 380 0 0 {name=l_M2E_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 20 350 0 0 {name=l_M2E_B sig_type=std_logic lab=VSS}
 T {unit} 60 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 350 0 0 {name=M2F w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 350 0 0 {name=M2F w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 320 0 0 {name=l_M2F_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 280 350 0 1 {name=l_M2F_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 320 380 0 0 {name=l_M2F_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 320 350 0 0 {name=l_M2F_B sig_type=std_logic lab=VSS}
 T {unit} 360 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 350 0 0 {name=M2G w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 350 0 0 {name=M2G w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 320 0 0 {name=l_M2G_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 580 350 0 1 {name=l_M2G_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 620 380 0 0 {name=l_M2G_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 620 350 0 0 {name=l_M2G_B sig_type=std_logic lab=VSS}
 T {unit} 660 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 350 0 0 {name=M2H w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 350 0 0 {name=M2H w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 320 0 0 {name=l_M2H_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 880 350 0 1 {name=l_M2H_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 920 380 0 0 {name=l_M2H_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 920 350 0 0 {name=l_M2H_B sig_type=std_logic lab=VSS}
 T {unit} 960 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 350 0 0 {name=M2I w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 350 0 0 {name=M2I w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 320 0 0 {name=l_M2I_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1180 350 0 1 {name=l_M2I_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1220 380 0 0 {name=l_M2I_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1220 350 0 0 {name=l_M2I_B sig_type=std_logic lab=VSS}
 T {unit} 1260 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 350 0 0 {name=M2J w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 350 0 0 {name=M2J w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 320 0 0 {name=l_M2J_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1480 350 0 1 {name=l_M2J_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1520 380 0 0 {name=l_M2J_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1520 350 0 0 {name=l_M2J_B sig_type=std_logic lab=VSS}
 T {unit} 1560 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M2K w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M2K w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l_M2K_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} -20 600 0 1 {name=l_M2K_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 20 630 0 0 {name=l_M2K_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 20 600 0 0 {name=l_M2K_B sig_type=std_logic lab=VSS}
 T {unit} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M2L w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M2L w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l_M2L_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 280 600 0 1 {name=l_M2L_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 320 630 0 0 {name=l_M2L_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 320 600 0 0 {name=l_M2L_B sig_type=std_logic lab=VSS}
 T {unit} 360 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M2M w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M2M w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l_M2M_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 580 600 0 1 {name=l_M2M_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 620 630 0 0 {name=l_M2M_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 620 600 0 0 {name=l_M2M_B sig_type=std_logic lab=VSS}
 T {unit} 660 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M2N w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M2N w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l_M2N_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 880 600 0 1 {name=l_M2N_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 920 630 0 0 {name=l_M2N_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 920 600 0 0 {name=l_M2N_B sig_type=std_logic lab=VSS}
 T {unit} 960 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M2O w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M2O w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l_M2O_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1180 600 0 1 {name=l_M2O_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1220 630 0 0 {name=l_M2O_S sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1220 600 0 0 {name=l_M2O_B sig_type=std_logic lab=VSS}
 T {unit} 1260 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M2P w=8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M2P w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l_M2P_D sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1480 600 0 1 {name=l_M2P_G sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1520 630 0 0 {name=l_M2P_S sig_type=std_logic lab=vr}
