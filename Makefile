@@ -31,7 +31,7 @@ build/netlist/bor_bias_rppd.spice: cells/bor_bias/bor_bias_rppd.sch cells/bor_bi
 # LAYOUT
 # One Magic Tcl script a drawn cell, layout/CELL.tcl; add a cell to LAYOUTS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS  := bor_comparator bor_reference
+LAYOUTS  := bor_comparator bor_reference bor_bias
 
 layout: $(foreach cell,$(LAYOUTS),build/gds/$(cell).gds)
 

@@ -9,8 +9,9 @@
 #   NMOS row A  dummy M2 M2 M2 M2 M1A M2 M2 M2 M2 dummy | MKD MK MS4 | small NMOS
 #   channel N   metal2 trunks for the NMOS side
 #   channel P   metal2 trunks for the PMOS side
-#   PMOS row    dummy M6 M5 M4 M3 MBP M7 dummy | MS1 MC1 | small PMOS
+#   PMOS row    dummy M3A M5A MBPA M4A M4B MBPB M5B M3B dummy | M6 M7 | MS1 MC1 | small PMOS
 # Pair: the 1 side's units at the centre column of both rows, the K side's around them.
+# Mirror: the two units of each device mirrored about the row centre, diode in the middle.
 # Long devices have their own tap ring, abutted pair and mirror units share it;
 # short devices share a tap strip. Drops are metal3, trunks metal2, links metal3 columns.
 
@@ -24,11 +25,13 @@ set NK 16
 set WKD 2;  set LKD 4
 set WK 10;  set LK 4
 # degeneration and its gate diode
-set WT 1;   set LT 33
+set WT 1;   set LT 20
 set WB 1;   set LB 100
-# PMOS mirror units
+# PMOS mirror units, wide outputs
 set WM 2
-set LM 8
+set LM 12
+set WO 4
+set LO 12
 # enable and start-up
 set WI 0.5;  set LI 0.5
 set WC1 0.15; set LC1 2
@@ -298,14 +301,13 @@ set XC [ldev MT nmos $WT $LT $x $RC 1]
 set HXM [expr {$LM/2.0 + 0.85}]
 set yp [expr {$RB + $WM/2.0 + 0.74}]
 set i 0
-# diode M4 at the centre, the loop copy M3 and the reference copy M5 beside it
-set MIRROR {DP0 M6 M5 M4 M3 MBP M7 DP7}
+set MIRROR {DP0 M3A M5A MBPA M4A M4B MBPB M5B M3B DP9}
 foreach name $MIRROR {
     dev $name pmos $WM $LM [expr {$i*($LM + 1.4)}] $yp
     incr i
 }
 set x [expr {($i - 1)*($LM + 1.4) + $HXM + 1.2}]
-foreach {name w l} [list MS1 $WS1 $LS1  MC1 $WC1 $LC1] {
+foreach {name w l} [list M6 $WO $LO  M7 $WO $LO  MS1 $WS1 $LS1  MC1 $WC1 $LC1] {
     set x [expr {[ldev $name pmos $w $l $x $RB 0] + 1.2}]
 }
 # small PMOS, mirrored above RB
@@ -318,8 +320,8 @@ strip nsubdiff $xs0 $x [expr {$RB + 3.4}] $RB
 set xp $x
 
 # DUMMIES AND TIES
-foreach d [list DA0 DA[expr {$NC+1}] DB0 DB[expr {$NC+1}] DP0 DP7] {dummy $d}
-foreach d {M1A M1B MB MT M3 M4 MBP M5 M6 M7 MS1 MC1} {tie $d S}
+foreach d [list DA0 DA[expr {$NC+1}] DB0 DB[expr {$NC+1}] DP0 DP9] {dummy $d}
+foreach d {M1A M1B MT M3A M3B M4A M4B MBPA MBPB M5A M5B M6 M7 MS1 MC1} {tie $d S}
 foreach d {MS1 MC1} {if {[lindex $D($d) 1] < 0.5} {tiepad $d}}
 foreach d {MS4 MS1 MC1} {if {[lindex $D($d) 1] < 0.5} {farpad $d}}
 
@@ -334,7 +336,7 @@ foreach {row name} $PAIR {
     }
 }
 # row C to channel B
-drop MB D B vg;  drop MB GT B vg
+drop MB D B vg;  drop MB GT B vg;  drop MB S B vr
 drop MT D B vr;  drop MT GT B vg
 # cascode and MS4 to channel N
 drop MKD D N vk; drop MKD GT N vk; drop MKD S N vn
@@ -348,12 +350,10 @@ drop MS3 DX N ns;  drop MS3 GX N x;   drop MS3 SX N nt
 drop MS5 DX N nt;  drop MS5 GX N x;   drop MS5 SX N nu
 drop MS6 DX N nu;  drop MS6 GX N x;   drop MS6 SX N vn
 # PMOS row to channel P
-drop M3 D P vk;       drop M3 GB P vp
-drop M4 D P vp;       drop M4 GB P vp
-drop MBP D P vg;      drop MBP GB P vp
-drop M5 D P IB_REF;   drop M5 GB P vp
-drop M6 D P IB_COMP;  drop M6 GB P vp
-drop M7 D P IB_HOLD;  drop M7 GB P vp
+foreach {name net} {M3A vk  M3B vk  M4A vp  M4B vp  MBPA vg  MBPB vg  M5A IB_REF  M5B IB_REF
+                    M6 IB_COMP  M7 IB_HOLD} {
+    drop $name D P $net; drop $name GB P vp
+}
 drop MS1 D P x;       drop MS1 GB P enb
 drop MC1 D P vp;      drop MC1 GB P EN
 drop MI1 DX P enb;    drop MI1 GX P EN
@@ -396,7 +396,7 @@ rect metal1 $XL [expr {$RBB-0.07}] $XA [expr {$RBB+0.23}]
 rect metal1 $XL [expr {$RC-0.23}]  $XC [expr {$RC+0.07}]
 rect metal1 $XL [expr {$RC-0.23}] [expr {$XL+0.3}] [expr {$RT+0.07}]
 rect metal1 $XL [expr {$RB-0.07}]  $xp [expr {$RB+0.23}]
-rect nwell [expr {-$HXM-0.31}] [expr {$RB-0.31}] [expr {$xp+0.6}] [expr {$RB + max($WM + 1.48, 3.55) + 0.31}]
+rect nwell [expr {-$HXM-0.31}] [expr {$RB-0.31}] [expr {$xp+0.6}] [expr {$RB + max($WM + 1.48, $WO + 1.48, 3.55) + 0.31}]
 
 # PORTS
 proc pad {net layer x1 y1 x2 y2} {
