@@ -11,7 +11,7 @@ PYTHON   ?= python3
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/bor_bias_bare.spice
 
 # xschem exits without a netlist when HOME has no .xschem
 define xschem_netlist
@@ -27,6 +27,11 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 # R8: the triode multiplier (bor_bias) against the rejected rppd candidate (bor_bias_rppd)
 build/netlist/bor_bias_rppd.spice: cells/bor_bias/bor_bias_rppd.sch cells/bor_bias/bor_bias_rppd.sym
 	$(xschem_netlist)
+
+# bor_bias without the injector stack's top device and the enable clamp, for offleak
+build/netlist/bor_bias_bare.spice: build/netlist/bor_bias.spice
+	sed -e 's/^\.subckt bor_bias /.subckt bor_bias_bare /' -e '/^XMS3 /d' -e '/^XMC1 /d' $< > $@
+	grep -q '^\.subckt bor_bias_bare ' $@
 
 # LAYOUT
 # One Magic Tcl script a drawn cell, layout/CELL.tcl; add a cell to LAYOUTS.
