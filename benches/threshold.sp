@@ -16,9 +16,9 @@ threshold: falling and rising thresholds of the whole supervisor at one trim cod
 .include @NETLIST@
 .include @ROOT@/top/assurebor.spice
 @TRIM@
-* A 1e15 ohm shunt on every node (1 fA at 1 V) lets the operating point converge at ss, -40 C,
-* where several nodes carry only pA; at slow, 27 C, code 7 the threshold is the same to 10 uV.
-.options method=gear reltol=1e-4 rshunt=1e15
+* A 1e12 ohm shunt on every node (1 pA at 1 V) lets the operating point converge at ss, -40 C,
+* where several nodes carry only pA; it moves a threshold by about 0.04 mV.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * SUPPLY AND PINS
 * EN and each TRIM pin are tied to VDD or VSS through 1 kohm; an open side is 1 Tohm.

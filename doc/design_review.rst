@@ -1,147 +1,158 @@
-Design review of the first cut
-==============================
+Design review findings
+======================
 
-The project's own answer to the findings of the plan's design review (assurebor design review of
-the plan, findings R1 to R18) and to the second review's cases (issue 4, cases 1 to 3). Each row
-says what was built, the run that shows it, the figure it measured and whether the finding's fix
-holds. All figures come from schematic netlists; no layout is drawn. "Full run" means the
-sign-off run ``signoff run signoff/assurebor.toml`` recorded in the README; "sim" means
-``signoff sim signoff/assurebor.toml BENCH --corner C``.
-
-Serious findings
-----------------
+One row a finding, by its ID: the failing case, its severity, what we did about it, the test or
+run that covers it and the figure it measured. Unless a row names another run, figures come from
+the sign-off run ``signoff run signoff/assurebor.toml`` of 2026-12-23 on main before the final
+CI run, with bor_bias, bor_reference and bor_comparator extracted (parasitics "c") and the other
+blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --corner C``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 24 24 10
+   :widths: 5 25 8 25 17 20
 
    * - ID
-     - What was built
-     - Run that shows it
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
      - Measured
-     - Holds
    * - R1
-     - bor_holder compares the replica's current with a share of the bias current at a node that
-       swings rail to rail.
-     - holder_ramp (sim, tt and slow): HOLD_N's switching supply on a 0.1 V/ms ramp;
-       bor_comparator_supply: the comparator's valid supply.
-     - HOLD_N rises at 0.28 V (tt) and 0.44 V (slow); the comparator is valid from 0.61 V (tt)
-       and 0.66 V (slow).
-     - No: the holder switches below the comparator's valid supply. Listed as
-       ``holder_switching_point``. The whole circuit still holds RESET_N low in power_cycle and
-       lv_yield (see README); the gap is between 0.28 V and 0.61 V, under the 0.6 V below which
-       nothing is promised at tt, but not at slow.
+     - A holder that senses the replica's drain switches near 1.2 V, above the threshold.
+     - serious
+     - The holder compares currents at a rail-to-rail node; a supply-level detector is not in
+       the landed holder yet.
+     - holder_ramp, bor_comparator_supply (sim)
+     - HOLD_N at 0.28 V (tt), 0.44 V (slow), under the comparator's valid supply (0.59 V tt,
+       extracted). Open: ``holder_switching_point``.
    * - R2
-     - benches/threshold.sp starts every falling sweep from a released 1.32 V (DC sweeps, design
-       notes); a sweep that finds no edge or starts in the wrong state fails.
-     - trim_sweep (sim, tt): all 32 codes.
-     - 32 falling thresholds, 0.9256 to 1.1711 V.
-     - Yes.
+     - Threshold runs from 1.2 V never release the top codes.
+     - serious
+     - Every falling sweep starts released at 1.32 V.
+     - trim_sweep (tt)
+     - 32 codes, 0.92887 to 1.17098 V.
    * - R3
-     - Each tap segment has its own length, tuned on the whole chain in two iterations (design
-       notes, VREF rises with VDD).
-     - trim_sweep (sim, tt).
-     - lowest 0.9256 V (limit 0.930, margin 4.4 mV), highest 1.1711 V (limit 1.170, margin
-       1.1 mV), largest step 7.95 mV (limit 8.0, margin 0.05 mV).
-     - Yes, with thin margins on the step and the top.
+     - Code 31 at or below 1.169 V.
+     - serious
+     - Centred taps, each segment its own length, tuned on the whole chain
+       (scripts/tune_divider.py).
+     - trim_sweep (tt)
+     - lowest 0.92887 V, highest 1.17098 V, step 7.85 mV; margins below those aimed for
+       (``trim_margins``).
    * - R4
-     - A NAND3 of OUT, HOLD_N and EN drives the rhigh and cmim deglitch rail to rail.
-     - dip at every corner (full run); output_delay block bench for the split.
-     - tt 1.38 us (limit 3 us); the split is in the README's error budget.
-     - Yes at tt; slow and fast in the README.
+     - The comparator's 200 nA cannot slew the deglitch capacitor in time.
+     - serious
+     - A gate in bor_output drives the RC rail to rail.
+     - dip, output_delay
+     - dip 2.35 us (tt), 1.72 us (fast); slow not measured (detection_delay in pending).
    * - R5
-     - EN low, HOLD_N low and power-up discharge the deglitch capacitor (NMOS clear switch driven by
-       NAND2(HOLD_N, EN)).
-     - supervisor (tt) toggles EN at 0.9 V and at 1.2 V; power_cycle raises EN at 1.00 V.
-     - See the README: function_typical errors at tt; power_cycle tt 0 errors.
-     - Yes where those runs show 0 errors.
+     - EN rising at a low supply released RESET_N from a charged capacitor.
+     - serious
+     - EN low, HOLD_N low and power-up discharge the capacitor.
+     - supervisor (tt), power_cycle
+     - function_typical 0 errors; power_cycle 0 errors at tt and fast, 1 at slow (the dip's
+       delay, not EN).
    * - R6
-     - Start-up injector and enable clamps are minimum-width long devices or series stacks.
-     - Not run: no bench prints the loop current at fast with and without those devices.
-     - None.
-     - Not shown. Listed as ``review_R6``.
-   * - R7
-     - The README carries the budget at the comparator input with measured VREF and G.
-     - README, error budget (tt).
-     - VREF at the trip 0.554 V, G 1.90, supply magnification 1.7.
-     - Partly: the budget is filled at tt; the magnification by VREF's supply dependence is a
-       term the plan did not have.
+     - Off devices leaking 10 nA into the loop at fast, 125 C move VREF by about 9 mV.
+     - serious
+     - Injector as three 0.15u/0.13u devices in series returned to vn; no vn clamp.
+     - offleak (fast), row bias_offleak
+     - 0.114 nA with the bias extracted (limit 1 nA).
+   * - R7, R16
+     - The budget carried at the wrong G.
+     - serious
+     - Budget carried at the measured G and magnification (README).
+     - README error budget
+     - G 2.54, magnification 1.02 at tt.
    * - R8
-     - ``make crossings`` runs both multiplier candidates.
-     - crossings table in the design notes.
-     - Triode: -9.6 % and -10.6 mV drift at ff, 125 C, all other crossings inside; rppd: drift
-       178 to 231 mV.
-     - Triode chosen; its ff, 125 C crossing is outside the pass line, listed as
-       ``crossings_ff_hot``.
-   * - R13 (issue 4, case 1)
-     - The holder's start-up timer (cmim charged from a share of IB_HOLD) and a filtered
-       bias-present detector keep HOLD_N low after every power-up and EN rise.
-     - power_cycle at every corner: 1 us ramp to 1.00 V that holds 250 us, EN rising at a steady
-       1.00 V, held 250 us.
-     - tt 0 errors (sim); slow and fast in the README.
-     - Yes at tt.
-   * - R14 (issue 4, case 2)
-     - The startup bench raises EN at a steady VDD and prints settle_us only when the final current
-       is within 10 % of a forced start's; the planted fault removes the injector.
-     - startup (full run), fault no_startup_injector.
-     - tt 0.57 us; the fault is caught (README).
-     - Yes.
-   * - R15 (issue 4, case 3)
-     - Nothing drawn yet.
-     - None.
-     - None.
-     - Not built: ``threshold_trimmed_extracted`` and ``hysteresis_extracted`` stand in
-       signoff/pending until the extracted bias, reference and comparator run in both benches.
-   * - R16
-     - Budget carried at the measured G.
-     - README error budget.
-     - G 1.90 at VREF 0.554 V.
-     - Yes at tt.
-   * - R17
-     - The timer discharges while the bias is off or the replica lacks headroom.
-     - power_cycle (1 us fall to 0.5 V, 5 us there, 1 us to 1.00 V); holder_timer block bench.
-     - power_cycle tt 0 errors; holder_timer tt: the timer capacitor still holds 572 mV 5 us
-       into the 0.5 V fall, so it is not emptied within 1 us as the plan asks.
-     - RESET_N stays low at tt; the discharge figure does not meet the plan; listed with
-       ``holder_switching_point``.
-   * - R18
-     - Holder switching point below 0.85 V.
-     - holder_ramp (tt, slow); dip and power_cycle time the release after the dip.
-     - 0.28 V (tt), 0.44 V (slow), so the 0.9 V dip never restarts the timer.
-     - Yes for the upper bound; the lower bound is R1.
-
-Moderate and minor findings
----------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 24 24 10
-
-   * - ID
-     - What was built
-     - Run that shows it
-     - Measured
-     - Holds
+     - rppd in the multiplier leaves the trim's reach at the crossings.
+     - serious
+     - Triode sg13_lv_nmos kept; rppd candidate kept in the run.
+     - make crossings
+     - triode within -6.6 % and +6.4 %; rppd drifts 48 to 78 mV over -40 to 125 C.
    * - R9
-     - The hysteresis NMOS spans RH down to the foot switch's drain.
-     - iq (tt), EN low from 400 us.
-     - 23.8 nA with EN low (a path through the ladder would draw about 1 uA).
-     - Yes.
-   * - R10
-     - lv_yield ramps 0 to 1.32 V at 1 mV/us, holds 300 us and falls to 0.5 V.
-     - lv_yield (full run, slow, 30 samples).
-     - See the README.
-     - Yes where every sample releases.
-   * - R11
-     - scripts/trim.py replaces each ``_mismatch`` section by its nominal one and sets 27 C for the
-       search; every sample repeats it.
-     - The search decks threshold_NN.sp beside each sample's command.log; unit test
-       test_nominal_header.
-     - Search decks read mos_ss, res_wcs at 27 C in the slow samples.
-     - Yes. The CPU per threshold run (5.5 to 6.7 s) is over the plan's 5 s.
-   * - R12
-     - scripts/judge.py judges a fall through 1.050 V by the detection delay (3 us) and holds only
-       after it; lv_hold is judged on the rising ramp and after the falling edge of a slow fall.
-     - Unit tests of the judge; supervisor events.
-     - By construction.
-     - Yes.
+     - The hysteresis NMOS at VSS bypassed the foot switch.
+     - moderate
+     - It spans the segment down to the foot switch's drain.
+     - iq with EN low (first cut)
+     - 23.8 nA with EN low (first cut, not rerun).
+   * - R10, R11, R12
+     - lv_yield's ramp, its trim on nominal models, and fast falls judged by lv_hold.
+     - moderate, minor
+     - Ramp 0 to 1.32 V and back; nominal sections for the search; fast falls judged by delay.
+     - lv_yield (slow, 30 samples)
+     - release 1.0588 V lowest (limit 0.98 V), hold ratio 0.
+   * - R13
+     - RESET_N rising at 1.00 V while the bias is still starting.
+     - serious
+     - Start-up timer in bor_holder.
+     - power_cycle
+     - no release at 1.00 V at tt, slow or fast.
+   * - R14
+     - A start-up row that passes a bias stuck at zero.
+     - serious
+     - startup needs the final current within 10 % of a forced start; planted fault.
+     - startup, fault no_startup_injector
+     - 9.34 / 10.32 / 10.74 us (tt / slow / fast, extracted); the fault is caught.
+   * - R15
+     - Trimmed threshold and hysteresis judged on schematics only.
+     - serious
+     - bor_bias, bor_reference and bor_comparator drawn; every bench simulates them extracted.
+     - trimmed, hysteresis
+     - trimmed 1.0342 to 1.0618 V; hysteresis 30.9 to 38.8 mV.
+   * - R17
+     - The timer not emptied after a short fall to 0.5 V.
+     - serious
+     - Not mended in the landed holder.
+     - holder_timer (first cut)
+     - 572 mV left 5 us into the fall (first cut). Open: ``holder_switching_point``.
+   * - R18
+     - The 0.9 V dip restarting the timer.
+     - serious
+     - The landed holder switches far below 0.85 V.
+     - holder_ramp, power_cycle
+     - 0.28 / 0.44 V (tt / slow).
+   * - R19
+     - VREF rising 0.22 V/V with VDD magnified every input error by 1.7.
+     - serious
+     - MT's gate from a diode fed by a copy of the loop current.
+     - vref_supply (row)
+     - s 0.0080 / 0.0142 / 0.0109 V/V (limit 0.03); threshold_sigma 9.84 mV (limit 12).
+   * - R20
+     - Loop current mismatch of 4 to 5 %.
+     - serious
+     - Unit pair devices, K units repeated, loop gain lowered, two-unit mirror.
+     - bias_mc (row bias_loop_sigma)
+     - 3.1 % against 1.2 % after three attempts; open in signoff/pending.
+   * - R21
+     - The fast corner at the top code, no room for mismatch.
+     - serious
+     - Spread reduced and taps re-centred.
+     - trimmed (codes), trimmed_mc
+     - codes 16 / 7 / 25 (tt / slow / fast); 3 sigma is 3.8 codes; trimmed_mc 1.0329 to
+       1.0686 V in 53 of 60 samples, the row open (operating point).
+   * - R22
+     - The flat point set at 1.2 V, not at the trip.
+     - serious
+     - Leg sized at VDD = 1.05 V.
+     - make crossings, trimmed
+     - drift within -5.8 and +4.9 mV (``crossings_drift``); trimmed met at every corner.
+   * - R23
+     - Holder detectors built from IB_HOLD switch only near zero bias.
+     - serious
+     - Not landed (see R1).
+     - holder_ramp
+     - Open: ``holder_switching_point``.
+   * - R24
+     - An untrimmed slow part never releases.
+     - moderate
+     - Power-up default code 8.
+     - default_code (slow, row default_code_rise)
+     - rising threshold 1.0805 V at slow (limit 1.097 V).
+   * - R25
+     - Whole-circuit transients stop on a too small time step.
+     - moderate, simulator
+     - No circuit change; benches rerun from the start at smaller steps; cause in the design
+       notes.
+     - every whole-circuit bench
+     - the dip at slow still stops at every retry (detection_delay in pending).

@@ -4,9 +4,9 @@
 Usage: crossings.py NETDIR CELL [CELL ...]
 Runs each bias cell with the reference leg at tt, ss with wcs, ff with bcs, ss with bcs and ff with
 wcs resistors, each at -40, 27 and 125 C, at VDD = 1.05 V (the trip), with ideal sinks on the other two bias outputs.
-Judges against the plan's pass line (Architecture, Budgets: VREF within -8 % and +10.8 % of its tt
-value; the earlier line was -9 % and +11.5 %) and the ZTC budget at the comparator input (VREF(T) -
-VREF(27 C) within +-4 mV). Needs ngspice and $PDK_ROOT; each run has the kit's start-up file and one thread.
+Judges against the project's pass line: VREF within -8 % and +10.8 % of its tt value (the trim's
+reach less three sigmas of mismatch) and VREF(T) - VREF(27 C) within +-4 mV (the ZTC budget at
+the comparator input). Needs ngspice and $PDK_ROOT; each run has the kit's start-up file and one thread.
 """
 import os
 import re

@@ -23,93 +23,122 @@ assurebor is a brown-out and power-on reset supervisor for a 1.2 V PMIC core rai
 
 ## Results
 
-All figures below come from schematic netlists (no layout is drawn yet) in the sign-off run
-`signoff run signoff/assurebor.toml` of 2026-12-22 on a clean clone (1019 s wall on 8 cores),
-unless a cell names another run. Corners: tt 1.2 V 27 C; slow ss, wcs, 1.14 V, -40 C; fast ff,
-bcs, 1.32 V, 125 C. The trim search picked code 16 at tt, 3 at slow and 31 at fast. Only
-SIGNOFF PASS is signed off; this run ended SIGNOFF OPEN, with the open rows in signoff/pending.
+Figures come from the sign-off run `signoff run signoff/assurebor.toml` of 2026-12-23 on main
+before the final CI run (42 min wall and 269 CPU-minutes on 8 cores shared with other jobs),
+with bor_bias, bor_reference and bor_comparator simulated from their extracted layouts (wiring
+capacitance) and bor_divider, bor_holder and bor_output from schematics, unless a cell names
+another run. Corners: tt 1.2 V 27 C; slow ss, wcs, 1.14 V, -40 C; fast ff, bcs, 1.32 V, 125 C.
+The trim search picked code 16 at tt, 7 at slow and 25 at fast. Only SIGNOFF PASS is signed off;
+this configuration ends SIGNOFF OPEN at best while the rows in signoff/pending stay open.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| threshold_trimmed (-40 / 27 / 125 C) | 1.025 to 1.075 V | 1.0528 / 1.0523 / 1.0369 V | 1.0509 / 1.0498 / 1.0314 V | 1.0520 / 1.0461 / 1.0324 V | met on schematics; the extracted core is pending (R15) |
-| threshold_trimmed_stretch | 1.035 to 1.065 V | 1.0369 V worst | 1.0314 V at 125 C | 1.0324 V at 125 C | missed at slow and fast, 125 C (stretch) |
-| threshold_sigma | sigma at most 12 mV | 18.0 mV (30 samples, code 16, mean 1.0536 V) | | | pending |
-| trim_lowest | at most 0.930 V | 0.9256 V | | | met |
-| trim_highest | at least 1.170 V | 1.1711 V | | | met |
-| trim_step | at most 8 mV | 7.95 mV | | | met |
-| hysteresis | 20 to 60 mV | 38.4 mV | 31.7 mV | 37.8 mV | met on schematics; extracted pending (R15) |
-| lv_release | at least 0.98 V | | 1.0473 V lowest of 30 samples (1.0473 to 1.1171) | | met |
-| lv_hold | at most 0.1 | | 0 in all 30 samples | | met |
-| detection_delay | at most 3 us | 1.38 us | 1.98 us | 0.85 us | met |
-| quiescent | at most 8 uA (stretch 4) | 3.06 uA | | | met, stretch met |
+| threshold_trimmed (-40 / 27 / 125 C) | 1.025 to 1.075 V | 1.0505 / 1.0539 / 1.0497 V | 1.0407 / 1.0475 / 1.0342 V | 1.0483 / 1.0482 / 1.0618 V | met, core extracted |
+| threshold_trimmed_stretch | 1.035 to 1.065 V | met | 1.0342 V at 125 C | met | missed at slow, 125 C |
+| threshold_sigma | sigma at most 12 mV | 9.84 mV (30 samples, code 16) | | | met |
+| trim_lowest / trim_highest / trim_step | 0.930 / 1.170 V / 8 mV | 0.92887 V / 1.17098 V / 7.85 mV | | | met |
+| hysteresis | 20 to 60 mV | 34.9 mV | 30.9 mV | 38.8 mV | met, core extracted |
+| lv_release / lv_hold | 0.98 V / 0.1 | | 1.0588 V lowest of 30 / 0 | | met |
+| detection_delay | at most 3 us | 2.35 us | not measured (time step); about 3.1 us in power_cycle | 1.72 us | open |
+| quiescent | at most 8 uA (stretch 4) | 3.27 uA | | | met, stretch met |
 | function_typical | 0 errors | 0 | | | met |
-| function_corners | 0 errors | 0 | 0 | 0 (see note) | met |
-| bias_startup | at most 20 us | 0.66 us | 0.64 us | 0.84 us | met |
-| model_agreement | at most 5 mV | | | | pending: the model is later work |
+| function_corners | 0 errors | 0 | 1 (the dip's delay) | 0 | open |
+| bias_startup | at most 20 us | 9.34 us | 10.32 us | 10.74 us | met |
+| model_agreement | at most 5 mV | | | | not built |
 
-Note on function_corners at fast: in that run the judge refused the waveform because ngspice
-printed one time twice; the judge was fixed (design notes) and the same waveform judged again
-gives 0 errors. The CI run repeats it.
+Project rows (signoff/assurebor.toml):
 
-Other figures: with EN low the supervisor draws 23.8 nA at tt (iq bench, sim of 2026-12-22);
-the planted fault tests/faults/no_startup_injector.patch (the start-up injector removed) is
-caught by bias_startup. A threshold run (benches/threshold.sp) takes 5.8 to 6.1 s of CPU on one
-thread at tt (ngspice timed directly on the deck at code 16), over the 5 s budget; about 1.1 s
-of it loads the models. Whole-circuit transients sometimes need smaller time steps (design
-notes), which the sign-off run's logs print as retries.
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| vref_supply, largest dVREF/dVDD over 0.9 to 1.32 V | at most 0.03 V/V | 0.0080 | 0.0142 | 0.0109 | met |
+| bias_loop_sigma | at most 3.1 nA (1.2 %) | 7.86 nA (30 samples) | | | missed, three attempts |
+| bias_vref_sigma (stretch) | at most 10 mV | 3.61 mV | | | met |
+| bias_offleak | at most 1 nA | | | 0.114 nA | met |
+| trimmed_mc, each sample trimmed on its own models | 1.025 to 1.075 V | | 1.0329 to 1.0686 V over slow and fast, 53 of 60 samples | | open: 7 samples stop in the operating point |
+| default_code_rise, code 8 | at most 1.097 V | | 1.0805 V | | met |
+
+The drawn blocks' own configurations, each `signoff run signoff/CELL.toml` of 2026-12-23, end
+SIGNOFF PASS (zero DRC errors, LVS match, extracted capacitance):
+
+| Block | Row | tt | slow | fast | Area, wiring | CPU (user) |
+|---|---|---|---|---|---|---|
+| bor_comparator | offset within +-5 mV | 0.627 mV | 0.460 mV | 1.089 mV | 2645 um2, 221 fF | 24 s |
+| bor_reference | VREF at 250 nA at least 350 mV | 413.2 mV | 454.5 mV | 368.5 mV | 431 um2, 51 fF | 12 s |
+| bor_bias | loop current 190 to 320 nA | 253.3 nA | 207.9 nA | 294.9 nA | 9453 um2, 712 fF | 14 s |
+
+The planted faults are caught: tests/faults/no_startup_injector.patch (the start-up injector
+removed from schematic and layout) by bias_startup, and tests/faults/comparator_centroid_swap.patch
+(the cross-quad's lower drains swapped) by LVS.
+
+The power-up default code, the code that the TRIM pins should carry before the trim is loaded,
+is 8 (TRIM4..0 = 01000): its rising threshold at slow is 1.0805 V, which with three sigmas of
+the untrimmed mismatch (3 x 9.84 mV) stays under the slow rail of 1.14 V.
+
+![bor_comparator layout](doc/bor_comparator_layout.png)
+![bor_reference layout](doc/bor_reference_layout.png)
+![bor_bias layout](doc/bor_bias_layout.png)
+
+Layouts drawn from build/gds by scripts/plot_layout.py.
 
 ![VDD, HOLD_N and RESET_N over the supervisor bench at tt](doc/supervisor_tt.png)
 
-The supervisor bench at tt, its four runs placed end to end (1 ms ramp up; 1 ms ramp down;
-1 us ramps and the 0.9 V dip; EN toggled at 0.9 V and at 1.2 V), from the sign-off run above,
-schematic netlists, plotted by scripts/plot_supervisor.py.
+The supervisor bench at tt from the first cut's sign-off run of 2026-12-22 (schematic netlists,
+scripts/plot_supervisor.py); not yet redrawn for the present core.
 
-## Error budget at tt
+## Error budget
 
-Measured on schematics at tt. G is the divider's ratio VDD / VTAP at code 16; s is VREF's rise
-with VDD, which the plan did not budget: the trip satisfies VTAP = VREF(VDD), so every error at
-the comparator input reaches the threshold multiplied by G / (1 - G * s).
+G is the divider's ratio VDD / VTAP at the trimmed code and s is VREF's rise with VDD: the trip
+satisfies VTAP = VREF(VDD), so an error at the comparator input reaches the threshold multiplied
+by G / (1 - G * s).
 
-| Term | At the comparator input | At the threshold | Run |
+| Term | tt | slow | fast | Run |
+|---|---|---|---|---|
+| VREF at the trip, 1.05 V | 413.8 mV | 437.6 mV | 391.4 mV | vref_supply (extracted) |
+| G | 2.54 | 2.40 | 2.68 | 1.05 V / VREF |
+| s | 0.0080 V/V | 0.0142 V/V | 0.0109 V/V | vref_supply |
+| magnification G / (1 - G s) | 2.59 | 2.48 | 2.76 | |
+| ZTC drift of VREF, -40 / 125 C from 27 C | -1.1 / -1.8 mV | -2.4 / -5.8 mV | +0.1 / +4.9 mV | make crossings (schematic) |
+| Trimmed threshold drift, all terms, -40 / 125 C | -3.4 / -4.2 mV | -6.8 / -13.2 mV | 0.0 / +13.6 mV | trimmed |
+| Trim quantisation, half a step | +-3.9 mV | | | trim_sweep |
+| Ramp-rate error | 0 (DC sweeps) | | | benches/threshold.sp |
+
+Untrimmed threshold sigma at tt, split by block from block Monte Carlo runs (30 samples each at
+tt; the runs draw different samples, so the split is approximate):
+
+| Block | Sigma at its output | At the threshold (x 2.59) | Run |
 |---|---|---|---|
-| VREF, 1.2 V, 27 C | 581.2 mV | | make crossings |
-| VREF at the trip (VDD 1.052 V) | 554.5 mV | | trim_sweep fit, design notes |
-| G | | 1.90 | divider lengths, code 16 |
-| s, VREF against VDD | 0.22 V/V | magnification 1.70 | threshold runs, design notes |
-| VREF drift, -40 to 125 C, from 27 C | -2.8 / -2.1 mV | about -9 / -7 mV | make crossings |
-| Trimmed threshold drift, all terms | | +0.5 / -15.4 mV | trimmed, tt |
-| Comparator offset | 0.62 mV (one nominal run), sigma 1.07 mV (30-sample block run of the first cut) | sigma about 3.4 mV | bor_comparator_ramp (block bench) |
-| Comparator offset drift | within +-0.6 mV | about +-1.9 mV | bor_comparator_ramp (block bench, first cut) |
-| Divider tap leakage, ff, 125 C, code 31 | +0.73 mV | about +2.4 mV | bor_divider_dc (block bench) |
-| Trim quantisation, half a step | | +-3.98 mV | trim_sweep |
-| Ramp-rate error | | 0 (DC sweeps) | benches/threshold.sp |
-| Untrimmed mismatch, all terms | about 5.6 mV sigma | 18.0 mV sigma | untrimmed |
-
-Detection delay on the dip at tt, 1.38 us in all (dip bench): comparator 0.22 us (large
-overdrive, bor_comparator_step block bench), deglitch, Schmitt trigger and driver 0.98 us
-(output_delay block bench, assert); the remaining 0.18 us of the whole-circuit figure is not
-split further. The block-bench figures come
-from `signoff sim signoff/assurebor.toml BENCH --corner tt` runs of 2026-12-22.
+| Bias and reference leg | VREF 3.61 mV | 9.35 mV | bias_mc, extracted |
+| Comparator | offset 0.83 mV | 2.14 mV | `signoff sim signoff/bor_comparator.toml bor_comparator_offset --corner tt --samples 30`, extracted |
+| Divider and the rest, by difference | | 2.2 mV | |
+| Whole supervisor | | 9.84 mV | untrimmed |
 
 ## Use
 
-The tools come from the machine: ngspice, xschem, Python 3 with pytest (and numpy), the IHP
-SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command, which the project
-needs. Only the verdict SIGNOFF PASS of `signoff run` is signed off; SIGNOFF OPEN means that rows
-are still pending.
+The tools come from the machine: ngspice, xschem, Magic, Python 3 with pytest, numpy and the
+klayout module, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off
+command, which the project needs. Only the verdict SIGNOFF PASS of `signoff run` is signed off;
+SIGNOFF OPEN means that rows are still pending.
 
-Set up and run the main job, from a fresh machine (builds the netlists and runs the supervisor
-bench at tt):
+Set up and run the main job, from a fresh machine (builds the netlists and layouts and runs the
+supervisor bench at tt):
 
-    python3 -m pip install pytest numpy && make && signoff sim signoff/assurebor.toml supervisor --corner tt
+    python3 -m pip install pytest numpy klayout && make && make layout && signoff sim signoff/assurebor.toml supervisor --corner tt
 
 Run the tests, as CI does:
 
     make test
 
-`make test` runs the unit tests and then `signoff run signoff/assurebor.toml`. The locked rows in
+`make test` runs the unit tests, then `signoff run` on every configuration in signoff/
+(assurebor, bor_bias, bor_comparator, bor_reference), each with its CPU time. The locked rows in
 signoff/assurebor.limits.toml are a copy of the lock and are never edited here. `make crossings`
-prints the multiplier table of the design notes.
+prints the multiplier table of the design notes; `signoff sim benches/crossings/blocks.toml BENCH
+--corner C` runs a block bench at the crossings outside the sign-off.
+
+Whole-circuit transients in ngspice-45 with the SG13G2 models can stop with "Timestep too small"
+at a regenerative flip (RESET_N, HOLD_N or the comparator's output). The cause is the simulator's
+retry from a failed iterate, not the netlist (design notes). The benches rerun the deck from the
+start at smaller largest steps and print each retry; an integrator who meets the stop should do
+the same.
 
 ## Trim
 
@@ -122,7 +151,9 @@ simulator. Every command bench repeats the search; nothing is cached.
 
 ## Documents
 
-- doc/design_notes.rst: the multiplier decision (crossings table), each design failure met so
-  far with its cause and fix, and the threshold_sigma attempt.
-- doc/design_review.rst: the project's answer to review findings R1 to R18 and issue 4's cases.
-- Layout, the real-number model and the datasheet are later work (signoff/pending).
+- doc/design_notes.rst: the multiplier decision and crossings, the bias and its mismatch
+  attempts, the divider tuning, the drawn blocks, each design failure with its cause and fix, and
+  the threshold_sigma attempts.
+- doc/design_review.rst: one row per review finding with its fix, run and measured figure.
+- The real-number model, the second planted circuit fault and the datasheet are not built yet
+  (signoff/pending).
