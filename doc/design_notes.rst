@@ -322,8 +322,9 @@ not help. Cause: several nodes of the supervisor carry only pA at ss, -40 C, so 
 nearly singular there. Fix: ``rshunt=1e12`` (1 pA at 1 V from every node to ground) in
 benches/threshold.sp. A first try with 1e15 ohm cured the nominal slow deck but left seven of the
 60 trimmed Monte Carlo samples stopping; four of those rerun with 1e12 ohm pass. The shunt moves
-a threshold by about 0.04 mV. Still open: one fast sample whose first point at 1.32 V lands in
-the reset state (signoff/pending, trimmed_mc).
+a threshold by about 0.04 mV. Still open: in the clean-clone CI run with 1e12 ohm, 7 of the 60
+samples (five fast, two slow, others than before) still stop in the DC sweeps, on a too small
+step or with the first point at 1.32 V in the reset state (signoff/pending, trimmed_mc).
 
 Drawn blocks
 ------------

@@ -31,6 +31,11 @@ another run. Corners: tt 1.2 V 27 C; slow ss, wcs, 1.14 V, -40 C; fast ff, bcs, 
 The trim search picked code 16 at tt, 7 at slow and 25 at fast. Only SIGNOFF PASS is signed off;
 this configuration ends SIGNOFF OPEN at best while the rows in signoff/pending stay open.
 
+CPU time of each configuration in the clean-clone CI run (`bash .ci/run`, 8 cores, 33 min in
+all, SIGNOFF OPEN for assurebor and SIGNOFF PASS for the three drawn blocks): assurebor 15183 s
+user, 1955 s wall; bor_bias 14 s; bor_comparator 24 s; bor_reference 13 s. That run repeated
+the figures below except the dip at tt, 2.39 us.
+
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | threshold_trimmed (-40 / 27 / 125 C) | 1.025 to 1.075 V | 1.0505 / 1.0539 / 1.0497 V | 1.0407 / 1.0475 / 1.0342 V | 1.0483 / 1.0482 / 1.0618 V | met, core extracted |
@@ -54,7 +59,7 @@ Project rows (signoff/assurebor.toml):
 | bias_loop_sigma | at most 3.1 nA (1.2 %) | 7.86 nA (30 samples) | | | missed, three attempts |
 | bias_vref_sigma (stretch) | at most 10 mV | 3.61 mV | | | met |
 | bias_offleak | at most 1 nA | | | 0.114 nA | met |
-| trimmed_mc, each sample trimmed on its own models | 1.025 to 1.075 V | | 1.0329 to 1.0686 V over slow and fast, 53 of 60 samples | | open: 7 samples stop in the operating point |
+| trimmed_mc, each sample trimmed on its own models | 1.025 to 1.075 V | | 1.0319 to 1.0686 V over slow and fast, 53 of 60 samples (clean-clone CI run) | | open: 7 samples stop in the threshold deck's DC sweeps |
 | default_code_rise, code 8 | at most 1.097 V | | 1.0805 V | | met |
 
 The drawn blocks' own configurations, each `signoff run signoff/CELL.toml` of 2026-12-23, end
