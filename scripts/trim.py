@@ -167,7 +167,8 @@ def simulate(template, header, netlist, code, folder, stem):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         deck.with_suffix(".log").write_text(log)
-        if "Timestep too small" in log and attempt < len(RETRY_SCALES):
+        # a DC deck has no step to shrink, so its stop is a plain failure
+        if "Timestep too small" in log and attempt < len(RETRY_SCALES) and TRAN.search(text):
             print(f"* code {code}: ngspice stopped on a too small time step; run again with "
                   f"{RETRY_SCALES[attempt]:g} of the largest step")
             continue
@@ -255,21 +256,17 @@ def main(argv):
         for one, volts in seen.items():
             print(f"* code {one:2d}: {volts:.5f} V at 27 C, {models}")
 
-    runs = [(corner_header, "")] if temps is None else \
-        [(header_at(corner_header, temp), f"_{temp}c".replace("-", "m")) for temp in temps]
-    for header, suffix in runs:
-        if suffix:
-            print(f"* at {header_temp(header)} C")
+    runs = [(None, corner_header, "")] if temps is None else \
+        [(temp, header_at(corner_header, temp), f"_{temp}c".replace("-", "m")) for temp in temps]
+    for temp, header, suffix in runs:
+        if temp is not None:
+            print(f"* at {temp} C")
         for stem, text, names in benches:
             log = simulate(text, header, netlist, code, folder, stem + suffix)
             for name in names:
                 print(f"{name} = {parse_value(log, name):.6g}")
     print(f"code = {code}")
     return 0
-
-
-def header_temp(header):
-    return re.search(r"(?m)^\.temp\s+(\S+)", header).group(1)
 
 
 if __name__ == "__main__":

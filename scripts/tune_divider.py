@@ -90,22 +90,23 @@ def tune(table, lengths, lowest, step, hysteresis=None):
     The trip satisfies VDD * k(code) = F(VDD), where F is VREF plus the offset, both depending on
     VDD. F is sampled at the measured thresholds and fitted by a quadratic.
     """
-    ratio = below(lengths) / total(lengths)
+    whole = total(lengths)
+    ratio = below(lengths) / whole
     volts = np.array([table[code] for code in range(CODES)])
     if not np.all(np.diff(volts) > 0):
         raise TuneError("the measured thresholds do not rise with the code")
     fit = np.polyfit(volts, volts * ratio, 2)
     target = lowest + step * np.arange(CODES)
-    wanted = total(lengths) * np.polyval(fit, target) / target
+    wanted = whole * np.polyval(fit, target) / target
     tuned = dict(lengths)
     if hysteresis is not None:
         # fall / rise = k / k_reset, k_reset = (below - RH) / (total - RH)
-        share, whole = hysteresis / target[16], total(lengths)
+        share = hysteresis / target[16]
         tuned["RH"] = length_for(share * whole * wanted[16] / ((1 + share) * whole - wanted[16]))
     for i in range(CODES - 1):
         tuned[f"RS{i}"] = length_for(wanted[i] - wanted[i + 1])
     bottom = (wanted[-1] - ohms(tuned["RH"])) / 10
-    top = (total(lengths) - wanted[0]) / 8
+    top = (whole - wanted[0]) / 8
     for i in range(10):
         tuned[f"RB{i}"] = length_for(bottom)
     for i in range(8):

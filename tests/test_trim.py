@@ -193,3 +193,34 @@ def test_parse_number_suffixes_and_garbage():
 def test_empty_figures_line_declares_nothing():
     assert trim.declared_figures("title\n* figures:\n@HEADER@\n") == []
     assert trim.declared_figures("title\n* figures: fall_v rise_v\n") == ["fall_v", "rise_v"]
+
+
+# RETRY
+
+class _Stopped:
+    returncode = 1
+    stdout = "doAnalyses: Timestep too small\n"
+    stderr = ""
+
+
+def _count_runs(monkeypatch):
+    calls = []
+    monkeypatch.setattr(trim.subprocess, "run", lambda *args, **kwargs: calls.append(args) or _Stopped())
+    return calls
+
+
+def test_dc_deck_stop_is_not_retried(monkeypatch, tmp_path):
+    calls = _count_runs(monkeypatch)
+    with pytest.raises(trim.TrimError, match="ngspice failed on code 3"):
+        trim.simulate("@HEADER@\n.include @NETLIST@\n@TRIM@\n.dc vx 0 1 10m\n", "* h", "n.spice", 3,
+                      tmp_path, "threshold")
+    assert len(calls) == 1
+
+
+def test_transient_stop_is_retried_then_fails(monkeypatch, tmp_path):
+    calls = _count_runs(monkeypatch)
+    with pytest.raises(trim.TrimError, match="ngspice failed on code 3"):
+        trim.simulate("@HEADER@\n.include @NETLIST@\n@TRIM@\n.tran 0.1u 10u\n", "* h", "n.spice", 3,
+                      tmp_path, "dip")
+    assert len(calls) == 1 + len(trim.RETRY_SCALES)
+    assert ".tran 1.25e-08 10u" in (tmp_path / "dip_03.sp").read_text()  # the last, 0.125 of 0.1 us
