@@ -201,7 +201,7 @@ width. The K side (sixteen 4u/8u units against two on the 1 side) is cascoded by
 whose gate comes from a diode MKD (2u/4u) stacked on the unit leg, so M1 and M2 see nearly equal
 drain voltages whatever the supply. The loop current is 253 nA at tt, 1.2 V; bias and leg draw
 1.10 uA. Our pass lines: s = dVREF/dVDD at most 0.03 V/V from 0.9 to 1.32 V at tt, slow and fast;
-loop current sigma at most 1.2 % (3.1 nA); off-device leakage into the loop under 1 nA at fast
+loop current sigma at most 1.2 % (3.0 nA of 253 nA); off-device leakage into the loop under 1 nA at fast
 (10 nA there would move VREF by about 9 mV).
 
 - We first sized the pair as 2 x 8u/4u (W/L 4). At ff, 125 C vn fell to 45 mV, M1 left saturation

@@ -139,7 +139,7 @@ C {lab_pin.sym} 20 1070 0 0 {name=l_MT_D sig_type=std_logic lab=vr}
 C {lab_pin.sym} -20 1100 0 1 {name=l_MT_G sig_type=std_logic lab=vg}
 C {lab_pin.sym} 20 1130 0 0 {name=l_MT_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1100 0 0 {name=l_MT_B sig_type=std_logic lab=VSS}
-T {triode, sets the loop current; L for 257 nA} 60 1140 0 0 0.2 0.2 {}
+T {triode, sets the loop current; L for 253 nA} 60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=MB w=1u l=100u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 0 {name=l_MB_D sig_type=std_logic lab=vg}
 C {lab_pin.sym} 280 1100 0 1 {name=l_MB_G sig_type=std_logic lab=vg}

@@ -56,7 +56,7 @@ Project rows (signoff/assurebor.toml):
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | vref_supply, largest dVREF/dVDD over 0.9 to 1.32 V | at most 0.03 V/V | 0.0080 | 0.0142 | 0.0109 | met |
-| bias_loop_sigma | at most 3.1 nA (1.2 %) | 7.86 nA (30 samples) | | | missed, three attempts |
+| bias_loop_sigma | at most 3.0 nA (1.2 %) | 7.86 nA (30 samples) | | | missed, three attempts |
 | bias_vref_sigma (stretch) | at most 10 mV | 3.61 mV | | | met |
 | bias_offleak | at most 1 nA | | | 0.114 nA | met |
 | trimmed_mc, each sample trimmed on its own models | 1.025 to 1.075 V | | 1.0319 to 1.0686 V over slow and fast, 53 of 60 samples (clean-clone CI run) | | open: 7 samples stop in the threshold deck's DC sweeps |
