@@ -19,6 +19,10 @@ threshold: falling and rising thresholds of the whole supervisor at one trim cod
 * A 1e12 ohm shunt on every node (1 pA at 1 V) lets the operating point converge at ss, -40 C,
 * where several nodes carry only pA; it moves a threshold by about 0.04 mV.
 .options method=gear reltol=1e-4 rshunt=1e12
+* The holder's timer is open in DC, so an operating point found from scratch can hold HOLD_N
+* low at 1.32 V (seven trimmed Monte Carlo samples stopped so). HOLD_N high is the state after
+* power-up; the node set only starts Newton there, and the released check below still judges.
+.nodeset v(xdut.hold_n)=1.32
 
 * SUPPLY AND PINS
 * EN and each TRIM pin are tied to VDD or VSS through 1 kohm; an open side is 1 Tohm.
