@@ -6,7 +6,7 @@ CELLS    := $(notdir $(wildcard cells/*))
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists layout test unit signoff crossings clean
+.PHONY: all netlists layout test unit signoff crossings curves datasheet clean
 .SECONDEXPANSION:
 
 all: netlists
@@ -62,6 +62,19 @@ signoff: netlists layout
 	done; exit $$status
 
 test: unit signoff
+
+# DATASHEET
+# From a finished sign-off run (RUN) whose name the datasheet prints (RUN_NAME, required);
+# curves simulates its PNGs on that run's netlists, datasheet writes doc/datasheet.rst.
+RUN ?= build/signoff/assurebor
+
+curves:
+	$(PYTHON) scripts/curves.py $(RUN) doc/curves
+
+datasheet:
+	test -n "$(RUN_NAME)" || { echo "make datasheet RUN_NAME='...' names the sign-off run"; exit 1; }
+	$(MAKE) curves
+	$(PYTHON) scripts/datasheet.py $(RUN) "$(RUN_NAME)" doc/datasheet.rst
 
 clean:
 	rm -rf build
