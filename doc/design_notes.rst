@@ -330,8 +330,9 @@ The seven were then read one by one (their decks rerun by hand with ngspice in a
 In the one that stopped with RESET_N low at 1.32 V, HOLD_N sat at 2 uV at the first point while
 VREF, VTAP and OUT were where they belong: the holder's timer capacitor is open in DC, so an
 operating point found from scratch may settle on the holder's held state. The others stopped
-later in a sweep, each after gmin and source stepping had failed on a first point and ngspice had
-fallen back on a transient operating point. Fix: ``.nodeset v(xdut.hold_n)=1.32`` in
+later, in a sweep that began in the wrong state or with "Timestep too small ... trouble with node
+en" inside a DC sweep; where their logs show it, gmin and source stepping had failed on a sweep's
+first point and ngspice had fallen back on a transient operating point. Fix: ``.nodeset v(xdut.hold_n)=1.32`` in
 benches/threshold.sp, the state after power-up. A node set only starts Newton there; the deck's
 check that RESET_N is released at 1.32 V stays. Five of the seven failing decks rerun with it gave
 thresholds (fast samples 7, 23, 25, 30 and slow sample 16 at -40 C); the nominal tt trim is
