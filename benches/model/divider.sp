@@ -1,0 +1,42 @@
+model divider: VTAP / VDD of bor_divider at each code, HYS low and high
+* figures: ratio_low_c0 ... ratio_high_c31 (echoed)
+* Supply at 1.05 V; EN and the TRIM pins through 1 kohm from the supply, as in the threshold
+* deck; VTAP loaded by the comparator's input device with its source near the tail's level.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+VDD vdd 0 1.05
+REN vdd en 1k
+VHYS hysp 0 0
+RHYS hysp hys 1k
+VCODE code 0 0
+BT0 t0p 0 V = V(vdd) * (floor((V(code)+0.5)/1) - 2*floor((V(code)+0.5)/2))
+BT1 t1p 0 V = V(vdd) * (floor((V(code)+0.5)/2) - 2*floor((V(code)+0.5)/4))
+BT2 t2p 0 V = V(vdd) * (floor((V(code)+0.5)/4) - 2*floor((V(code)+0.5)/8))
+BT3 t3p 0 V = V(vdd) * (floor((V(code)+0.5)/8) - 2*floor((V(code)+0.5)/16))
+BT4 t4p 0 V = V(vdd) * (floor((V(code)+0.5)/16) - 2*floor((V(code)+0.5)/32))
+RT0 t0p trim0 1k
+RT1 t1p trim1 1k
+RT2 t2p trim2 1k
+RT3 t3p trim3 1k
+RT4 t4p trim4 1k
+XDIV vdd 0 en trim4 trim3 trim2 trim1 trim0 hys vtap bor_divider
+VTAIL tail 0 0.25
+XLOAD tail vtap tail 0 sg13_lv_nmos w=8u l=4u ng=1 m=1
+
+.control
+set noaskquit
+dc vcode 0 31 1
+let low = v(vtap) / v(vdd)
+alter @vhys[dc] = 1.05
+dc vcode 0 31 1
+let high = v(vtap) / v(vdd)
+let low = dc1.low
+let n = 0
+while n < 32
+  let one = low[n] * 1e6
+  let two = high[n] * 1e6
+  echo "ratio_low_ppm_c$&n = $&one"
+  echo "ratio_high_ppm_c$&n = $&two"
+  let n = n + 1
+end
+.endc
+.end
