@@ -6,7 +6,7 @@ CELLS    := $(notdir $(wildcard cells/*))
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists layout test unit signoff crossings clean
+.PHONY: all netlists layout test unit model-test signoff crossings clean
 .SECONDEXPANSION:
 
 all: netlists
@@ -49,8 +49,17 @@ build/gds/%.gds: layout/%.tcl
 crossings: netlists build/netlist/bor_bias_rppd.spice
 	$(PYTHON) benches/crossings/crossings.py build/netlist bor_bias bor_bias_rppd
 
-unit:
+unit: model-test
 	$(PYTHON) -m pytest -q tests
+
+# MODEL
+# Self-checking testbench of the real-number model in Icarus; a missing iverilog fails.
+model-test:
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || \
+	    { echo "model-test needs Icarus Verilog (iverilog, vvp)"; exit 1; }
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/tb_assurebor model/assurebor.sv tests/model/tb_assurebor.sv
+	vvp -n build/model/tb_assurebor
 
 # every configuration in signoff/, each with its CPU time (user and sys include ngspice and Magic)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
