@@ -28,7 +28,7 @@ BLOCKS = [
     ("benches/bor_comparator/bor_comparator_step.sp", ["delay_fall_us", "delay_rise_us"]),
     ("benches/model/output.sp",
      ["deglitch_fall_us", "deglitch_rise_us", "driver_fall_ns", "driver_rise_ns", "en_assert_ns"]),
-    ("benches/bor_holder/holder_ramp.sp", ["hold_rise_v", "sv_fall_v"]),
+    ("benches/model/holder.sp", ["hold_rise_v", "sv_fall_v"]),
     ("benches/bor_holder/holder_timer.sp", ["timer_us", "timer_en_us"]),
 ]
 
@@ -128,8 +128,8 @@ def model_parameters(figures):
         "DRIVER_FALL_NS": figures["driver_fall_ns"],
         "DRIVER_RISE_NS": figures["driver_rise_ns"],
         "HOLD_RISE_V": figures["hold_rise_v"],
-        # HOLD_N follows the supply down once the supply-valid decision drops, so its own
-        # falling crossing carries no level; the decision's switching point stands for it.
+        # HOLD_N follows the supply down once the supply-valid decision drops, so the
+        # decision's switching point stands for its fall
         "HOLD_FALL_V": figures["sv_fall_v"],
         "TIMER_NS": figures["timer_us"] * 1e3,
         "TIMER_EN_NS": figures["timer_en_us"] * 1e3,
