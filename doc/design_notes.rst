@@ -412,3 +412,58 @@ fall delay went from 0.22 us in the first cut to 0.80 us at tt with the present 
 0.58 to 0.41 V with the new bias, so the pair's common mode and the tail's VDS at the dip fell too
 (244 mV instead of 344 mV at tt, 190 mV at ss, -40 C); we have not yet resized the comparator for
 the lower VREF. Open, listed under detection_delay and function_corners.
+
+Real-number model
+-----------------
+
+model/assurebor.sv models the supervisor in SystemVerilog with real VDD and VSS and the top
+cell's pins. The falling threshold solves VDD * ratio_low(code) = VREF0 + s * (VDD - VDD0) +
+offset_fall with VDD0 = 1.050 V; the rising one uses ratio_high(code), the divider's ratio while
+HYS is set (RESET_N low). The detection delay is the comparator's delay, then the RC deglitch
+with the Schmitt, then the driver, each an inertial delay with its own rise and fall. The holder
+has its DC switching points and a start-up timer that restarts on every rise of the supply-valid
+decision or of EN. RESET_N starts low, is never X or Z (an unknown EN or TRIM bit reads as low)
+and is held low below the holder's switching point. The parameters are module parameters plus a
+divider table file; their defaults are placeholders that the model bench always overrides.
+
+The command bench ``model`` (scripts/model_bench.py) runs the trim search and the threshold deck
+at the corner's code, then the block decks at the same corner: benches/model/reference.sp (VREF
+at 1.05 V, s from 1.04 and 1.06 V), benches/model/divider.sp (VTAP / VDD at the 32 codes, HYS low
+and high, at 1.05 V), benches/model/comparator.sp (DC offset at 1.05 V, VTAP swept down and up in
+0.05 mV steps), bor_comparator_step (delay), benches/model/output.sp (OUT to good, good to
+RESET_N, EN to RESET_N), benches/model/holder.sp (DC switching points) and holder_timer. Last, it
+sweeps the model in Icarus in 0.01 mV steps held for 20 us each, from 1.32 V down to 0.85 V and
+back. It fails on any missing, garbled, duplicated-but-different or out-of-range figure and on
+any failed run. Our pass line is the specification's: 5 mV on the falling threshold at each
+corner.
+
+First run, on the first cut's holder (``signoff sim signoff/assurebor.toml model --corner C``;
+bias, reference and comparator extracted, divider, holder and output stage schematic):
+
+==========  ====  ======================  ======================  ==============
+corner      code  transistors fall/rise   model fall/rise         fall error
+==========  ====  ======================  ======================  ==============
+tt          15    1.04608 / 1.08037 V     1.04602 / 1.08049 V     0.06 mV
+slow        7     1.04073 / 1.07160 V     1.04071 / 1.07144 V     0.02 mV
+fast        25    1.06188 / 1.10066 V     1.06200 / 1.10115 V     0.12 mV
+==========  ====  ======================  ======================  ==============
+
+- The holder's switching points first came from holder_ramp (a 27 ms transient). At fast its
+  falling ramp stopped on the too small time step (entry on the time step) and passed only at
+  0.125 of the step after 10 minutes, so the bench takes them from DC supply sweeps
+  (benches/model/holder.sp, 4 to 25 s).
+- On a slow ramp HOLD_N rises later than at DC, because the timer runs slowly at a low supply.
+  The model's timer is fixed at its full-supply value and does not follow this.
+- Two reused decks print a figure twice, from ``meas`` and from ``print``, at different
+  precision. The bench accepts copies that agree within 1e-5 and keeps the longer one.
+- Without ``as_printed = ["fall_error_mv"]`` on the bench, signoff read the 0.06 mV figure as one
+  printed without its unit prefix.
+
+The testbench tests/model/tb_assurebor.sv (``make model-test``, part of ``make unit``) runs the
+model at codes 0, 16 and 31 on its placeholder parameters, with expected thresholds from the
+model's own equation: 1 us and 1 ms power-up ramps, a 1 ms ramp down, the dip to 0.9 V, a dip to
+1.10 V (which must not trip at codes 0 and 16 and must trip at code 31, whose falling threshold
+is 1.171 V), and EN toggled at 0.9 V and at the rail. It fails on RESET_N unknown, high below the
+holder's switching point or more than 3 us below the falling threshold, a release under the
+rising threshold or before the timer, and a missed assertion or release. Three deliberate model
+bugs (hysteresis removed, an X output, a 3.9 us deglitch) each made it fail.
