@@ -1,7 +1,7 @@
 bor_holder: switching supply of HOLD_N on a slow ramp 0 -> {vdd} -> 0
-* 0.1 V/ms both ways, so that the 50 us timer adds at most about 5 mV to the rise.
+* 0.1 V/ms both ways, so that the timer adds at most about 10 mV to the rise.
 * Fed from the real bias; supply through 10 ohm; EN tied to VDD through 1 kohm.
-* sv_rise_v / sv_fall_v: the supply-valid decision alone (the discharge signal dis).
+* detector_rise_v / detector_fall_v: the supply-level detector alone (node invalid).
 .param trise={vdd*10m}
 Vsup sup 0 PWL(0 0 {trise} {vdd} {trise+0.2m} {vdd} {2*trise+0.2m} 0 27m 0)
 Rsup sup vdd 10
@@ -12,16 +12,18 @@ XMC ibc ibc 0 0 sg13_lv_nmos w=2u l=2u
 X3 vdd 0 en ibh hold_n bor_holder
 Cl hold_n 0 10f
 .options method=gear reltol=1e-4
+
+* A larger step stops on the detector's flip (ngspice retries from a failed iterate).
 .control
-save v(vdd) v(hold_n) v(x3.dis)
-tran 1u 27m
+save v(vdd) v(hold_n) v(x3.invalid)
+tran 0.1u 27m
 let hn = v(hold_n) - 0.5*v(vdd)
-let dv = v(x3.dis) - 0.5*v(vdd)
-meas tran hold_rise_v find v(vdd) when hn=0 rise=1
-meas tran hold_fall_v find v(vdd) when hn=0 fall=1
-print hold_rise_v hold_fall_v
-meas tran sv_rise_v find v(vdd) when dv=0 fall=1 td=10u
-meas tran sv_fall_v find v(vdd) when dv=0 rise=2 td=10u
-print sv_rise_v sv_fall_v
+let dv = v(x3.invalid) - 0.5*v(vdd)
+meas tran holder_rise_v find v(vdd) when hn=0 rise=1 td=100u
+meas tran holder_fall_v find v(vdd) when hn=0 fall=1 td=11.5m
+print holder_rise_v holder_fall_v
+meas tran detector_rise_v find v(vdd) when dv=0 fall=1 td=100u
+meas tran detector_fall_v find v(vdd) when dv=0 rise=1 td=12.5m
+print detector_rise_v detector_fall_v
 .endc
 .end

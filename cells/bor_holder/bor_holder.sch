@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bor_holder: supply-valid replica, start-up timer, HOLD_N} 0 -200 0 0 0.4 0.4 {}
+T {bor_holder: supply-level detector, replica, start-up timer, HOLD_N} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 80 -100 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 160 -100 0 0 {name=p3 lab=EN}
@@ -347,37 +347,37 @@ C {lab_pin.sym} 620 2380 0 0 {name=l_MXP1_D sig_type=std_logic lab=xa}
 C {lab_pin.sym} 580 2350 0 1 {name=l_MXP1_G sig_type=std_logic lab=c}
 C {lab_pin.sym} 620 2320 0 0 {name=l_MXP1_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 2350 0 0 {name=l_MXP1_B sig_type=std_logic lab=VDD}
-T {x = NOR(c, enb, kb), long: c moves slowly on slow ramps} 660 2390 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid), long: c moves slowly on slow ramps} 660 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2350 0 0 {name=MXP2 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2380 0 0 {name=l_MXP2_D sig_type=std_logic lab=xb}
 C {lab_pin.sym} 880 2350 0 1 {name=l_MXP2_G sig_type=std_logic lab=enb}
 C {lab_pin.sym} 920 2320 0 0 {name=l_MXP2_S sig_type=std_logic lab=xa}
 C {lab_pin.sym} 920 2350 0 0 {name=l_MXP2_B sig_type=std_logic lab=VDD}
-T {x = NOR(c, enb, kb)} 960 2390 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid)} 960 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2350 0 0 {name=MXP3 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2380 0 0 {name=l_MXP3_D sig_type=std_logic lab=x}
+C {lab_pin.sym} 1220 2380 0 0 {name=l_MXP3_D sig_type=std_logic lab=xc}
 C {lab_pin.sym} 1180 2350 0 1 {name=l_MXP3_G sig_type=std_logic lab=kb}
 C {lab_pin.sym} 1220 2320 0 0 {name=l_MXP3_S sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1220 2350 0 0 {name=l_MXP3_B sig_type=std_logic lab=VDD}
-T {x = NOR(c, enb, kb)} 1260 2390 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid)} 1260 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2350 0 0 {name=MXN1 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2320 0 0 {name=l_MXN1_D sig_type=std_logic lab=x}
 C {lab_pin.sym} 1480 2350 0 1 {name=l_MXN1_G sig_type=std_logic lab=c}
 C {lab_pin.sym} 1520 2380 0 0 {name=l_MXN1_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 2350 0 0 {name=l_MXN1_B sig_type=std_logic lab=VSS}
-T {x = NOR(c, enb, kb)} 1560 2390 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid)} 1560 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MXN2 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l_MXN2_D sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 2600 0 1 {name=l_MXN2_G sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 2630 0 0 {name=l_MXN2_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2600 0 0 {name=l_MXN2_B sig_type=std_logic lab=VSS}
-T {x = NOR(c, enb, kb)} 60 2640 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid)} 60 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2600 0 0 {name=MXN3 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2570 0 0 {name=l_MXN3_D sig_type=std_logic lab=x}
 C {lab_pin.sym} 280 2600 0 1 {name=l_MXN3_G sig_type=std_logic lab=kb}
 C {lab_pin.sym} 320 2630 0 0 {name=l_MXN3_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 2600 0 0 {name=l_MXN3_B sig_type=std_logic lab=VSS}
-T {x = NOR(c, enb, kb)} 360 2640 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid)} 360 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2600 0 0 {name=MIP w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2630 0 0 {name=l_MIP_D sig_type=std_logic lab=dis}
 C {lab_pin.sym} 580 2600 0 1 {name=l_MIP_G sig_type=std_logic lab=x}
@@ -414,3 +414,104 @@ C {lab_pin.sym} 280 2850 0 1 {name=l_MHN2_G sig_type=std_logic lab=d}
 C {lab_pin.sym} 320 2880 0 0 {name=l_MHN2_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 2850 0 0 {name=l_MHN2_B sig_type=std_logic lab=VSS}
 T {HOLD_N = NOR(dis, d)} 360 2890 0 0 0.2 0.2 {}
+T {SUPPLY-LEVEL DETECTOR} 0 3050 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MV8 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 0 {name=l_MV8_D sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 3200 0 1 {name=l_MV8_G sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 3230 0 0 {name=l_MV8_S sig_type=std_logic lab=dv7}
+C {lab_pin.sym} 20 3200 0 0 {name=l_MV8_B sig_type=std_logic lab=VSS}
+T {divider unit; dv3 = 0.26 VDD, dv5 = 0.51 VDD at every corner} 60 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3200 0 0 {name=MV7 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3170 0 0 {name=l_MV7_D sig_type=std_logic lab=dv7}
+C {lab_pin.sym} 280 3200 0 1 {name=l_MV7_G sig_type=std_logic lab=dv7}
+C {lab_pin.sym} 320 3230 0 0 {name=l_MV7_S sig_type=std_logic lab=dv6}
+C {lab_pin.sym} 320 3200 0 0 {name=l_MV7_B sig_type=std_logic lab=VSS}
+T {divider unit} 360 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3200 0 0 {name=MV6 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3170 0 0 {name=l_MV6_D sig_type=std_logic lab=dv6}
+C {lab_pin.sym} 580 3200 0 1 {name=l_MV6_G sig_type=std_logic lab=dv6}
+C {lab_pin.sym} 620 3230 0 0 {name=l_MV6_S sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 620 3200 0 0 {name=l_MV6_B sig_type=std_logic lab=VSS}
+T {divider unit} 660 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3200 0 0 {name=MV5 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3170 0 0 {name=l_MV5_D sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 880 3200 0 1 {name=l_MV5_G sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 920 3230 0 0 {name=l_MV5_S sig_type=std_logic lab=dv4}
+C {lab_pin.sym} 920 3200 0 0 {name=l_MV5_B sig_type=std_logic lab=VSS}
+T {divider unit} 960 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3200 0 0 {name=MV4 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3170 0 0 {name=l_MV4_D sig_type=std_logic lab=dv4}
+C {lab_pin.sym} 1180 3200 0 1 {name=l_MV4_G sig_type=std_logic lab=dv4}
+C {lab_pin.sym} 1220 3230 0 0 {name=l_MV4_S sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 1220 3200 0 0 {name=l_MV4_B sig_type=std_logic lab=VSS}
+T {divider unit} 1260 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3200 0 0 {name=MV3 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3170 0 0 {name=l_MV3_D sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 1480 3200 0 1 {name=l_MV3_G sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 1520 3230 0 0 {name=l_MV3_S sig_type=std_logic lab=dv2}
+C {lab_pin.sym} 1520 3200 0 0 {name=l_MV3_B sig_type=std_logic lab=VSS}
+T {divider unit} 1560 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3450 0 0 {name=MV2 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3420 0 0 {name=l_MV2_D sig_type=std_logic lab=dv2}
+C {lab_pin.sym} -20 3450 0 1 {name=l_MV2_G sig_type=std_logic lab=dv2}
+C {lab_pin.sym} 20 3480 0 0 {name=l_MV2_S sig_type=std_logic lab=dv1}
+C {lab_pin.sym} 20 3450 0 0 {name=l_MV2_B sig_type=std_logic lab=VSS}
+T {divider unit} 60 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3450 0 0 {name=MV1 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3420 0 0 {name=l_MV1_D sig_type=std_logic lab=dv1}
+C {lab_pin.sym} 280 3450 0 1 {name=l_MV1_G sig_type=std_logic lab=dv1}
+C {lab_pin.sym} 320 3480 0 0 {name=l_MV1_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 3450 0 0 {name=l_MV1_B sig_type=std_logic lab=VSS}
+T {divider unit} 360 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3450 0 0 {name=MVP w=0.15u l=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3480 0 0 {name=l_MVP_D sig_type=std_logic lab=valid}
+C {lab_pin.sym} 580 3450 0 1 {name=l_MVP_G sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 620 3420 0 0 {name=l_MVP_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 3450 0 0 {name=l_MVP_B sig_type=std_logic lab=VDD}
+T {valid pull-up, VSG = 0.49 VDD} 660 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3450 0 0 {name=MVN w=0.15u l=22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3420 0 0 {name=l_MVN_D sig_type=std_logic lab=valid}
+C {lab_pin.sym} 880 3450 0 1 {name=l_MVN_G sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 920 3480 0 0 {name=l_MVN_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 3450 0 0 {name=l_MVN_B sig_type=std_logic lab=VSS}
+T {valid pull-down, VGS = 0.26 VDD; the PMOS wins at a high supply} 960 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3450 0 0 {name=MVIP w=0.15u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3480 0 0 {name=l_MVIP_D sig_type=std_logic lab=invalid}
+C {lab_pin.sym} 1180 3450 0 1 {name=l_MVIP_G sig_type=std_logic lab=valid}
+C {lab_pin.sym} 1220 3420 0 0 {name=l_MVIP_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 3450 0 0 {name=l_MVIP_B sig_type=std_logic lab=VDD}
+T {invalid = not valid} 1260 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3450 0 0 {name=MVIN w=0.15u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3420 0 0 {name=l_MVIN_D sig_type=std_logic lab=invalid}
+C {lab_pin.sym} 1480 3450 0 1 {name=l_MVIN_G sig_type=std_logic lab=valid}
+C {lab_pin.sym} 1520 3480 0 0 {name=l_MVIN_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 3450 0 0 {name=l_MVIN_B sig_type=std_logic lab=VSS}
+T {invalid = not valid} 1560 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3700 0 0 {name=MXP4 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3730 0 0 {name=l_MXP4_D sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 3700 0 1 {name=l_MXP4_G sig_type=std_logic lab=invalid}
+C {lab_pin.sym} 20 3670 0 0 {name=l_MXP4_S sig_type=std_logic lab=xc}
+C {lab_pin.sym} 20 3700 0 0 {name=l_MXP4_B sig_type=std_logic lab=VDD}
+T {x = NOR(c, enb, kb, invalid)} 60 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3700 0 0 {name=MXN4 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3670 0 0 {name=l_MXN4_D sig_type=std_logic lab=x}
+C {lab_pin.sym} 280 3700 0 1 {name=l_MXN4_G sig_type=std_logic lab=invalid}
+C {lab_pin.sym} 320 3730 0 0 {name=l_MXN4_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 3700 0 0 {name=l_MXN4_B sig_type=std_logic lab=VSS}
+T {x = NOR(c, enb, kb, invalid)} 360 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 3700 0 0 {name=CVN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 3670 0 1 {name=l_CVN_P sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 600 3730 0 1 {name=l_CVN_M sig_type=std_logic lab=VSS}
+T {tap capacitors hold dv3 at 0.28 VDD where the divider carries only pA (ss, -40 C)} 660 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 3700 0 0 {name=CVNH model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 3670 0 1 {name=l_CVNH_P sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 900 3730 0 1 {name=l_CVNH_M sig_type=std_logic lab=VDD}
+T {dv3 to VDD} 960 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3700 0 0 {name=CVP model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3670 0 1 {name=l_CVP_P sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 1200 3730 0 1 {name=l_CVP_M sig_type=std_logic lab=VSS}
+T {dv5 to VSS; 0.56 VDD, a little above the divider} 1260 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 3700 0 0 {name=CVPH model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 3670 0 1 {name=l_CVPH_P sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 1500 3730 0 1 {name=l_CVPH_M sig_type=std_logic lab=VDD}
+T {dv5 to VDD} 1560 3740 0 0 0.2 0.2 {}
