@@ -22,7 +22,8 @@ let dv = v(x3.invalid) - 0.5*v(vdd)
 meas tran holder_rise_v find v(vdd) when hn=0 rise=1 td=100u
 meas tran holder_fall_v find v(vdd) when hn=0 fall=1 td=11.5m
 print holder_rise_v holder_fall_v
-meas tran detector_rise_v find v(vdd) when dv=0 fall=1 td=100u
+meas tran t_detector_rise when dv=0 cross=last from=100u to=11m
+meas tran detector_rise_v find v(vdd) at=t_detector_rise
 meas tran detector_fall_v find v(vdd) when dv=0 rise=1 td=12.5m
 print detector_rise_v detector_fall_v
 .endc

@@ -502,15 +502,15 @@ T {x = NOR(c, enb, kb, invalid)} 360 3740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 3700 0 0 {name=CVN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 3670 0 1 {name=l_CVN_P sig_type=std_logic lab=dv3}
 C {lab_pin.sym} 600 3730 0 1 {name=l_CVN_M sig_type=std_logic lab=VSS}
-T {tap capacitors hold dv3 at 0.28 VDD where the divider carries only pA (ss, -40 C)} 660 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 3700 0 0 {name=CVNH model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
+T {tap capacitors set dv3 and dv5 where the divider carries only pA (ss, -40 C)} 660 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 3700 0 0 {name=CVNH model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 3670 0 1 {name=l_CVNH_P sig_type=std_logic lab=dv3}
 C {lab_pin.sym} 900 3730 0 1 {name=l_CVNH_M sig_type=std_logic lab=VDD}
 T {dv3 to VDD} 960 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 3700 0 0 {name=CVP model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 3700 0 0 {name=CVP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 3670 0 1 {name=l_CVP_P sig_type=std_logic lab=dv5}
 C {lab_pin.sym} 1200 3730 0 1 {name=l_CVP_M sig_type=std_logic lab=VSS}
-T {dv5 to VSS; 0.56 VDD, a little above the divider} 1260 3740 0 0 0.2 0.2 {}
+T {dv5 to VSS} 1260 3740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 3700 0 0 {name=CVPH model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 3670 0 1 {name=l_CVPH_P sig_type=std_logic lab=dv5}
 C {lab_pin.sym} 1500 3730 0 1 {name=l_CVPH_M sig_type=std_logic lab=VDD}
