@@ -22,7 +22,7 @@ Cl hold_n 0 10f
 
 .control
 save v(vdd) v(en) v(hold_n) v(x3.t) i(vih)
-tran 20n 1.2m
+tran 14n 1.2m
 
 * TIMER
 meas tran t_up when v(hold_n)=0.5 rise=1 td=1.1u

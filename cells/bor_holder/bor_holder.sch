@@ -216,8 +216,8 @@ C {lab_pin.sym} 920 1350 0 0 {name=l_MT8_B sig_type=std_logic lab=VDD}
 T {timer charge unit; 8 in series = 1/8 of the 60 nA} 960 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1350 0 0 {name=CT model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1320 0 1 {name=l_CT_P sig_type=std_logic lab=t}
-C {lab_pin.sym} 1200 1380 0 1 {name=l_CT_M sig_type=std_logic lab=VSS}
-T {timer capacitor, sets about 50 us with the charge current} 1260 1390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 1380 0 1 {name=l_CT_M sig_type=std_logic lab=VDD}
+T {timer capacitor, about 50 us; to VDD so that t follows a dip of the rail} 1260 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1350 0 0 {name=MD1 w=1u l=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1320 0 0 {name=l_MD1_D sig_type=std_logic lab=t}
 C {lab_pin.sym} 1480 1350 0 1 {name=l_MD1_G sig_type=std_logic lab=dis}
@@ -415,66 +415,30 @@ C {lab_pin.sym} 320 2880 0 0 {name=l_MHN2_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 2850 0 0 {name=l_MHN2_B sig_type=std_logic lab=VSS}
 T {HOLD_N = NOR(dis, d)} 360 2890 0 0 0.2 0.2 {}
 T {SUPPLY-LEVEL DETECTOR} 0 3050 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MV8 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3170 0 0 {name=l_MV8_D sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 3200 0 1 {name=l_MV8_G sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3230 0 0 {name=l_MV8_S sig_type=std_logic lab=dv7}
-C {lab_pin.sym} 20 3200 0 0 {name=l_MV8_B sig_type=std_logic lab=VSS}
-T {divider unit; dv3 = 0.26 VDD, dv5 = 0.51 VDD at every corner} 60 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3200 0 0 {name=MV7 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3170 0 0 {name=l_MV7_D sig_type=std_logic lab=dv7}
-C {lab_pin.sym} 280 3200 0 1 {name=l_MV7_G sig_type=std_logic lab=dv7}
-C {lab_pin.sym} 320 3230 0 0 {name=l_MV7_S sig_type=std_logic lab=dv6}
-C {lab_pin.sym} 320 3200 0 0 {name=l_MV7_B sig_type=std_logic lab=VSS}
-T {divider unit} 360 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3200 0 0 {name=MV6 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3170 0 0 {name=l_MV6_D sig_type=std_logic lab=dv6}
-C {lab_pin.sym} 580 3200 0 1 {name=l_MV6_G sig_type=std_logic lab=dv6}
-C {lab_pin.sym} 620 3230 0 0 {name=l_MV6_S sig_type=std_logic lab=dv5}
-C {lab_pin.sym} 620 3200 0 0 {name=l_MV6_B sig_type=std_logic lab=VSS}
-T {divider unit} 660 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3200 0 0 {name=MV5 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 3170 0 0 {name=l_MV5_D sig_type=std_logic lab=dv5}
-C {lab_pin.sym} 880 3200 0 1 {name=l_MV5_G sig_type=std_logic lab=dv5}
-C {lab_pin.sym} 920 3230 0 0 {name=l_MV5_S sig_type=std_logic lab=dv4}
-C {lab_pin.sym} 920 3200 0 0 {name=l_MV5_B sig_type=std_logic lab=VSS}
-T {divider unit} 960 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3200 0 0 {name=MV4 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3170 0 0 {name=l_MV4_D sig_type=std_logic lab=dv4}
-C {lab_pin.sym} 1180 3200 0 1 {name=l_MV4_G sig_type=std_logic lab=dv4}
-C {lab_pin.sym} 1220 3230 0 0 {name=l_MV4_S sig_type=std_logic lab=dv3}
-C {lab_pin.sym} 1220 3200 0 0 {name=l_MV4_B sig_type=std_logic lab=VSS}
-T {divider unit} 1260 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3200 0 0 {name=MV3 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 3170 0 0 {name=l_MV3_D sig_type=std_logic lab=dv3}
-C {lab_pin.sym} 1480 3200 0 1 {name=l_MV3_G sig_type=std_logic lab=dv3}
-C {lab_pin.sym} 1520 3230 0 0 {name=l_MV3_S sig_type=std_logic lab=dv2}
-C {lab_pin.sym} 1520 3200 0 0 {name=l_MV3_B sig_type=std_logic lab=VSS}
-T {divider unit} 1560 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3450 0 0 {name=MV2 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3420 0 0 {name=l_MV2_D sig_type=std_logic lab=dv2}
-C {lab_pin.sym} -20 3450 0 1 {name=l_MV2_G sig_type=std_logic lab=dv2}
-C {lab_pin.sym} 20 3480 0 0 {name=l_MV2_S sig_type=std_logic lab=dv1}
-C {lab_pin.sym} 20 3450 0 0 {name=l_MV2_B sig_type=std_logic lab=VSS}
-T {divider unit} 60 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3450 0 0 {name=MV1 w=1.5u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3420 0 0 {name=l_MV1_D sig_type=std_logic lab=dv1}
-C {lab_pin.sym} 280 3450 0 1 {name=l_MV1_G sig_type=std_logic lab=dv1}
-C {lab_pin.sym} 320 3480 0 0 {name=l_MV1_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 3450 0 0 {name=l_MV1_B sig_type=std_logic lab=VSS}
-T {divider unit} 360 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3450 0 0 {name=MVP w=0.15u l=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 0 3200 0 0 {name=RV3 w=0.5e-6 l=1746.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3170 0 1 {name=l_RV3_P sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 3230 0 1 {name=l_RV3_M sig_type=std_logic lab=dv5}
+T {top, 4.75 M: dv5 = 0.406 VDD; 8 M in all, nA at ss -40 C} 20 3235 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 300 3200 0 0 {name=RV2 w=0.5e-6 l=91.9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 3170 0 1 {name=l_RV2_P sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 300 3230 0 1 {name=l_RV2_M sig_type=std_logic lab=dv3}
+T {middle, 0.25 M} 320 3235 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 600 3200 0 0 {name=RV1 w=0.5e-6 l=1102.9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 3170 0 1 {name=l_RV1_P sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 600 3230 0 1 {name=l_RV1_M sig_type=std_logic lab=VSS}
+T {bottom, 3.0 M: dv3 = 0.375 VDD} 620 3235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3450 0 0 {name=MVP w=0.15u l=7.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3480 0 0 {name=l_MVP_D sig_type=std_logic lab=valid}
 C {lab_pin.sym} 580 3450 0 1 {name=l_MVP_G sig_type=std_logic lab=dv5}
 C {lab_pin.sym} 620 3420 0 0 {name=l_MVP_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 3450 0 0 {name=l_MVP_B sig_type=std_logic lab=VDD}
-T {valid pull-up, VSG = 0.49 VDD} 660 3490 0 0 0.2 0.2 {}
+T {valid pull-up, VSG = 0.59 VDD; l sets the switching point} 660 3490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3450 0 0 {name=MVN w=0.15u l=22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3420 0 0 {name=l_MVN_D sig_type=std_logic lab=valid}
 C {lab_pin.sym} 880 3450 0 1 {name=l_MVN_G sig_type=std_logic lab=dv3}
 C {lab_pin.sym} 920 3480 0 0 {name=l_MVN_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 3450 0 0 {name=l_MVN_B sig_type=std_logic lab=VSS}
-T {valid pull-down, VGS = 0.26 VDD; the PMOS wins at a high supply} 960 3490 0 0 0.2 0.2 {}
+T {valid pull-down, VGS = 0.375 VDD; the PMOS wins above 0.8 V} 960 3490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3450 0 0 {name=MVIP w=0.15u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3480 0 0 {name=l_MVIP_D sig_type=std_logic lab=invalid}
 C {lab_pin.sym} 1180 3450 0 1 {name=l_MVIP_G sig_type=std_logic lab=valid}
@@ -499,19 +463,11 @@ C {lab_pin.sym} 280 3700 0 1 {name=l_MXN4_G sig_type=std_logic lab=invalid}
 C {lab_pin.sym} 320 3730 0 0 {name=l_MXN4_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 3700 0 0 {name=l_MXN4_B sig_type=std_logic lab=VSS}
 T {x = NOR(c, enb, kb, invalid)} 360 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 3700 0 0 {name=CVN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 3670 0 1 {name=l_CVN_P sig_type=std_logic lab=dv3}
-C {lab_pin.sym} 600 3730 0 1 {name=l_CVN_M sig_type=std_logic lab=VSS}
-T {tap capacitors set dv3 and dv5 where the divider carries only pA (ss, -40 C)} 660 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 3700 0 0 {name=CVNH model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 3670 0 1 {name=l_CVNH_P sig_type=std_logic lab=dv3}
-C {lab_pin.sym} 900 3730 0 1 {name=l_CVNH_M sig_type=std_logic lab=VDD}
-T {dv3 to VDD} 960 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 3700 0 0 {name=CVP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 3670 0 1 {name=l_CVP_P sig_type=std_logic lab=dv5}
-C {lab_pin.sym} 1200 3730 0 1 {name=l_CVP_M sig_type=std_logic lab=VSS}
-T {dv5 to VSS} 1260 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 3700 0 0 {name=CVPH model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 3670 0 1 {name=l_CVPH_P sig_type=std_logic lab=dv5}
-C {lab_pin.sym} 1500 3730 0 1 {name=l_CVPH_M sig_type=std_logic lab=VDD}
-T {dv5 to VDD} 1560 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 3200 0 0 {name=CV3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 3170 0 1 {name=l_CV3_P sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 900 3230 0 1 {name=l_CV3_M sig_type=std_logic lab=VDD}
+T {dv3 to VDD: a fast edge keeps the divider ratio} 960 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3200 0 0 {name=CV5 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3170 0 1 {name=l_CV5_P sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 1200 3230 0 1 {name=l_CV5_M sig_type=std_logic lab=VDD}
+T {dv5 to VDD, against the resistors' own capacitance} 1260 3240 0 0 0.2 0.2 {}
