@@ -439,18 +439,18 @@ C {lab_pin.sym} 880 3450 0 1 {name=l_MVN_G sig_type=std_logic lab=dv3}
 C {lab_pin.sym} 920 3480 0 0 {name=l_MVN_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 3450 0 0 {name=l_MVN_B sig_type=std_logic lab=VSS}
 T {valid pull-down, VGS = 0.375 VDD; the PMOS wins above 0.8 V} 960 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3450 0 0 {name=MVIP w=0.15u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3450 0 0 {name=MVIP w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3480 0 0 {name=l_MVIP_D sig_type=std_logic lab=invalid}
 C {lab_pin.sym} 1180 3450 0 1 {name=l_MVIP_G sig_type=std_logic lab=valid}
 C {lab_pin.sym} 1220 3420 0 0 {name=l_MVIP_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 3450 0 0 {name=l_MVIP_B sig_type=std_logic lab=VDD}
-T {invalid = not valid} 1260 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3450 0 0 {name=MVIN w=0.15u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {invalid = not valid; minimum size: valid moves on pA at 0.55 V, ss -40 C} 1260 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3450 0 0 {name=MVIN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3420 0 0 {name=l_MVIN_D sig_type=std_logic lab=invalid}
 C {lab_pin.sym} 1480 3450 0 1 {name=l_MVIN_G sig_type=std_logic lab=valid}
 C {lab_pin.sym} 1520 3480 0 0 {name=l_MVIN_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 3450 0 0 {name=l_MVIN_B sig_type=std_logic lab=VSS}
-T {invalid = not valid} 1560 3490 0 0 0.2 0.2 {}
+T {invalid = not valid; minimum size, small load on valid} 1560 3490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3700 0 0 {name=MXP4 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3730 0 0 {name=l_MXP4_D sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 3700 0 1 {name=l_MXP4_G sig_type=std_logic lab=invalid}
@@ -463,11 +463,19 @@ C {lab_pin.sym} 280 3700 0 1 {name=l_MXN4_G sig_type=std_logic lab=invalid}
 C {lab_pin.sym} 320 3730 0 0 {name=l_MXN4_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 3700 0 0 {name=l_MXN4_B sig_type=std_logic lab=VSS}
 T {x = NOR(c, enb, kb, invalid)} 360 3740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 3200 0 0 {name=CV3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 3200 0 0 {name=CV3 model=cap_cmim w=10.75e-6 l=10.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 3170 0 1 {name=l_CV3_P sig_type=std_logic lab=dv3}
 C {lab_pin.sym} 900 3230 0 1 {name=l_CV3_M sig_type=std_logic lab=VDD}
-T {dv3 to VDD: a fast edge keeps the divider ratio} 960 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 3200 0 0 {name=CV5 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+T {dv3 to VDD; with CV3B a capacitive copy of the divider} 960 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3200 0 0 {name=CV5 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 3170 0 1 {name=l_CV5_P sig_type=std_logic lab=dv5}
 C {lab_pin.sym} 1200 3230 0 1 {name=l_CV5_M sig_type=std_logic lab=VDD}
-T {dv5 to VDD, against the resistors' own capacitance} 1260 3240 0 0 0.2 0.2 {}
+T {dv5 to VDD; with CV5B a capacitive copy of the divider} 1260 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 3200 0 0 {name=CV3B model=cap_cmim w=12.2e-6 l=12.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 3170 0 1 {name=l_CV3B_P sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 1500 3230 0 1 {name=l_CV3B_M sig_type=std_logic lab=VSS}
+T {dv3 to VSS; four times the rhigh's own capacitance, so the cap corner holds the ratio} 1560 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3450 0 0 {name=CV5B model=cap_cmim w=12.2e-6 l=12.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3420 0 1 {name=l_CV5B_P sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 0 3480 0 1 {name=l_CV5B_M sig_type=std_logic lab=VSS}
+T {dv5 to VSS, same reason} 60 3490 0 0 0.2 0.2 {}
