@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bor_holder: supply-valid replica, start-up timer, HOLD_N} 0 -200 0 0 0.4 0.4 {}
+T {bor_holder: supply-level detector, replica, start-up timer, HOLD_N} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 80 -100 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 160 -100 0 0 {name=p3 lab=EN}
@@ -216,8 +216,8 @@ C {lab_pin.sym} 920 1350 0 0 {name=l_MT8_B sig_type=std_logic lab=VDD}
 T {timer charge unit; 8 in series = 1/8 of the 60 nA} 960 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1350 0 0 {name=CT model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1320 0 1 {name=l_CT_P sig_type=std_logic lab=t}
-C {lab_pin.sym} 1200 1380 0 1 {name=l_CT_M sig_type=std_logic lab=VSS}
-T {timer capacitor, sets about 50 us with the charge current} 1260 1390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 1380 0 1 {name=l_CT_M sig_type=std_logic lab=VDD}
+T {timer capacitor, about 50 us; to VDD so that t follows a dip of the rail} 1260 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1350 0 0 {name=MD1 w=1u l=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1320 0 0 {name=l_MD1_D sig_type=std_logic lab=t}
 C {lab_pin.sym} 1480 1350 0 1 {name=l_MD1_G sig_type=std_logic lab=dis}
@@ -347,37 +347,37 @@ C {lab_pin.sym} 620 2380 0 0 {name=l_MXP1_D sig_type=std_logic lab=xa}
 C {lab_pin.sym} 580 2350 0 1 {name=l_MXP1_G sig_type=std_logic lab=c}
 C {lab_pin.sym} 620 2320 0 0 {name=l_MXP1_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 2350 0 0 {name=l_MXP1_B sig_type=std_logic lab=VDD}
-T {x = NOR(c, enb, kb), long: c moves slowly on slow ramps} 660 2390 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid), long: c moves slowly on slow ramps} 660 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2350 0 0 {name=MXP2 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2380 0 0 {name=l_MXP2_D sig_type=std_logic lab=xb}
 C {lab_pin.sym} 880 2350 0 1 {name=l_MXP2_G sig_type=std_logic lab=enb}
 C {lab_pin.sym} 920 2320 0 0 {name=l_MXP2_S sig_type=std_logic lab=xa}
 C {lab_pin.sym} 920 2350 0 0 {name=l_MXP2_B sig_type=std_logic lab=VDD}
-T {x = NOR(c, enb, kb)} 960 2390 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid)} 960 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2350 0 0 {name=MXP3 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2380 0 0 {name=l_MXP3_D sig_type=std_logic lab=x}
+C {lab_pin.sym} 1220 2380 0 0 {name=l_MXP3_D sig_type=std_logic lab=xc}
 C {lab_pin.sym} 1180 2350 0 1 {name=l_MXP3_G sig_type=std_logic lab=kb}
 C {lab_pin.sym} 1220 2320 0 0 {name=l_MXP3_S sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1220 2350 0 0 {name=l_MXP3_B sig_type=std_logic lab=VDD}
-T {x = NOR(c, enb, kb)} 1260 2390 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid)} 1260 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2350 0 0 {name=MXN1 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2320 0 0 {name=l_MXN1_D sig_type=std_logic lab=x}
 C {lab_pin.sym} 1480 2350 0 1 {name=l_MXN1_G sig_type=std_logic lab=c}
 C {lab_pin.sym} 1520 2380 0 0 {name=l_MXN1_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 2350 0 0 {name=l_MXN1_B sig_type=std_logic lab=VSS}
-T {x = NOR(c, enb, kb)} 1560 2390 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid)} 1560 2390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MXN2 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l_MXN2_D sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 2600 0 1 {name=l_MXN2_G sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 2630 0 0 {name=l_MXN2_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2600 0 0 {name=l_MXN2_B sig_type=std_logic lab=VSS}
-T {x = NOR(c, enb, kb)} 60 2640 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid)} 60 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2600 0 0 {name=MXN3 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2570 0 0 {name=l_MXN3_D sig_type=std_logic lab=x}
 C {lab_pin.sym} 280 2600 0 1 {name=l_MXN3_G sig_type=std_logic lab=kb}
 C {lab_pin.sym} 320 2630 0 0 {name=l_MXN3_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 2600 0 0 {name=l_MXN3_B sig_type=std_logic lab=VSS}
-T {x = NOR(c, enb, kb)} 360 2640 0 0 0.2 0.2 {}
+T {x = NOR(c, enb, kb, invalid)} 360 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2600 0 0 {name=MIP w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2630 0 0 {name=l_MIP_D sig_type=std_logic lab=dis}
 C {lab_pin.sym} 580 2600 0 1 {name=l_MIP_G sig_type=std_logic lab=x}
@@ -414,3 +414,68 @@ C {lab_pin.sym} 280 2850 0 1 {name=l_MHN2_G sig_type=std_logic lab=d}
 C {lab_pin.sym} 320 2880 0 0 {name=l_MHN2_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 2850 0 0 {name=l_MHN2_B sig_type=std_logic lab=VSS}
 T {HOLD_N = NOR(dis, d)} 360 2890 0 0 0.2 0.2 {}
+T {SUPPLY-LEVEL DETECTOR} 0 3050 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 0 3200 0 0 {name=RV3 w=0.5e-6 l=1746.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3170 0 1 {name=l_RV3_P sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 3230 0 1 {name=l_RV3_M sig_type=std_logic lab=dv5}
+T {top, 4.75 M: dv5 = 0.406 VDD; 8 M in all, nA at ss -40 C} 20 3235 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 300 3200 0 0 {name=RV2 w=0.5e-6 l=91.9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 3170 0 1 {name=l_RV2_P sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 300 3230 0 1 {name=l_RV2_M sig_type=std_logic lab=dv3}
+T {middle, 0.25 M} 320 3235 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 600 3200 0 0 {name=RV1 w=0.5e-6 l=1102.9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 3170 0 1 {name=l_RV1_P sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 600 3230 0 1 {name=l_RV1_M sig_type=std_logic lab=VSS}
+T {bottom, 3.0 M: dv3 = 0.375 VDD} 620 3235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3450 0 0 {name=MVP w=0.15u l=7.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3480 0 0 {name=l_MVP_D sig_type=std_logic lab=valid}
+C {lab_pin.sym} 580 3450 0 1 {name=l_MVP_G sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 620 3420 0 0 {name=l_MVP_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 3450 0 0 {name=l_MVP_B sig_type=std_logic lab=VDD}
+T {valid pull-up, VSG = 0.59 VDD; l sets the switching point} 660 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3450 0 0 {name=MVN w=0.15u l=22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3420 0 0 {name=l_MVN_D sig_type=std_logic lab=valid}
+C {lab_pin.sym} 880 3450 0 1 {name=l_MVN_G sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 920 3480 0 0 {name=l_MVN_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 3450 0 0 {name=l_MVN_B sig_type=std_logic lab=VSS}
+T {valid pull-down, VGS = 0.375 VDD; the PMOS wins above 0.8 V} 960 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3450 0 0 {name=MVIP w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3480 0 0 {name=l_MVIP_D sig_type=std_logic lab=invalid}
+C {lab_pin.sym} 1180 3450 0 1 {name=l_MVIP_G sig_type=std_logic lab=valid}
+C {lab_pin.sym} 1220 3420 0 0 {name=l_MVIP_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 3450 0 0 {name=l_MVIP_B sig_type=std_logic lab=VDD}
+T {invalid = not valid; minimum size: valid moves on pA at 0.55 V, ss -40 C} 1260 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3450 0 0 {name=MVIN w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3420 0 0 {name=l_MVIN_D sig_type=std_logic lab=invalid}
+C {lab_pin.sym} 1480 3450 0 1 {name=l_MVIN_G sig_type=std_logic lab=valid}
+C {lab_pin.sym} 1520 3480 0 0 {name=l_MVIN_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 3450 0 0 {name=l_MVIN_B sig_type=std_logic lab=VSS}
+T {invalid = not valid; minimum size, small load on valid} 1560 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3700 0 0 {name=MXP4 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3730 0 0 {name=l_MXP4_D sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 3700 0 1 {name=l_MXP4_G sig_type=std_logic lab=invalid}
+C {lab_pin.sym} 20 3670 0 0 {name=l_MXP4_S sig_type=std_logic lab=xc}
+C {lab_pin.sym} 20 3700 0 0 {name=l_MXP4_B sig_type=std_logic lab=VDD}
+T {x = NOR(c, enb, kb, invalid)} 60 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3700 0 0 {name=MXN4 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3670 0 0 {name=l_MXN4_D sig_type=std_logic lab=x}
+C {lab_pin.sym} 280 3700 0 1 {name=l_MXN4_G sig_type=std_logic lab=invalid}
+C {lab_pin.sym} 320 3730 0 0 {name=l_MXN4_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 3700 0 0 {name=l_MXN4_B sig_type=std_logic lab=VSS}
+T {x = NOR(c, enb, kb, invalid)} 360 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 3200 0 0 {name=CV3 model=cap_cmim w=10.75e-6 l=10.75e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 3170 0 1 {name=l_CV3_P sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 900 3230 0 1 {name=l_CV3_M sig_type=std_logic lab=VDD}
+T {dv3 to VDD; with CV3B a capacitive copy of the divider} 960 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3200 0 0 {name=CV5 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3170 0 1 {name=l_CV5_P sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 1200 3230 0 1 {name=l_CV5_M sig_type=std_logic lab=VDD}
+T {dv5 to VDD; with CV5B a capacitive copy of the divider} 1260 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 3200 0 0 {name=CV3B model=cap_cmim w=12.2e-6 l=12.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 3170 0 1 {name=l_CV3B_P sig_type=std_logic lab=dv3}
+C {lab_pin.sym} 1500 3230 0 1 {name=l_CV3B_M sig_type=std_logic lab=VSS}
+T {dv3 to VSS; four times the rhigh's own capacitance, so the cap corner holds the ratio} 1560 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3450 0 0 {name=CV5B model=cap_cmim w=12.2e-6 l=12.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3420 0 1 {name=l_CV5B_P sig_type=std_logic lab=dv5}
+C {lab_pin.sym} 0 3480 0 1 {name=l_CV5B_M sig_type=std_logic lab=VSS}
+T {dv5 to VSS, same reason} 60 3490 0 0 0.2 0.2 {}
