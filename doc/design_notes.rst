@@ -467,3 +467,69 @@ is 1.171 V), and EN toggled at 0.9 V and at the rail. It fails on RESET_N unknow
 holder's switching point or more than 3 us below the falling threshold, a release under the
 rising threshold or before the timer, and a missed assertion or release. Three deliberate model
 bugs (hysteresis removed, an X output, a 3.9 us deglitch) each made it fail.
+
+Supply-level detector in bor_holder, attempt 3
+-----------------------------------------------
+
+The holder's detector is an 8 Mohm rhigh divider whose taps (dv3 at 0.375 VDD, dv5 at 0.406
+VDD) drive an NMOS (MVN) against a PMOS (MVP) meeting at node valid; an inverter drives the
+timer's discharge and HOLD_N. Our pass lines: HOLD_N switches above the slow comparator's lowest
+valid supply plus 50 mV (0.71 V) and at or below 0.85 V, under the 0.9 V dip; the timer is empty
+within 1 us after a fall to 0.55 V at ss, -40 C; the dip at fast leaves HOLD_N high; the
+discharge path leaks under a tenth of the timer's charge at ff, 125 C.
+
+Seen (attempt 2, schematic): after the 1 us fall to 0.55 V at ss, -40 C the timer capacitor took
+9.11 us to empty, 19.70 us once the bias was simulated extracted (``signoff sim
+signoff/assurebor.toml holder_timer --corner slow``); the limit is 1.0 us.
+
+Cause: not the discharge devices, which empty CT in about 0.3 us with 0.55 V on their gates.
+The delay was node valid. After the fall MVN (0.15/22, gate at 0.375 VDD = 0.21 V) sinks some
+20 to 50 pA, 1/230 of its current at the trip point, and valid had to fall from 0.63 V to the
+inverter's threshold through about 10 fF, most of it the gates of the 0.15/4 invalid inverter.
+The tap capacitors to VDD made it worse: on the 1 us fall they over-compensated the divider,
+so dv3 dropped to 0.327 VDD at slow (0.349 at tt) and came back with the divider's time
+constant, leaving MVN weaker still for microseconds. Wider comparison devices do not help: a
+few nA at 0.55 V, ss, -40 C would cost some 20 uA at 1.2 V, tt, and the extra drain and gate
+capacitance ate the gain (1.5 times the width was slower in a detector-only run).
+
+Fix: the invalid inverter is minimum size (0.15/0.13 both), so that valid carries little more
+than its own drains: with ideal taps the detector alone flips 0.45 us after the fall (4.9 us
+with 0.15/1, 18.9 us with 0.15/4). A wider PMOS for a higher inverter threshold was slower
+(2.9 us at 0.5/0.13), again from its gate. The tap capacitors became a capacitive copy of the
+divider: CV3 (10.75 um square) to VDD with CV3B (12.2 um square) to VSS on dv3, CV5 (11.5 um)
+with CV5B (12.2 um) on dv5, about four times the rhigh's own capacitance to the substrate, so
+that on a fast edge the ratio rests on MIM against MIM rather than on MIM against the
+resistor's parasitics, which move differently with the corners. Tap ratio on a fast edge
+(detector divider alone, 1 us fall to 0.55 V / 100 ns fall to 0.9 V): dv3 0.375 to 0.376 at
+slow, up to 0.382 / 0.379 at tt and 0.387 / 0.382 at fast; with the former 6 um caps to VDD
+only, 0.327 at slow. The balance is fine: 8 % less area on CV3 and CV5 raised the tt peak from
+0.382 to 0.400, and 5 um caps to VDD alone let the fast dip pull valid down to 0.43 V and drop
+HOLD_N. Currents are unchanged: holder 425 nA at tt (holder_timer), of which the detector is
+the 8 Mohm divider (150 nA) and MVN (94 nA).
+
+Figures (schematic holder, extracted bias, reference and the earlier comparator;
+``signoff sim signoff/assurebor.toml BENCH --corner C``):
+
+==========================  ==============  ==============  ==============  =============
+figure                      tt              slow            fast            pass line
+==========================  ==============  ==============  ==============  =============
+HOLD_N rise / fall (V)      0.822 / 0.819   0.781 / 0.774   0.823 / 0.823   0.71 to 0.85
+discharge at 0.55 V (us)    0               0.654           0               1.0, slow
+dip ratio HOLD_N / VDD      0.998           0.999           0.996           0.9, fast
+timer / EN restart (us)     49.2 / 49.1     84.4 / 83.1     35.4 / 37.2     about 50 tt,
+                                                                            >= 30
+restart at 1.00 V (us)      28.5            49.1            26.6
+holder supply (nA)          425             228             1876
+==========================  ==============  ==============  ==============  =============
+
+Discharge path leakage (bench holder_leak, the timer devices with dis low, ff, 125 C, 1.32 V,
+t from 0.3 to 1.1 V): 7.3 pA worst against 7.60 nA of charge, ratio 0.00096 (limit 0.1). The
+deck repeats the timer devices of the schematic and must be kept in step with them.
+
+power_cycle (whole supervisor, now with a fall to 0.5 V held 100 us and a 1 us ramp to 1.00 V
+that holds): at slow it ran through at 0.125 of the largest step (code 7) with one error, RESET_N
+high 453.05 to 453.18 us, the comparator's detection delay at the dip (entry "Detection delay on
+the extracted core"); the three starts at 1.00 V and the 100 us fall to 0.5 V held RESET_N low.
+At tt it ran through at 0.18 of the step (code 15) and at fast at 0.25 (code 25), both with 0
+errors. The time-step stops moved with the change, as the entry "Too small time step in
+whole-circuit transients" says they do; we found no holder node that they follow.
