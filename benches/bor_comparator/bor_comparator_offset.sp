@@ -1,11 +1,11 @@
 bor_comparator alone: offset on a slow input ramp (0.2 mV/us), up then down
-* Ideal bias current (246 nA, the bias cell's nominal) and an ideal VREF at 0.58 V,
+* Ideal bias current (246 nA) and an ideal VREF at 0.41 V (the bias's VREF at tt),
 * so the figure belongs to the comparator alone.
 * VTAP = VREF + ramp from a source through 300 kohm (the divider's node impedance).
 VSUP vdd 0 {vdd}
 VEN en 0 PWL(0 0 1u 0 1.1u {vdd})
 IIB vdd ibc 246n
-VREF vref 0 0.58
+VREF vref 0 0.41
 XC vdd 0 en ibc vref vtap out bor_comparator
 * ramp: -20 mV until 60 us, up to +20 mV at 260 us, hold, down to -20 mV at 480 us
 VRMP rmp 0 PWL(0 -0.02 60u -0.02 260u 0.02 280u 0.02 480u -0.02 500u -0.02)

@@ -24,36 +24,36 @@ C {lab_pin.sym} 280 100 0 1 {name=l_MT_G sig_type=std_logic lab=IB}
 C {lab_pin.sym} 320 130 0 0 {name=l_MT_S sig_type=std_logic lab=ft}
 C {lab_pin.sym} 320 100 0 0 {name=l_MT_B sig_type=std_logic lab=VSS}
 T {tail 4/4 = 0.8 x IB = 200 nA; long for low lambda, VDS > 0.3 V at ss -40 C} 360 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M1 w=8u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M1 w=16u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l_M1_D sig_type=std_logic lab=d1}
 C {lab_pin.sym} 580 100 0 1 {name=l_M1_G sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 620 130 0 0 {name=l_M1_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 100 0 0 {name=l_M1_B sig_type=std_logic lab=VSS}
-T {input pair, VREF side: 8/4 = 32 um2 for offset (Pelgrom), weak inversion at 100 nA} 660 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M2 w=8u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, VREF side: 16/8 = 128 um2, offset sigma under 1 mV; weak inversion} 660 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M2 w=16u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 0 {name=l_M2_D sig_type=std_logic lab=d2}
 C {lab_pin.sym} 880 100 0 1 {name=l_M2_G sig_type=std_logic lab=VTAP}
 C {lab_pin.sym} 920 130 0 0 {name=l_M2_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 100 0 0 {name=l_M2_B sig_type=std_logic lab=VSS}
 T {input pair, VTAP side: same as M1} 960 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=M3 w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=M3 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l_M3_D sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1180 100 0 1 {name=l_M3_G sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1220 70 0 0 {name=l_M3_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 100 0 0 {name=l_M3_B sig_type=std_logic lab=VDD}
-T {load mirror diode: 8/4 weak inversion keeps VSG low for headroom at 0.9 V, 32 um2 for offset} 1260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=M4 w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load mirror diode: 16/4, low VSG for headroom at 0.9 V, 64 um2 for offset} 1260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=M4 w=16u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 130 0 0 {name=l_M4_D sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1480 100 0 1 {name=l_M4_G sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1520 70 0 0 {name=l_M4_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 100 0 0 {name=l_M4_B sig_type=std_logic lab=VDD}
 T {load mirror output: same as M3} 1560 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 350 0 0 {name=M5 w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 350 0 0 {name=M5 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 380 0 0 {name=l_M5_D sig_type=std_logic lab=o2}
 C {lab_pin.sym} -20 350 0 1 {name=l_M5_G sig_type=std_logic lab=d2}
 C {lab_pin.sym} 20 320 0 0 {name=l_M5_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 350 0 0 {name=l_M5_B sig_type=std_logic lab=VDD}
-T {second stage: copy of M3 so its VSG tracks the load; 200 nA asks only +n*UT*ln2 at d2} 60 390 0 0 0.2 0.2 {}
+T {second stage: short, small gate on d2 for speed; W sets the trip near d1} 60 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 350 0 0 {name=M6 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 320 0 0 {name=l_M6_D sig_type=std_logic lab=o2}
 C {lab_pin.sym} 280 350 0 1 {name=l_M6_G sig_type=std_logic lab=IB}
