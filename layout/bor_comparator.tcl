@@ -4,12 +4,12 @@
 #
 # Floorplan, bottom to top (um):
 #   channel B   trunks of the cross-quad's lower row
-#   NMOS row B  dummy M2b M1b dummy                  (cross-quad, lower row)
+#   NMOS row B  dummy M2b M1b dummy                  (cross-quad, lower row, 8u/8u units)
 #   NMOS row A  dummy M1a M2a dummy | MT M6 MB | small NMOS
 #   channel N   metal2 trunks for the NMOS side
 #   channel P   metal2 trunks for the PMOS side
-#   PMOS row    dummy M3a M4a M4b M3b dummy M5a M5b | small PMOS
-# Long devices have their own tap ring, abutted 4/4 units share it; short devices share a tap strip.
+#   PMOS row    dummy M3a M4a M4b M3b dummy (8u/4u units) | M5 and small PMOS
+# Long devices have their own tap ring, abutted units share it; short devices share a tap strip.
 # Drops are metal3 verticals, trunks metal2, links between channels metal3 columns on the left.
 
 load bor_comparator
@@ -150,23 +150,29 @@ proc strip {tap x1 x2 ys yr} {
 }
 
 # PLACEMENT
-set PX 5.4
-set PY 5.18
-set RT 2.74
-set RBB [expr {-$PY - 2.74}]
+# unit sizes: pair WP/LP, mirror WM/LM; abutted rings overlap 0.3 um
+set WP 8
+set LP 8
+set WM 8
+set LM 4
+set PX [expr {$LP + 1.4}]
+set PY [expr {$WP + 1.18}]
+set HX [expr {$LP/2.0 + 0.85}]
+set RT [expr {$WP/2.0 + 0.74}]
+set RBB [expr {-$PY - $RT}]
 
-# cross-quad: M1 and M2 as two 4/4 units each, diagonal
-dev DA0 nmos 4 4 0            0
-dev M1a nmos 4 4 $PX          0
-dev M2a nmos 4 4 [expr {2*$PX}] 0
-dev DA3 nmos 4 4 [expr {3*$PX}] 0
-dev DB0 nmos 4 4 0            -$PY
-dev M2b nmos 4 4 $PX          -$PY
-dev M1b nmos 4 4 [expr {2*$PX}] -$PY
-dev DB3 nmos 4 4 [expr {3*$PX}] -$PY
+# cross-quad: M1 and M2 as two units each, diagonal
+dev DA0 nmos $WP $LP 0            0
+dev M1a nmos $WP $LP $PX          0
+dev M2a nmos $WP $LP [expr {2*$PX}] 0
+dev DA3 nmos $WP $LP [expr {3*$PX}] 0
+dev DB0 nmos $WP $LP 0            -$PY
+dev M2b nmos $WP $LP $PX          -$PY
+dev M1b nmos $WP $LP [expr {2*$PX}] -$PY
+dev DB3 nmos $WP $LP [expr {3*$PX}] -$PY
 
 # rest of row A: big devices with ring tops on RT, 1.2 um between rings
-set x [expr {3*$PX + 2.85}]
+set x [expr {3*$PX + $HX}]
 foreach {name w l} {MT 4 4  M6 4 4  MB 5 4} {
     set hx [expr {$l/2.0 + 0.85}]
     set cx [expr {$x + 1.2 + $hx}]
@@ -196,28 +202,30 @@ set RB [expr {$y - 0.7 + 1.2}]
 set y [expr {$RBB - 1.2}]
 foreach n $nets_b {set TR(B,$n) $y; set y [expr {$y - 0.7}]}
 
-# PMOS row, ring bottoms on RB: mirror interdigitated with dummies, then M5 units
-set yp [expr {$RB + 2.74}]
+# PMOS row, ring bottoms on RB: mirror interdigitated with dummies
+set PXM [expr {$LM + 1.4}]
+set HXM [expr {$LM/2.0 + 0.85}]
+set yp [expr {$RB + $WM/2.0 + 0.74}]
 set i 0
-foreach name {DP0 M3a M4a M4b M3b DP5 M5a M5b} {
-    dev $name pmos 4 4 [expr {$i*$PX}] $yp
+foreach name {DP0 M3a M4a M4b M3b DP5} {
+    dev $name pmos $WM $LM [expr {$i*$PXM}] $yp
     incr i
 }
-# small PMOS, mirrored above RB
-set x [expr {7*$PX + 2.85 + 2.5}]
+# M5 and small PMOS, mirrored above RB, tap strip above M5
+set x [expr {5*$PXM + $HXM + 2.5}]
 set xs0 [expr {$x - 2.0}]
-foreach {name w l} {MIE1 0.3 0.5  MCD 0.3 0.5  MA1 0.3 0.5  MA3 0.6 0.13} {
+foreach {name w l} {M5 2 0.5  MIE1 0.3 0.5  MCD 0.3 0.5  MA1 0.3 0.5  MA3 0.6 0.13} {
     dev $name pmos $w $l $x [expr {$RB + 1.5 + $w/2.0 + 0.22}]
-    stap $name [expr {$RB + 3.4}]
+    stap $name [expr {$RB + 4.4}]
     set x [expr {$x + 2.4}]
 }
 set x [expr {$x - 2.4 + 1.1}]
-strip nsubdiff $xs0 $x [expr {$RB + 3.4}] $RB
+strip nsubdiff $xs0 $x [expr {$RB + 4.4}] $RB
 set xp $x
 
 # DUMMIES AND TIES
 foreach d {DA0 DA3 DB0 DB3 DP0 DP5} {dummy $d}
-foreach d {MB M3a M3b M4a M4b M5a M5b} {tie $d S}
+foreach d {MB M3a M3b M4a M4b} {tie $d S}
 
 # DROPS
 # cross-quad, upper row to channel N
@@ -243,8 +251,7 @@ drop M3a D P d1;   drop M3a GB P d1
 drop M4a D P d2;   drop M4a GB P d1
 drop M4b D P d2;   drop M4b GB P d1
 drop M3b D P d1;   drop M3b GB P d1
-drop M5a D P o2;   drop M5a GB P d2
-drop M5b D P o2;   drop M5b GB P d2
+drop M5 DX P o2;   drop M5 GX P d2
 drop MIE1 DX P enb; drop MIE1 GX P EN
 drop MCD DX P d2;  drop MCD GX P EN
 drop MA1 DX P o3;  drop MA1 GX P o2
@@ -265,8 +272,8 @@ proc link {n xc} {
     }
     m3v $xc [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
-set XL -11.0
-set xc -3.85
+set XL [expr {-$HX - 8.15}]
+set xc [expr {-$HX - 1.0}]
 foreach n {tail VREF VTAP d1 d2} {link $n $xc; set xc [expr {$xc - 0.7}]}
 set XR [expr {max($xn,$xp) + 1.0}]
 set xc $XR
@@ -283,9 +290,9 @@ foreach key [array names TR] {
 # SUPPLY RAILS AND WELL
 # VSS on the ring tops of row A and the ring bottoms of row B, VDD on the PMOS ring bottoms
 rect metal1 $XL [expr {$RT-0.23}]  $xn [expr {$RT+0.07}]
-rect metal1 $XL [expr {$RBB-0.07}] [expr {3*$PX+2.85}] [expr {$RBB+0.23}]
+rect metal1 $XL [expr {$RBB-0.07}] [expr {3*$PX+$HX}] [expr {$RBB+0.23}]
 rect metal1 $XL [expr {$RB-0.07}]  $xp [expr {$RB+0.23}]
-rect nwell -3.16 [expr {$RB-0.31}] [expr {$xp+0.6}] [expr {$RB+5.48+0.31}]
+rect nwell [expr {-$HXM-0.31}] [expr {$RB-0.31}] [expr {$xp+0.6}] [expr {$RB+$WM+1.48+0.31}]
 
 # PORTS
 proc pad {net layer x1 y1 x2 y2} {
