@@ -18,12 +18,12 @@ C {lab_pin.sym} -20 100 0 1 {name=l_MB_G sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 130 0 0 {name=l_MB_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l_MB_B sig_type=std_logic lab=VSS}
 T {bias diode sinks IB (246 nA); 5/4 so the 4/4 copies carry 0.8x = 200 nA} 60 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MT w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MT w=6u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l_MT_D sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 100 0 1 {name=l_MT_G sig_type=std_logic lab=IB}
 C {lab_pin.sym} 320 130 0 0 {name=l_MT_S sig_type=std_logic lab=ft}
 C {lab_pin.sym} 320 100 0 0 {name=l_MT_B sig_type=std_logic lab=VSS}
-T {tail 4/4 = 0.8 x IB = 200 nA; long for low lambda, VDS > 0.3 V at ss -40 C} 360 140 0 0 0.2 0.2 {}
+T {tail 6/4, about 300 nA: slews d2 within 0.35 us extracted; VDS 0.2 V at the dip, ss -40 C} 360 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M1 w=16u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l_M1_D sig_type=std_logic lab=d1}
 C {lab_pin.sym} 580 100 0 1 {name=l_M1_G sig_type=std_logic lab=VREF}
