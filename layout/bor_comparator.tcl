@@ -173,7 +173,7 @@ dev DB3 nmos $WP $LP [expr {3*$PX}] -$PY
 
 # rest of row A: big devices with ring tops on RT, 1.2 um between rings
 set x [expr {3*$PX + $HX}]
-foreach {name w l} {MT 6 4  M6 4 4  MB 5 4} {
+foreach {name w l} {MT 6 4  M6 5 4  MB 5 4} {
     set hx [expr {$l/2.0 + 0.85}]
     set cx [expr {$x + 1.2 + $hx}]
     dev $name nmos $w $l $cx [expr {$RT - $w/2.0 - 0.74}]

@@ -54,12 +54,12 @@ C {lab_pin.sym} -20 350 0 1 {name=l_M5_G sig_type=std_logic lab=d2}
 C {lab_pin.sym} 20 320 0 0 {name=l_M5_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 350 0 0 {name=l_M5_B sig_type=std_logic lab=VDD}
 T {second stage: short, small gate on d2 for speed; W sets the trip near d1} 60 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 350 0 0 {name=M6 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 350 0 0 {name=M6 w=5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 320 0 0 {name=l_M6_D sig_type=std_logic lab=o2}
 C {lab_pin.sym} 280 350 0 1 {name=l_M6_G sig_type=std_logic lab=IB}
 C {lab_pin.sym} 320 380 0 0 {name=l_M6_S sig_type=std_logic lab=f6}
 C {lab_pin.sym} 320 350 0 0 {name=l_M6_B sig_type=std_logic lab=VSS}
-T {second stage sink 4/4 = 200 nA, same as tail} 360 390 0 0 0.2 0.2 {}
+T {second stage sink 5/4, about 400 nA at high VDS} 360 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 350 0 0 {name=MFT w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 320 0 0 {name=l_MFT_D sig_type=std_logic lab=ft}
 C {lab_pin.sym} 580 350 0 1 {name=l_MFT_G sig_type=std_logic lab=EN}
