@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l_MB_D sig_type=std_logic lab=IB}
 C {lab_pin.sym} -20 100 0 1 {name=l_MB_G sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 130 0 0 {name=l_MB_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l_MB_B sig_type=std_logic lab=VSS}
-T {bias diode sinks IB (246 nA); 5/4 so the 4/4 copies carry 0.8x = 200 nA} 60 140 0 0 0.2 0.2 {}
+T {bias diode sinks IB (about 250 nA); MT and M6 copy it} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MT w=6u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l_MT_D sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 100 0 1 {name=l_MT_G sig_type=std_logic lab=IB}
