@@ -533,3 +533,58 @@ the extracted core"); the three starts at 1.00 V and the 100 us fall to 0.5 V he
 At tt it ran through at 0.18 of the step (code 15) and at fast at 0.25 (code 25), both with 0
 errors. The time-step stops moved with the change, as the entry "Too small time step in
 whole-circuit transients" says they do; we found no holder node that they follow.
+
+Comparator resized for VREF at 0.41 V
+-------------------------------------
+
+Seen: with the present bias (VREF 0.41 V) the comparator's large-step fall delay was 0.80 us
+at tt, 0.99 us at slow (bor_comparator_step, schematic), and the dip at slow stopped on the time
+step (entry "Detection delay on the extracted core"). Cause: with OUT high, d2 rests near 0.28 V,
+so M5 (8u/4u) sat in strong inversion with about 0.44 pF of gate on d2; d2 had to climb 0.3 V on
+the tail's 200 nA. The tail's VDS at the dip (190 mV at ss, -40 C) was not the limit. On the
+schematic the offset sigma also read 1.40 mV (30 samples at tt), over our 1.0 mV (the error
+budget gives the comparator 2.0 mV).
+
+Fix: M5 2u/0.5u; pair 16u/8u (a cross-quad of 8u/8u units) and mirror 16u/4u (8u/4u units) for
+the offset; tail MT 6u/4u and sink M6 5u/4u, because the drawn comparator's wiring doubled the
+schematic's delay. The offset bench now uses the present VREF of 0.41 V. Sizings tried
+(bor_comparator_step delay_fall / delay_small_fall in us at tt, slow, fast; offset sigma at tt,
+30 samples; schematic unless marked):
+
+=======================================  =====================  ==================  =======  ===========================
+sizing                                   delay_fall (us)        small fall (us)     sigma    note
+=======================================  =====================  ==================  =======  ===========================
+first: pair 8/4, mirror 8/4, M5 8/4      0.80 / 0.99 / 0.66     3.71 / 4.46 / 2.96  1.40 mV  supply valid 0.753 V slow
+M5 2u/0.5u                               0.11 / 0.12 / 0.11     0.38 / 0.44 / 0.33
+M5 1u/0.5u                               0.09 / 0.10 / 0.09     0.30 / 0.35 / 0.25  1.38 mV
+ + pair 16u/4u                                                                      1.05 mV
+ + mirror 4u/16u                                                                    1.26 mV
+ + mirror 16u/4u                                                                    1.32 mV
+ + pair 32u/4u, mirror 16u/4u            0.16 / 0.16 / 0.15     0.65 / 0.74 / 0.52  0.75 mV
+ + pair 16u/8u, mirror 16u/4u            0.14 / 0.13 / 0.16     0.57 / 0.62 / 0.47  0.77 mV  nominal offset 1.09 mV
+the same, M5 2u/0.5u (kept)              0.16 / 0.15 / 0.17     0.68 / 0.73 / 0.58  0.77 mV  nominal 0.67 mV
+the same, M6 8u/4u                       0.14 / 0.13 / 0.16     0.61 / 0.65 / 0.50           +0.49 uA, not kept
+kept, drawn, MT 4u/4u (extracted)        0.31 / 0.33 / 0.31     1.15 / 1.28 / 0.97
+drawn, MT 6u/4u (extracted)              0.23 / 0.24 / 0.24     0.77 / 0.80 / 0.72  0.54 mV  power_cycle slow stopped
+drawn, MT 6u/4u, M6 5u/4u (extracted)    0.21 / 0.22 / 0.22     0.74 / 0.76 / 0.68  0.63 mV  kept; 0.77 mV schematic
+=======================================  =====================  ==================  =======  ===========================
+
+Commands: ``signoff sim signoff/assurebor.toml bor_comparator_step --corner C`` (``--schematic``
+for the schematic rows); ``signoff sim signoff/bor_comparator.toml bor_comparator_offset --corner
+tt --samples 30``. On the extracted deck a smaller pair (6u units) gave 0.316 us and a smaller
+mirror (4u units) 0.288 us at tt, against 0.308 us; the tail current sets the slew of d2.
+
+Results on the drawn comparator (bias, reference and comparator extracted, the first cut's
+holder): iq at tt, 1.2 V 3.528 uA (3.273 uA before, within the 0.3 uA we allowed it); dip delay
+2.033 us at slow (code 7), 1.467 us at tt (code 16); power_cycle at slow 0 errors, through on the
+third retry (0.35 of the largest step). With M6 4u/4u the same power_cycle stopped at every retry,
+at the first RESET_N release. ``signoff run signoff/bor_comparator.toml`` passes: 4291.5 um2,
+231 fF of wiring, offset 0.608 / 0.547 / 0.837 mV at tt / slow / fast.
+
+The comparator's lowest valid supply at slow rose from 0.753 to 0.784 V (bor_comparator_supply,
+extracted). While the bias is off or starting, the comparator that sees VTAP = VREF - 30 mV gives
+OUT high from about 0.5 to 0.78 V: with M5's small gate, d2 follows only about 0.47 of VDD on the
+ramp, so M5 leaks more than M6. Every smaller M5 we tried (0.5u/4u to 4u/4u) gave 0.780 to
+0.784 V; the old 8u/4u gives 0.53 V but is slow. The holder holds RESET_N low below 0.78 V at
+slow and for its timer (84 us at slow) after it rises, which covers the bias's start; lv_yield
+(slow, cold Monte Carlo) judges the whole chain there.
