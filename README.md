@@ -119,21 +119,22 @@ tt; the runs draw different samples, so the split is approximate):
 
 ## Use
 
-The tools come from the machine: ngspice, xschem, Magic, Python 3 with pytest, numpy and the
-klayout module, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off
-command, which the project needs. Only the verdict SIGNOFF PASS of `signoff run` is signed off;
+The tools come from the machine: ngspice, xschem, Magic, Icarus Verilog (iverilog, vvp),
+Python 3 with pytest, numpy, matplotlib and the klayout module, the IHP SG13G2 kit under
+$PDK_ROOT, and `signoff`, the project's sign-off command, which the project needs. Only the verdict SIGNOFF PASS of `signoff run` is signed off;
 SIGNOFF OPEN means that rows are still pending.
 
 Set up and run the main job, from a fresh machine (builds the netlists and layouts and runs the
 supervisor bench at tt):
 
-    python3 -m pip install pytest numpy klayout && make && make layout && signoff sim signoff/assurebor.toml supervisor --corner tt
+    python3 -m pip install pytest numpy matplotlib klayout && make && make layout && signoff sim signoff/assurebor.toml supervisor --corner tt
 
 Run the tests, as CI does:
 
     make test
 
-`make test` runs the unit tests, then `signoff run` on every configuration in signoff/
+`make test` runs the model's self-checking testbench in Icarus (`make model-test`) and the unit
+tests, then `signoff run` on every configuration in signoff/
 (assurebor, bor_bias, bor_comparator, bor_reference), each with its CPU time. The locked rows in
 signoff/assurebor.limits.toml are a copy of the lock and are never edited here. `make crossings`
 prints the multiplier table of the design notes; `signoff sim benches/crossings/blocks.toml BENCH
@@ -160,5 +161,6 @@ simulator. Every command bench repeats the search; nothing is cached.
   attempts, the divider tuning, the drawn blocks, each design failure with its cause and fix, and
   the threshold_sigma attempts.
 - doc/design_review.rst: one row per review finding with its fix, run and measured figure.
-- The real-number model, the second planted circuit fault and the datasheet are not built yet
-  (signoff/pending).
+- doc/datasheet.rst: the datasheet, written by `make datasheet RUN_NAME='...'` from a finished
+  sign-off run (scripts/datasheet.py) with its curves (scripts/curves.py, `make curves`), which
+  simulate on that run's netlists and headers.
