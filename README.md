@@ -146,6 +146,20 @@ retry from a failed iterate, not the netlist (design notes). The benches rerun t
 start at smaller largest steps and print each retry; an integrator who meets the stop should do
 the same.
 
+## Model
+
+model/assurebor.sv is a real-number SystemVerilog model with the top cell's pins (VDD and VSS
+as reals). The falling threshold solves VDD * G(code) = VREF0 + s * (VDD - 1.050 V) + offset; the
+rising one uses the divider's ratio with the hysteresis segment in; the delay is the
+comparator's, the deglitch's and the driver's; the holder gives HOLD_N's switching point and its
+timer; RESET_N is never X. Its parameter defaults are placeholders. The command bench `model`
+(scripts/model_bench.py) measures every parameter at a corner from block runs and writes
+assurebor_params.svh and assurebor_divider.txt into its run folder
+(build/signoff/assurebor.sim.model/spec/model/CORNER/ after `signoff sim signoff/assurebor.toml
+model --corner CORNER`); an integrator includes those to simulate that corner. The bench then
+sweeps the model in Icarus against the transistors' falling threshold at the corner's trimmed
+code (model_agreement, at most 5 mV).
+
 ## Trim
 
 scripts/trim.py picks, at 27 C on the corner's nominal models, the code whose falling threshold
