@@ -588,3 +588,54 @@ ramp, so M5 leaks more than M6. Every smaller M5 we tried (0.5u/4u to 4u/4u) gav
 0.784 V; the old 8u/4u gives 0.53 V but is slow. The holder holds RESET_N low below 0.78 V at
 slow and for its timer (84 us at slow) after it rises, which covers the bias's start; lv_yield
 (slow, cold Monte Carlo) judges the whole chain there.
+
+Comparator valid supply at slow
+-------------------------------
+
+Seen: bor_comparator_supply at slow (drawn comparator, extracted) gives valid_v 0.784 V
+(valid_up 0.520, valid_down 0.580, low_bad 0.784); tt 0.580 V, fast 0.536 V. Our pass line puts
+HOLD_N at least 50 mV above the slow comparator's valid supply, so the holder would need 0.834 V
+or more, and we looked for a comparator valid at 0.72 V or lower at slow.
+
+Cause, from d1, d2, o2, IB and VREF on the rising ramp at slow: below about 0.745 V the bias is
+off (IB 0.057 V at 0.70 V, 0.116 V at 0.72 V; VREF 0.048 V at 0.72 V). The comparator then has
+neither tail nor sink current; d2 rests near half the supply in both comparators (0.337 V with
+VTAP = VREF + 30 mV, 0.361 V with VREF - 30 mV) and M5 outruns M6, so both outputs read high.
+From 0.75 to 0.78 V VREF rises at about 50 mV/us; the pair turns on while d1 (about 1.5 pF of
+mirror gate) lags, M4 sources less than M2 sinks, and d2 of the VREF - 30 mV comparator dips to
+0.10 V for about 4 us. The bench asks for correct decisions with VREF between 0.03 and 0.3 V.
+
+Tried (extracted comparator netlist with devices added by hand, without their wiring; slow
+valid_v unless marked):
+
+==============================================================  ===========  ================================
+change                                                          valid_v (V)  note
+==============================================================  ===========  ================================
+none                                                            0.784
+o2 sink without IB, 0.15u/100u gate EN                          0.783        first stage does not decide
+weak d2 pull-up, PMOS 0.15u/100u gate VSS                       0.770        XA low until the bias starts;
+                                                                             about 10 mV systematic offset
+output inverter skewed (MA4 1u/0.13u, MA3 0.3u/0.5u)            0.784        o2 swings fully wrong
+tail path and o2 sink, 0.15u/100u gate VDD                      0.777        start-up dip remains
+ + mirror units 4u/2u                                           0.765
+d2 to d1 capacitor 100 fF                                       0.777        XA wrong while unbiased
+d2-gated NMOS on o2 (2u/0.5u) + filter                          0.546        fast 1.140: d2's low level 0.35 V
+                                                                             at ff, 125 C turns it on
+tail and o2 sink 0.15u/200u (EN), o3 filter (MA2 + 0.15u/200u   0.663        tt 0.579, fast 0.651; see below
+limiter, 8u/8u MOS capacitor), MA1 1u/0.13u
+==============================================================  ===========  ================================
+
+The last row gives delay_fall 0.296 / 0.313 / 0.268 us (tt / slow / fast) and supervisor iq
+3.701 uA at tt (+0.173 uA). But at fast the limiter cannot hold o3 low against MA1's leakage
+(4.49 uA in the comparator); the MOS capacitor's gate leakage with o3 high raises the EN-low
+current to 33.7 nA at tt (334 nA for the comparator at fast); and the filter's 4 us on OUT
+rising moves the nominal offset from 0.61 to 1.24 mV. With 0.15u/100u paths the delay is 0.31 us
+but iq rises 0.35 uA. A bias-off detector (PMOS 0.15u/100u against an IB mirror) gating these
+paths gave 0.768 V: at slow the bias current stays at a few nA until about 0.78 V.
+
+Decision: the comparator stays as drawn, valid at 0.784 V at slow. The holder's rows now carry
+the line 0.834 V (0.784 + 0.05 V) to 0.85 V at every corner and miss it (HOLD_N 0.78 to 0.82 V);
+a 16 mV window cannot hold the holder's 42 mV spread over the corners, so the rows stay open.
+What the line protects is judged at the supervisor: lv_yield at slow (cold Monte Carlo, 1 ms
+ramps) keeps RESET_N under 0.1 VDD from 0.6 V to the threshold, because HOLD_N's timer (84 us at
+slow) runs after HOLD_N rises and the bias is up by 0.78 V.
