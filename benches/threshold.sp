@@ -20,9 +20,10 @@ threshold: falling and rising thresholds of the whole supervisor at one trim cod
 * where several nodes carry only pA; it moves a threshold by about 0.04 mV.
 .options method=gear reltol=1e-4 rshunt=1e12
 * The holder's timer is open in DC, so an operating point found from scratch can hold HOLD_N
-* low at 1.32 V (seven trimmed Monte Carlo samples stopped so). HOLD_N high is the state after
-* power-up; the node set only starts Newton there, and the released check below still judges.
-.nodeset v(xdut.hold_n)=1.32
+* low at 1.32 V (Monte Carlo samples stopped so). HOLD_N high with the timer node t charged is
+* the state after power-up; the node set only starts Newton there, and the released check below
+* still judges.
+.nodeset v(xdut.hold_n)=1.32 v(xdut.xhold.t)=1.32
 
 * SUPPLY AND PINS
 * EN and each TRIM pin are tied to VDD or VSS through 1 kohm; an open side is 1 Tohm.

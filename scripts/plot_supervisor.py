@@ -34,7 +34,7 @@ def main(argv):
     axes[0].plot(time, column["v(en)"], linewidth=0.6, linestyle="--", label="EN")
     axes[0].legend(loc="lower right", fontsize=7)
     axes[-1].set_xlabel("time (ms)")
-    fig.suptitle("assurebor supervisor bench, its four runs end to end, tt, schematic netlists", fontsize=10)
+    fig.suptitle("assurebor supervisor bench, its four runs end to end, tt", fontsize=10)
     fig.tight_layout()
     for part in parts[1:]:
         for axis in axes:
