@@ -639,3 +639,22 @@ a 16 mV window cannot hold the holder's 42 mV spread over the corners, so the ro
 What the line protects is judged at the supervisor: lv_yield at slow (cold Monte Carlo, 1 ms
 ramps) keeps RESET_N under 0.1 VDD from 0.6 V to the threshold, because HOLD_N's timer (84 us at
 slow) runs after HOLD_N rises and the bias is up by 0.78 V.
+
+Threshold deck operating point, second node
+-------------------------------------------
+
+Seen (release run of 2026-12-23 at 3d87bcb, with the node set on HOLD_N only): untrimmed sample
+28 at tt stopped with RESET_N low at 1.32 V, and three slow trimmed Monte Carlo samples (8, 16
+and 27) stopped at code 16. In sample 28 Newton, gmin and source stepping all failed on the first
+point, ngspice fell back on a transient operating point, and that one starts the holder's timer
+capacitor empty, so HOLD_N came out low whatever the node set said. Fix: the node set also
+starts the timer node (``v(xdut.xhold.t)=1.32``), the state after power-up; with it the first
+point converges by dynamic gmin stepping. Rerun by hand, sample 28's deck gives 1.06008 V, and the
+stopped decks of trimmed samples 8 and 27 give thresholds; sample 16's still stops, with the
+0.5 mV falling sweep, which starts 20 mV above the coarse rising edge, beginning in the wrong
+state. The nominal tt trim is unchanged (code 16, 1.05374 V at 27 C).
+
+trimmed_mc costs about 90 CPU-minutes of the release run's 466, so it runs outside CI (``make
+trimmed-mc``); its last result is in the README and the row stays on our own open list until
+every sample gives a figure. A sturdier deck would start every released sweep at 1.32 V, where
+the first point is checked, at the cost of about 20 more points a sweep.

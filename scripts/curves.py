@@ -135,9 +135,14 @@ def temperature_runs(run, work):
             folder = work / f"temp_{corner}_{temp}"
             jobs.append((corner, temp, code, threshold, trim.header_at(header, temp), netlist, folder))
 
+    # a point whose run stops is kept as missing, named in curves.csv and the datasheet
     def one(job):
         corner, temp, code, template, header, netlist, folder = job
-        log = run_deck(template, header, netlist, code, folder, "threshold")
+        try:
+            log = run_deck(template, header, netlist, code, folder, "threshold")
+        except trim.TrimError as error:
+            print(f"* {corner} {temp} C: no threshold ({error})")
+            return corner, temp, code, None, None
         return corner, temp, code, trim.parse_value(log, "fall_v"), trim.parse_value(log, "rise_v")
 
     with ThreadPoolExecutor(4) as pool:
@@ -186,7 +191,7 @@ def save(fig, path):
 def plot_all(out, temps, table, dips, iq, ramps):
     fig, ax = small_figure()
     for corner in CORNERS:
-        rows = sorted((t, f) for c, t, _, f, _ in temps if c == corner)
+        rows = sorted((t, f) for c, t, _, f, _ in temps if c == corner and f is not None)
         ax.plot([t for t, _ in rows], [f * 1e3 for _, f in rows], marker="o", label=corner)
     ax.axhspan(1025, 1075, color="0.9", zorder=0)
     ax.set(xlabel="temperature (C)", ylabel="falling threshold (mV)", title="Trimmed threshold")
@@ -195,7 +200,7 @@ def plot_all(out, temps, table, dips, iq, ramps):
 
     fig, ax = small_figure()
     for corner in CORNERS:
-        rows = sorted((t, (r - f) * 1e3) for c, t, _, f, r in temps if c == corner)
+        rows = sorted((t, (r - f) * 1e3) for c, t, _, f, r in temps if c == corner and f is not None)
         ax.plot([t for t, _ in rows], [h for _, h in rows], marker="o", label=corner)
     ax.set(xlabel="temperature (C)", ylabel="hysteresis (mV)", title="Hysteresis at the trimmed code")
     ax.legend()
@@ -247,6 +252,9 @@ def main(argv):
         writer = csv.writer(handle)
         writer.writerow(["curve", "corner", "x", "y", "unit"])
         for corner, temp, code, fall, rise in temps:
+            if fall is None:
+                writer.writerow(["fall_v", f"{corner} code {code}", temp, "stopped", "V"])
+                continue
             writer.writerow(["fall_v", f"{corner} code {code}", temp, f"{fall:.6g}", "V"])
             writer.writerow(["hyst_mv", f"{corner} code {code}", temp, f"{(rise - fall) * 1e3:.4g}", "mV"])
         for depth, delay in dips:

@@ -172,6 +172,13 @@ def budget(values):
     return lines
 
 
+def stopped_points(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make curves")
+    with open(path, newline="") as handle:
+        return [f"{row['corner']} at {row['x']} C" for row in csv.DictReader(handle) if row["y"] == "stopped"]
+
+
 # DOCUMENT
 def write(run, run_name, out):
     rows, values, report = load_rows(), load_values(run), load_report(run)
@@ -254,6 +261,10 @@ def write(run, run_name, out):
     add("------")
     add("")
     add("Made by scripts/curves.py (make curves) with ngspice on the same run's netlists and headers.")
+    stopped = stopped_points(out.parent / "curves" / "curves.csv")
+    if stopped:
+        add("Points whose threshold run stopped in ngspice and are missing from the temperature curves:")
+        add(", ".join(stopped) + ".")
     add("")
     for name, caption in CURVES:
         add(f".. figure:: curves/{name}")
