@@ -96,7 +96,7 @@ def typical(entries):
 
 
 def number(value):
-    return "" if value is None else f"{value:.4g}"
+    return "" if value is None else f"{value:.5g}"
 
 
 def limit_text(low, high):
