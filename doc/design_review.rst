@@ -3,8 +3,8 @@ Design review findings
 
 One row a finding, by its ID: the failing case, its severity, what we did about it, the test or
 run that covers it and the figure it measured. Unless a row names another run, figures come from
-the sign-off run ``signoff run signoff/assurebor.toml`` of 2026-12-23 on main before the final
-CI run, with bor_bias, bor_reference and bor_comparator extracted (parasitics "c") and the other
+the release sign-off run ``signoff run signoff/assurebor.toml --release`` of 2026-12-23 at commit
+3d87bcb, with bor_bias, bor_reference and bor_comparator extracted (parasitics "c") and the other
 blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --corner C``.
 
 .. list-table::
@@ -20,38 +20,39 @@ blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --c
    * - R1
      - A holder that senses the replica's drain switches near 1.2 V, above the threshold.
      - serious
-     - The holder compares currents at a rail-to-rail node; a supply-level detector is not in
-       the landed holder yet.
-     - holder_ramp, bor_comparator_supply (sim)
-     - HOLD_N at 0.28 V (tt), 0.44 V (slow), under the comparator's valid supply (0.59 V tt,
-       extracted). Open: ``holder_switching_point``.
+     - A supply-level detector (8 Mohm rhigh divider, NMOS against PMOS at a rail-to-rail node,
+       taps held by a capacitive copy of the divider) replaces the current comparison.
+     - holder_ramp (rows holder_rise_v, holder_fall_v), bor_comparator_supply (sim)
+     - HOLD_N rises at 0.822 / 0.781 / 0.823 V (tt / slow / fast), falls at 0.819 / 0.774 /
+       0.823 V; the drawn comparator is valid at 0.784 V at slow, so the line of 0.834 V is
+       missed; the rows stay open (design notes, "Comparator valid supply at slow").
    * - R2
      - Threshold runs from 1.2 V never release the top codes.
      - serious
      - Every falling sweep starts released at 1.32 V.
      - trim_sweep (tt)
-     - 32 codes, 0.92887 to 1.17098 V.
+     - 32 codes, 0.92877 to 1.17088 V.
    * - R3
      - Code 31 at or below 1.169 V.
      - serious
      - Centred taps, each segment its own length, tuned on the whole chain
        (scripts/tune_divider.py).
      - trim_sweep (tt)
-     - lowest 0.92887 V, highest 1.17098 V, step 7.85 mV; margins below those aimed for
+     - lowest 0.92877 V, highest 1.17088 V, step 7.852 mV; margins below those aimed for
        (``trim_margins``).
    * - R4
      - The comparator's 200 nA cannot slew the deglitch capacitor in time.
      - serious
-     - A gate in bor_output drives the RC rail to rail.
-     - dip, output_delay
-     - dip 2.35 us (tt), 1.72 us (fast); slow not measured (detection_delay in pending).
+     - A gate in bor_output drives the RC rail to rail; the comparator's second stage resized
+       for VREF at 0.41 V (M5 2u/0.5u, more tail and sink current).
+     - dip, output_delay, bor_comparator_step
+     - dip 1.466 / 2.070 / 0.963 us (tt / slow / fast, limit 3 us).
    * - R5
      - EN rising at a low supply released RESET_N from a charged capacitor.
      - serious
      - EN low, HOLD_N low and power-up discharge the capacitor.
      - supervisor (tt), power_cycle
-     - function_typical 0 errors; power_cycle 0 errors at tt and fast, 1 at slow (the dip's
-       delay, not EN).
+     - function_typical 0 errors; power_cycle 0 errors at tt, slow and fast, with EN low at a steady 1.00 V.
    * - R6
      - Off devices leaking 10 nA into the loop at fast, 125 C move VREF by about 9 mV.
      - serious
@@ -99,25 +100,27 @@ blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --c
      - serious
      - bor_bias, bor_reference and bor_comparator drawn; every bench simulates them extracted.
      - trimmed, hysteresis
-     - trimmed 1.0342 to 1.0618 V; hysteresis 30.9 to 38.8 mV.
+     - trimmed 1.0337 to 1.0610 V; hysteresis 30.8 to 38.6 mV.
    * - R17
      - The timer not emptied after a short fall to 0.5 V.
      - serious
-     - Not mended in the landed holder.
-     - holder_timer (first cut)
-     - 572 mV left 5 us into the fall (first cut). Open: ``holder_switching_point``.
+     - The supply-level detector empties the timer; minimum-size inverter on its decision node.
+     - holder_timer (row holder_discharge), power_cycle (0.5 V held 100 us)
+     - emptied 0.654 us after the fall to 0.55 V at slow (limit 1 us); leakage 0.00096 of the
+       charge at fast (row holder_leak).
    * - R18
      - The 0.9 V dip restarting the timer.
      - serious
-     - The landed holder switches far below 0.85 V.
-     - holder_ramp, power_cycle
-     - 0.28 / 0.44 V (tt / slow).
+     - The holder switches at or below 0.85 V, and its tap capacitors hold the ratio through a
+       100 ns edge.
+     - holder_timer (row holder_dip, fast), power_cycle
+     - HOLD_N / VDD 0.996 through the dip at fast (limit 0.9).
    * - R19
      - VREF rising 0.22 V/V with VDD magnified every input error by 1.7.
      - serious
      - MT's gate from a diode fed by a copy of the loop current.
      - vref_supply (row)
-     - s 0.0080 / 0.0142 / 0.0109 V/V (limit 0.03); threshold_sigma 9.84 mV (limit 12).
+     - s 0.0080 / 0.0142 / 0.0109 V/V (limit 0.03); threshold_sigma 10.12 mV (limit 12, clean-clone CI run).
    * - R20
      - Loop current mismatch of 4 to 5 %.
      - serious
@@ -129,8 +132,9 @@ blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --c
      - serious
      - Spread reduced and taps re-centred.
      - trimmed (codes), trimmed_mc
-     - codes 16 / 7 / 25 (tt / slow / fast); 3 sigma is 3.8 codes; trimmed_mc 1.0329 to
-       1.0686 V in 53 of 60 samples, the row open (operating point).
+     - codes 16 / 7 / 25 (tt / slow / fast); 3 sigma is 3.9 codes; trimmed_mc outside CI
+       (``make trimmed-mc``): 57 of 60 samples from 1.0315 to 1.0692 V in the release run,
+       three stopped in the deck; the row stays open.
    * - R22
      - The flat point set at 1.2 V, not at the trip.
      - serious
@@ -140,9 +144,9 @@ blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --c
    * - R23
      - Holder detectors built from IB_HOLD switch only near zero bias.
      - serious
-     - Not landed (see R1).
-     - holder_ramp
-     - Open: ``holder_switching_point``.
+     - Supply-level detector independent of IB_HOLD (see R1).
+     - holder_ramp, holder_timer, power_cycle
+     - See R1 and R17.
    * - R24
      - An untrimmed slow part never releases.
      - moderate
@@ -155,4 +159,5 @@ blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --c
      - No circuit change; benches rerun from the start at smaller steps; cause in the design
        notes.
      - every whole-circuit bench
-     - the dip at slow still stops at every retry (detection_delay in pending).
+     - every whole-circuit bench gives a figure at every corner in the release run, some after
+       retries (power_cycle at slow on the last, 0.125 of the step).

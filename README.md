@@ -23,33 +23,41 @@ assurebor is a brown-out and power-on reset supervisor for a 1.2 V PMIC core rai
 
 ## Results
 
-Figures come from the sign-off run `signoff run signoff/assurebor.toml` of 2026-12-23 on main
-before the final CI run (42 min wall and 269 CPU-minutes on 8 cores shared with other jobs),
-with bor_bias, bor_reference and bor_comparator simulated from their extracted layouts (wiring
-capacitance) and bor_divider, bor_holder and bor_output from schematics, unless a cell names
-another run. Corners: tt 1.2 V 27 C; slow ss, wcs, 1.14 V, -40 C; fast ff, bcs, 1.32 V, 125 C.
-The trim search picked code 16 at tt, 7 at slow and 25 at fast. Only SIGNOFF PASS is signed off;
-this configuration ends SIGNOFF OPEN at best while the rows in signoff/pending stay open.
+Figures come from the release sign-off run `signoff run signoff/assurebor.toml --release` of
+2026-12-23 at commit 3d87bcb (61 min wall and 27967 s CPU on 8 cores, shared for its last few minutes with the CI run), with bor_bias, bor_reference and bor_comparator simulated from
+their extracted layouts (wiring capacitance) and bor_divider, bor_holder and bor_output from
+schematics, unless a cell names another run. Corners: tt 1.2 V 27 C; slow ss, wcs, 1.14 V,
+-40 C; fast ff, bcs, 1.32 V, 125 C. The trim search picked code 16 at tt, 7 at slow and 25 at
+fast. Only SIGNOFF PASS is signed off; the release run ended SIGNOFF FAIL, as a release must while rows are open: lock and faults passed, and the spec check failed on the open rows bias_loop_sigma, holder_rise_v and holder_fall_v and on threshold_sigma, whose untrimmed sample 28 stopped (mended since, below). The normal run of the configuration
+ends SIGNOFF OPEN at best while the rows in signoff/pending stay open. The commits after 3d87bcb
+add the holder's timer node to the threshold deck's node set (rerun by hand, it gave a figure for
+the one untrimmed sample that stopped in that run; the tt trim is unchanged) and move trimmed_mc
+out of CI.
 
-CPU time of each configuration in the clean-clone CI run (`bash .ci/run`, 8 cores, 33 min in
-all, SIGNOFF OPEN for assurebor and SIGNOFF PASS for the three drawn blocks): assurebor 15183 s
-user, 1955 s wall; bor_bias 14 s; bor_comparator 24 s; bor_reference 13 s. That run repeated
-the figures below except the dip at tt, 2.39 us.
+The clean-clone CI run (`bash .ci/run` at f3b2f54, 8 cores, empty HOME) exited 0 in 52.5 min:
+assurebor SIGNOFF OPEN (open only on the rows in signoff/pending), 21041 s user and 3118 s wall;
+bor_bias, bor_comparator and bor_reference SIGNOFF PASS with 14, 23 and 13 s user. It repeated
+every figure below within 0.05 mV on thresholds and 0.01 mV on the step (slow 125 C 1.03379 V,
+step 7.86 mV; the node set); threshold_sigma is its own, with all 30 samples.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| threshold_trimmed (-40 / 27 / 125 C) | 1.025 to 1.075 V | 1.0505 / 1.0539 / 1.0497 V | 1.0407 / 1.0475 / 1.0342 V | 1.0483 / 1.0482 / 1.0618 V | met, core extracted |
-| threshold_trimmed_stretch | 1.035 to 1.065 V | met | 1.0342 V at 125 C | met | missed at slow, 125 C |
-| threshold_sigma | sigma at most 12 mV | 9.84 mV (30 samples, code 16) | | | met |
-| trim_lowest / trim_highest / trim_step | 0.930 / 1.170 V / 8 mV | 0.92887 V / 1.17098 V / 7.85 mV | | | met |
-| hysteresis | 20 to 60 mV | 34.9 mV | 30.9 mV | 38.8 mV | met, core extracted |
-| lv_release / lv_hold | 0.98 V / 0.1 | | 1.0588 V lowest of 30 / 0 | | met |
-| detection_delay | at most 3 us | 2.35 us | not measured (time step); about 3.1 us in power_cycle | 1.72 us | open |
-| quiescent | at most 8 uA (stretch 4) | 3.27 uA | | | met, stretch met |
+| threshold_trimmed (-40 / 27 / 125 C) | 1.025 to 1.075 V | 1.0506 / 1.0537 / 1.0491 V | 1.0408 / 1.0474 / 1.0337 V | 1.0484 / 1.0481 / 1.0610 V | met, core extracted |
+| threshold_trimmed_stretch | 1.035 to 1.065 V | met | 1.0337 V at 125 C | met | missed at slow, 125 C (stretch) |
+| threshold_sigma | sigma at most 12 mV | 10.12 mV (30 samples, code 16; CI run, the release run's sample 28 stopped) | | | met |
+| trim_lowest / trim_highest / trim_step | 0.930 / 1.170 V / 8 mV | 0.92877 V / 1.17088 V / 7.852 mV | | | met |
+| hysteresis | 20 to 60 mV | 35.0 mV | 30.8 mV | 38.6 mV | met, core extracted |
+| lv_release / lv_hold | 0.98 V / 0.1 | | 1.0497 V lowest of 30 / 0 | | met |
+| detection_delay | at most 3 us | 1.466 us | 2.070 us | 0.963 us | met |
+| quiescent | at most 8 uA (stretch 4) | 3.748 uA | | | met, stretch met |
 | function_typical | 0 errors | 0 | | | met |
-| function_corners | 0 errors | 0 | 1 (the dip's delay) | 0 | open |
+| function_corners | 0 errors | 0 | 0 (at 0.125 of the largest step) | 0 | met |
 | bias_startup | at most 20 us | 9.34 us | 10.32 us | 10.74 us | met |
-| model_agreement | at most 5 mV | | | | not built |
+| model_agreement | at most 5 mV | 0.01 mV | 0.12 mV | 0.03 mV | met |
+
+With EN low the supervisor draws 228 nA at tt (iq): the holder's supply-level detector (its
+8 Mohm divider and comparison devices) is not gated by EN, because it must hold RESET_N low at
+any supply.
 
 Project rows (signoff/assurebor.toml):
 
@@ -59,25 +67,34 @@ Project rows (signoff/assurebor.toml):
 | bias_loop_sigma | at most 3.0 nA (1.2 %) | 7.86 nA (30 samples) | | | missed, three attempts |
 | bias_vref_sigma (stretch) | at most 10 mV | 3.61 mV | | | met |
 | bias_offleak | at most 1 nA | | | 0.114 nA | met |
-| trimmed_mc, each sample trimmed on its own models | 1.025 to 1.075 V | | 1.0319 to 1.0686 V over slow and fast, 53 of 60 samples (clean-clone CI run) | | open: 7 samples stop in the threshold deck's DC sweeps |
+| holder_rise_v / holder_fall_v | 0.834 to 0.85 V | 0.822 / 0.819 V | 0.781 / 0.774 V | 0.823 / 0.823 V | missed (design notes, "Comparator valid supply at slow") |
+| holder_discharge, after a fall to 0.55 V | at most 1 us | | 0.654 us | | met |
+| holder_dip, HOLD_N / VDD through the dip | at least 0.9 | | | 0.996 | met |
+| holder_leak, off discharge path / charge | at most 0.1 | | | 0.00096 | met |
 | default_code_rise, code 8 | at most 1.097 V | | 1.0805 V | | met |
 
-The drawn blocks' own configurations, each `signoff run signoff/CELL.toml` of 2026-12-23, end
-SIGNOFF PASS (zero DRC errors, LVS match, extracted capacitance):
+trimmed_mc runs outside CI (`make trimmed-mc`, benches/trimmed_mc/trimmed_mc.toml, 30 samples at
+slow and 30 at fast, each trimmed at 27 C on its own models and judged at -40, 27 and 125 C
+within 1.025 to 1.075 V): in the release run (before the timer node set) 57 of 60 samples gave thresholds from 1.0315 to 1.0692 V, all inside; slow samples 8, 16 and 27 stopped in the threshold deck at code 16. Rerun by hand with the timer node set, the stopped decks of samples 8 and 27 give thresholds; sample 16's still stops (wrong state at the start of the 0.5 mV falling sweep). The row stays open.
 
-| Block | Row | tt | slow | fast | Area, wiring | CPU (user) |
-|---|---|---|---|---|---|---|
-| bor_comparator | offset within +-5 mV | 0.627 mV | 0.460 mV | 1.089 mV | 2645 um2, 221 fF | 24 s |
-| bor_reference | VREF at 250 nA at least 350 mV | 413.2 mV | 454.5 mV | 368.5 mV | 431 um2, 51 fF | 12 s |
-| bor_bias | loop current 190 to 320 nA | 253.3 nA | 207.9 nA | 294.9 nA | 9453 um2, 712 fF | 14 s |
+The drawn blocks' own configurations, each `signoff run signoff/CELL.toml`, end SIGNOFF PASS
+(zero DRC errors, LVS match, extracted capacitance):
+
+| Block | Row | tt | slow | fast | Area, wiring |
+|---|---|---|---|---|---|
+| bor_comparator | offset within +-5 mV | 0.608 mV | 0.547 mV | 0.837 mV | 4292 um2, 231 fF |
+| bor_reference | VREF at 250 nA at least 350 mV | 413.2 mV | 454.5 mV | 368.5 mV | 431 um2, 51 fF |
+| bor_bias | loop current 190 to 320 nA | 253.3 nA | 207.9 nA | 294.9 nA | 9453 um2, 712 fF |
 
 The planted faults are caught: tests/faults/no_startup_injector.patch (the start-up injector
-removed from schematic and layout) by bias_startup, and tests/faults/comparator_centroid_swap.patch
-(the cross-quad's lower drains swapped) by LVS.
+removed from schematic and layout) by bias_startup, tests/faults/hysteresis_segment_short.patch
+(the divider's hysteresis segment 17.93 um instead of 47.93 um, 12.3 mV at tt in `signoff sim`)
+by hysteresis, and tests/faults/comparator_centroid_swap.patch (the cross-quad's lower drains
+swapped) by LVS in bor_comparator's configuration.
 
 The power-up default code, the code that the TRIM pins should carry before the trim is loaded,
 is 8 (TRIM4..0 = 01000): its rising threshold at slow is 1.0805 V, which with three sigmas of
-the untrimmed mismatch (3 x 9.84 mV) stays under the slow rail of 1.14 V.
+the untrimmed mismatch stays under the slow rail of 1.14 V.
 
 ![bor_comparator layout](doc/bor_comparator_layout.png)
 ![bor_reference layout](doc/bor_reference_layout.png)
@@ -87,8 +104,8 @@ Layouts drawn from build/gds by scripts/plot_layout.py.
 
 ![VDD, HOLD_N and RESET_N over the supervisor bench at tt](doc/supervisor_tt.png)
 
-The supervisor bench at tt from the first cut's sign-off run of 2026-12-22 (schematic netlists,
-scripts/plot_supervisor.py); not yet redrawn for the present core.
+The supervisor bench at tt from the release run above (bias, reference and comparator extracted;
+scripts/plot_supervisor.py). The datasheet (doc/datasheet.rst) carries the curves.
 
 ## Error budget
 
@@ -103,7 +120,7 @@ by G / (1 - G * s).
 | s | 0.0080 V/V | 0.0142 V/V | 0.0109 V/V | vref_supply |
 | magnification G / (1 - G s) | 2.59 | 2.48 | 2.76 | |
 | ZTC drift of VREF, -40 / 125 C from 27 C | -1.1 / -1.8 mV | -2.4 / -5.8 mV | +0.1 / +4.9 mV | make crossings (schematic) |
-| Trimmed threshold drift, all terms, -40 / 125 C | -3.4 / -4.2 mV | -6.8 / -13.2 mV | 0.0 / +13.6 mV | trimmed |
+| Trimmed threshold drift, all terms, -40 / 125 C | -3.2 / -4.7 mV | -6.6 / -13.7 mV | +0.3 / +12.9 mV | trimmed |
 | Trim quantisation, half a step | +-3.9 mV | | | trim_sweep |
 | Ramp-rate error | 0 (DC sweeps) | | | benches/threshold.sp |
 
@@ -113,9 +130,9 @@ tt; the runs draw different samples, so the split is approximate):
 | Block | Sigma at its output | At the threshold (x 2.59) | Run |
 |---|---|---|---|
 | Bias and reference leg | VREF 3.61 mV | 9.35 mV | bias_mc, extracted |
-| Comparator | offset 0.83 mV | 2.14 mV | `signoff sim signoff/bor_comparator.toml bor_comparator_offset --corner tt --samples 30`, extracted |
-| Divider and the rest, by difference | | 2.2 mV | |
-| Whole supervisor | | 9.84 mV | untrimmed |
+| Comparator | offset 0.625 mV | 1.62 mV | `signoff sim signoff/bor_comparator.toml bor_comparator_offset --corner tt --samples 30`, extracted |
+| Divider and the rest, by difference | | 3.5 mV | |
+| Whole supervisor | | 10.12 mV | untrimmed (CI run) |
 
 ## Use
 
