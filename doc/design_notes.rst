@@ -411,7 +411,9 @@ fall delay went from 0.22 us in the first cut to 0.80 us at tt with the present 
 (bor_comparator_step, schematic), and the extracted wiring adds about 0.1 us. VREF fell from
 0.58 to 0.41 V with the new bias, so the pair's common mode and the tail's VDS at the dip fell too
 (244 mV instead of 344 mV at tt, 190 mV at ss, -40 C); we have not yet resized the comparator for
-the lower VREF. Open, listed under detection_delay and function_corners.
+the lower VREF. Mended by the resize in the entry "Comparator resized for VREF at 0.41 V": in the
+clean-clone CI run of 2026-12-23 the dip's delay is 1.466 / 2.070 / 0.963 us at tt / slow / fast
+and power_cycle finds 0 errors at every corner.
 
 Real-number model
 -----------------
