@@ -7,11 +7,11 @@ dip: detection delay of the whole supervisor at the trimmed code, 0.9 V dips wit
 .options method=gear reltol=1e-4
 
 * SUPPLY
-* 1 us ramp to the corner's supply, released by 300 us; two dips to 0.9 V through 10 ohm with
-* 100 ns edges, 20 us long, 200 us apart.
-.param t1=300u t2=520u
+* 1 us ramp to the corner's supply, released by 150 us (slowest timer 84 us); two dips to 0.9 V
+* through 10 ohm with 100 ns edges, 20 us long, 100 us apart.
+.param t1=150u t2=250u
 Vsup sup 0 pwl(0 0 1u {vdd} {t1} {vdd} {t1+0.1u} 0.9 {t1+20.1u} 0.9 {t1+20.2u} {vdd}
-+ {t2} {vdd} {t2+0.1u} 0.9 {t2+20.1u} 0.9 {t2+20.2u} {vdd} {t2+100u} {vdd})
++ {t2} {vdd} {t2+0.1u} 0.9 {t2+20.1u} 0.9 {t2+20.2u} {vdd} {t2+40u} {vdd})
 Rsup sup vdd 10
 
 * PINS
@@ -31,8 +31,20 @@ Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n assurebor
 Xload load reset_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p
 
+* FINE WINDOWS
+* Breakpoints every 50 ns (fine) keep the step near 12 ns for 8 us after each supply or EN edge and
+* while a timer can end (20 to 100 us after a start). They drive only their own 1 ohm load.
+.param fine=50n
+Ib1 0 bk pulse(0 1 0 {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib2 0 bk pulse(0 1 20u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib3 0 bk pulse(0 1 {t1} {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib4 0 bk pulse(0 1 {t1+20u} {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib5 0 bk pulse(0 1 {t2} {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib6 0 bk pulse(0 1 {t2+20u} {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Rbk bk 0 1
+
 * The SG13G2 models stop with a too small time step on larger steps (design notes).
-.tran 0.1u 620u
+.tran 0.2u 290u
 .save v(vdd) v(reset_n) v(en)
 .control
 run

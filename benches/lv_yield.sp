@@ -6,9 +6,12 @@ lv_yield: whole supervisor at the corner's trimmed code on a slow ramp up to 1.3
 @TRIM@
 .options method=gear reltol=1e-4
 
-* SUPPLY
-* 0 to 1.32 V at 1 mV/us, 300 us there, down to 0.5 V at 1 mV/us, through 10 ohm.
-Vsup sup 0 pwl(0 0 1320u 1.32 1620u 1.32 2440u 0.5)
+* SUPPLY, through 10 ohm
+* The 1 ms ramp's slope (1.2 mV/us) through the range the rows read: 0.55 to 1.15 V up and 1.13 to
+* 0.58 V down. Below 0.55 V nothing is read, so the supply gets there in 20 us; a sample whose rising
+* threshold lies above 1.15 V still releases on the 10 mV/us rise to 1.32 V.
+.param tup=20u tdown=566u rate=1.2e3
+Vsup sup 0 pwl(0 0 {tup} 0.55 520u 1.15 537u 1.32 547u 1.32 {tdown} 1.13 1024u 0.58)
 Rsup sup vdd 10
 Ren vdd en 1k
 * PINS
@@ -27,8 +30,19 @@ Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n assurebor
 Xload load reset_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p
 
+* FINE WINDOWS
+* Breakpoints every 50 ns (fine) hold the step near 12 ns where the holder and RESET_N switch: 0.70 to
+* 0.90 V and 1.03 to 1.11 V up, 1.08 to 1.00 V and 0.84 to 0.72 V down. The pulses drive only
+* their own 1 ohm load. Elsewhere the step is 0.2 us, 0.24 mV of the ramp.
+.param fine=50n
+Ib1 0 bk pulse(0 1 {tup + 0.15 / rate} {fine} {fine} {fine} {4 * fine} {0.20 / rate / (4 * fine)})
+Ib2 0 bk pulse(0 1 {tup + 0.48 / rate} {fine} {fine} {fine} {4 * fine} {0.08 / rate / (4 * fine)})
+Ib3 0 bk pulse(0 1 {tdown + 0.05 / rate} {fine} {fine} {fine} {4 * fine} {0.08 / rate / (4 * fine)})
+Ib4 0 bk pulse(0 1 {tdown + 0.29 / rate} {fine} {fine} {fine} {4 * fine} {0.12 / rate / (4 * fine)})
+Rbk bk 0 1
+
 * The SG13G2 models stop with a too small time step on larger steps (design notes).
-.tran 0.1u 2440u
+.tran 0.2u 1024u
 .save v(vdd) v(reset_n) v(en)
 .control
 run

@@ -7,19 +7,23 @@ power_cycle: whole supervisor at the corner's trimmed code, 1 us ramps, the dip 
 .options method=gear reltol=1e-4
 
 * SUPPLY
-* 0 to the corner's supply in 1 us, released by 450 us; the 0.9 V dip with 100 ns edges; 1 us to 0;
-* 1 us from 0 to 1.00 V that holds 250 us (RESET_N stays low); up to the supply; EN low at 1400 us,
-* the supply to 1.00 V, EN rising at a steady 1.00 V at 1450 us, held 250 us (stays low); up to the
-* supply; a 1 us fall to 0.5 V, 5 us there, 1 us to 1.00 V that holds 293 us (stays low); up to the
-* supply and released; a 1 us fall to 0.5 V held 100 us, which drains the bias and VREF, then 1 us to
-* 1.00 V that holds 347 us (stays low).
-Vsup sup 0 pwl(0 0 1u {vdd} 450u {vdd} 450.1u 0.9 470.1u 0.9 470.2u {vdd} 700u {vdd} 701u 0 750u 0
-+ 751u 1.0 1000u 1.0 1001u {vdd} 1410u {vdd} 1411u 1.0 1700u 1.0 1701u {vdd} 2100u {vdd} 2101u 0.5
-+ 2106u 0.5 2107u 1.0 2400u 1.0 2401u {vdd} 2750u {vdd} 2751u 0.5 2851u 0.5 2852u 1.0 3200u 1.0)
+* 1 us ramps through 10 ohm. Each hold at the supply lasts 150 us, longer than the slowest release
+* (timer 84 us at slow) plus the judge's 120 us settle less its own start; each hold at 1.00 V lasts
+* at least 170 us, twice the slowest timer.
+*   0      0 to the supply, released
+*   150    the 0.9 V dip, 100 ns edges, 20 us
+*   320    1 us to 0, 20 us there, 1 us to 1.00 V (stays low), 521 up to the supply
+*   680    EN low; 681 the supply to 1.00 V; 700 EN rises at a steady 1.00 V (stays low); 881 up
+*   1030   1 us to 0.5 V, 5 us there, 1 us to 1.00 V (stays low); 1211 up
+*   1360   1 us to 0.5 V held 100 us, which drains the bias and VREF; 1 us to 1.00 V (stays low)
+Vsup sup 0 pwl(0 0 1u {vdd} 150u {vdd} 150.1u 0.9 170.1u 0.9 170.2u {vdd} 320u {vdd} 321u 0 340u 0
++ 341u 1.0 520u 1.0 521u {vdd} 681u {vdd} 682u 1.0 880u 1.0 881u {vdd} 1030u {vdd} 1031u 0.5
++ 1036u 0.5 1037u 1.0 1210u 1.0 1211u {vdd} 1360u {vdd} 1361u 0.5 1461u 0.5 1462u 1.0 1640u 1.0)
 Rsup sup vdd 10
-Ven en_low 0 pwl(0 0 1400u 0 1400.1u 1 1450u 1 1450.1u 0)
+Ven en_low 0 pwl(0 0 680u 0 680.1u 1 700u 1 700.1u 0)
 Ben en_src 0 v=v(vdd) * (1 - v(en_low))
 Ren en_src en 1k
+
 * PINS
 * EN and each TRIM pin are tied to VDD or VSS through 1 kohm; an open side is 1 Tohm.
 Rt4h vdd trim4 {trim4 > 0 ? 1k : 1T}
@@ -36,8 +40,31 @@ Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n assurebor
 Xload load reset_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p
 
+* FINE WINDOWS
+* Breakpoints every 50 ns (fine) keep the step near 12 ns for 8 us after each supply or EN edge and
+* while a timer can end (20 to 100 us after a start). They drive only their own 1 ohm load.
+.param fine=50n
+Ib1 0 bk pulse(0 1 0 {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib2 0 bk pulse(0 1 20u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib3 0 bk pulse(0 1 150u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib4 0 bk pulse(0 1 170u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib5 0 bk pulse(0 1 320u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib6 0 bk pulse(0 1 340u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib7 0 bk pulse(0 1 521u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib8 0 bk pulse(0 1 680u {fine} {fine} {fine} {4 * fine} {30u / (4 * fine)})
+Ib9 0 bk pulse(0 1 881u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib10 0 bk pulse(0 1 1030u {fine} {fine} {fine} {4 * fine} {15u / (4 * fine)})
+Ib11 0 bk pulse(0 1 1211u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib12 0 bk pulse(0 1 1360u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib13 0 bk pulse(0 1 1461u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib14 0 bk pulse(0 1 361u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib15 0 bk pulse(0 1 720u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib16 0 bk pulse(0 1 1057u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib17 0 bk pulse(0 1 1482u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Rbk bk 0 1
+
 * The SG13G2 models stop with a too small time step on larger steps (design notes).
-.tran 0.1u 3200u
+.tran 0.2u 1640u
 .save v(vdd) v(reset_n) v(en)
 .control
 run

@@ -191,7 +191,8 @@ def main(argv):
 
     # trim and the transistors' thresholds
     nominal = trim.nominal_header(header)
-    code, _ = trim.search(lambda one: trim.run_code(template, nominal, netlist, one, folder))
+    search_template = trim.SEARCH_DECK.read_text()
+    code, _ = trim.search(lambda one: trim.run_code(search_template, nominal, netlist, one, folder, "search"))
     log = trim.simulate(template, header, netlist, code, folder, "threshold")
     fall_transistors = trim.parse_fall(log, "fall_v")
     rise_transistors = trim.parse_fall(log, "rise_v")

@@ -11,6 +11,8 @@ TARGET_V = 1.050
 BITS = 5
 CODES = 1 << BITS
 ROOT = Path(__file__).resolve().parents[1]
+# the search needs only falling thresholds
+SEARCH_DECK = ROOT / "benches/threshold_fall.sp"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -139,13 +141,24 @@ RETRY_SCALES = (0.7, 0.5, 0.35, 0.25, 0.18, 0.125)
 TRAN = re.compile(r"(?m)^(\.tran\s+)(\S+)(.*)$")
 
 
+FINE = re.compile(r"(?m)^(\.param\s+fine\s*=\s*)(\S+)\s*$")
+
+
 def smaller_step(text, scale):
-    """The deck with the step of its one .tran line scaled."""
+    """The deck with the step of its one .tran line scaled, and its fine windows' breakpoint
+    spacing (.param fine) with it, so that a retry also changes the steps inside the windows."""
     lines = TRAN.findall(text)
     if len(lines) != 1:
         raise TrimError(f"the deck has {len(lines)} .tran lines; a retry needs exactly one")
     step = parse_number(lines[0][1])
-    return TRAN.sub(lambda m: f"{m.group(1)}{step * scale:.6g}{m.group(3)}", text)
+    text = TRAN.sub(lambda m: f"{m.group(1)}{step * scale:.6g}{m.group(3)}", text)
+    fine = FINE.findall(text)
+    if len(fine) > 1:
+        raise TrimError(f"the deck has {len(fine)} '.param fine' lines, expected at most one")
+    if fine:
+        spacing = parse_number(fine[0][1])
+        text = FINE.sub(lambda m: f"{m.group(1)}{spacing * scale:.6g}", text)
+    return text
 
 
 def parse_number(text):
@@ -170,7 +183,7 @@ def simulate(template, header, netlist, code, folder, stem):
         # a DC deck has no step to shrink, so its stop is a plain failure
         if "Timestep too small" in log and attempt < len(RETRY_SCALES) and TRAN.search(text):
             print(f"* code {code}: ngspice stopped on a too small time step; run again with "
-                  f"{RETRY_SCALES[attempt]:g} of the largest step")
+                  f"{RETRY_SCALES[attempt]:g} of the largest step and of the fine spacing")
             continue
         break
     if done.returncode != 0 or "Timestep too small" in log:
@@ -178,8 +191,8 @@ def simulate(template, header, netlist, code, folder, stem):
     return log
 
 
-def run_code(template, header, netlist, code, folder):
-    return parse_fall(simulate(template, header, netlist, code, folder, "threshold"))
+def run_code(template, header, netlist, code, folder, stem="threshold"):
+    return parse_fall(simulate(template, header, netlist, code, folder, stem))
 
 
 def sweep_figures(table):
@@ -198,6 +211,7 @@ def main(argv):
     Finds the corner's code (or takes N), then runs each DECK (default: the threshold deck) at that
     code on the corner's own header and prints the figures that it declares. --sweep runs the
     threshold deck at every code on the corner's own header and prints the trim range and step.
+    The search itself runs the falling-only deck, SEARCH_DECK.
     --own-models trims each mismatch sample on its own models (at 27 C) instead of the corner's
     nominal ones; --temps runs the benches at each of those temperatures in turn.
     """
@@ -251,7 +265,8 @@ def main(argv):
     else:
         own = "--own-models" in options
         header = header_at(corner_header, 27) if own else nominal_header(corner_header)
-        code, seen = search(lambda one: run_code(template, header, netlist, one, folder))
+        search_template = SEARCH_DECK.read_text()
+        code, seen = search(lambda one: run_code(search_template, header, netlist, one, folder, "search"))
         models = "the sample's own models" if own else "nominal models"
         for one, volts in seen.items():
             print(f"* code {one:2d}: {volts:.5f} V at 27 C, {models}")

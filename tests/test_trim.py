@@ -175,6 +175,18 @@ def test_smaller_step_scales_the_tran_line():
     assert ".tran 5e-08 620u" in trim.smaller_step(text, 0.5)
 
 
+def test_smaller_step_scales_the_fine_windows():
+    text = trim.smaller_step("t\n.param fine=50n\n.tran 0.2u 1m\n", 0.5)
+    assert ".param fine=2.5e-08\n" in text
+    assert ".tran 1e-07 1m" in text
+    assert trim.smaller_step("t\n.tran 0.2u 1m\n", 0.5) == "t\n.tran 1e-07 1m\n"
+
+
+def test_smaller_step_two_fine_lines_fail():
+    with pytest.raises(trim.TrimError, match="fine"):
+        trim.smaller_step("t\n.param fine=50n\n.param fine=20n\n.tran 0.2u 1m\n", 0.5)
+
+
 def test_smaller_step_needs_one_tran_line():
     with pytest.raises(trim.TrimError, match="0 .tran lines"):
         trim.smaller_step("x\n.dc v1 0 1 0.1\n", 0.5)

@@ -7,11 +7,11 @@ supervisor, part 4 of 4: EN toggled at 0.9 V and at 1.2 V at the trimmed code
 .options method=gear reltol=1e-4
 
 * SUPPLY, through 10 ohm
-* 0 to 1.2 V in 1 us, held 500 us, down to 0.9 V in 100 us, EN low from 750 to 800 us, back to
-* 1.2 V from 900 to 1000 us, held; EN low from 1500 to 1600 us; held to 2100 us.
-Vsup sup 0 pwl(0 0 1u 1.2 500u 1.2 600u 0.9 900u 0.9 1000u 1.2 2100u 1.2)
+* 0 to 1.2 V in 1 us, held 150 us, down to 0.9 V in 100 us, EN low from 280 to 300 us, back to
+* 1.2 V from 350 to 450 us, held; EN low from 600 to 650 us; held to 800 us.
+Vsup sup 0 pwl(0 0 1u 1.2 150u 1.2 250u 0.9 350u 0.9 450u 1.2 800u 1.2)
 Rsup sup vdd 10
-Ven en_low 0 pwl(0 0 750u 0 750.1u 1 800u 1 800.1u 0 1500u 0 1500.1u 1 1600u 1 1600.1u 0 2100u 0)
+Ven en_low 0 pwl(0 0 280u 0 280.1u 1 300u 1 300.1u 0 600u 0 600.1u 1 650u 1 650.1u 0 800u 0)
 
 * PINS
 * EN follows the rail through 1 kohm except while it is pulsed low; each TRIM pin is tied to VDD or
@@ -32,8 +32,21 @@ Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n assurebor
 Xload load reset_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p
 
+* FINE WINDOWS
+* Breakpoints every 50 ns (fine) keep the step near 12 ns where the holder or RESET_N can switch. They
+* drive only their own 1 ohm load.
+.param fine=50n
+Ib1 0 bk pulse(0 1 0 {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib2 0 bk pulse(0 1 20u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib3 0 bk pulse(0 1 280u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib4 0 bk pulse(0 1 300u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib5 0 bk pulse(0 1 400u {fine} {fine} {fine} {4 * fine} {30u / (4 * fine)})
+Ib6 0 bk pulse(0 1 600u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib7 0 bk pulse(0 1 650u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Rbk bk 0 1
+
 * The SG13G2 models stop with a too small time step on larger steps (design notes).
-.tran 0.1u 2100u
+.tran 0.2u 800u
 .save v(vdd) v(reset_n) v(en) v(xdut.hold_n)
 .control
 run

@@ -7,10 +7,10 @@ supervisor, part 1 of 4: 1 ms ramp from 0 to 1.2 V at the trimmed code
 .options method=gear reltol=1e-4
 
 * SUPPLY, through 10 ohm
-* 0 to 1.2 V in 1 ms, held 600 us.
-Vsup sup 0 pwl(0 0 1000u 1.2 1600u 1.2)
+* 0 to 1.2 V in 1 ms, held 120 us.
+Vsup sup 0 pwl(0 0 1000u 1.2 1120u 1.2)
 Rsup sup vdd 10
-Ven en_low 0 pwl(0 0 1600u 0)
+Ven en_low 0 pwl(0 0 1120u 0)
 
 * PINS
 * EN follows the rail through 1 kohm except while it is pulsed low; each TRIM pin is tied to VDD or
@@ -31,8 +31,16 @@ Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n assurebor
 Xload load reset_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p
 
+* FINE WINDOWS
+* Breakpoints every 50 ns (fine) keep the step near 12 ns where the holder or RESET_N can switch. They
+* drive only their own 1 ohm load.
+.param fine=50n
+Ib1 0 bk pulse(0 1 580u {fine} {fine} {fine} {4 * fine} {180u / (4 * fine)})
+Ib2 0 bk pulse(0 1 880u {fine} {fine} {fine} {4 * fine} {60u / (4 * fine)})
+Rbk bk 0 1
+
 * The SG13G2 models stop with a too small time step on larger steps (design notes).
-.tran 0.1u 1600u
+.tran 0.2u 1120u
 .save v(vdd) v(reset_n) v(en) v(xdut.hold_n)
 .control
 run

@@ -7,11 +7,11 @@ supervisor, part 3 of 4: 1 us ramps and the 0.9 V dip at the trimmed code
 .options method=gear reltol=1e-4
 
 * SUPPLY, through 10 ohm
-* 0 to 1.2 V in 1 us, held 500 us, down in 1 us, 100 us at 0, up in 1 us, held 500 us,
-* the dip to 0.9 V with 100 ns edges for 30 us, 170 us at 1.2 V.
-Vsup sup 0 pwl(0 0 1u 1.2 500u 1.2 501u 0 600u 0 601u 1.2 1100u 1.2 1100.1u 0.9 1130u 0.9 1130.1u 1.2 1300u 1.2)
+* 0 to 1.2 V in 1 us, held 150 us, down in 1 us, 20 us at 0, up in 1 us, held 150 us,
+* the dip to 0.9 V with 100 ns edges for 30 us, 148 us at 1.2 V.
+Vsup sup 0 pwl(0 0 1u 1.2 150u 1.2 151u 0 171u 0 172u 1.2 322u 1.2 322.1u 0.9 352.1u 0.9 352.2u 1.2 500u 1.2)
 Rsup sup vdd 10
-Ven en_low 0 pwl(0 0 1300u 0)
+Ven en_low 0 pwl(0 0 500u 0)
 
 * PINS
 * EN follows the rail through 1 kohm except while it is pulsed low; each TRIM pin is tied to VDD or
@@ -32,8 +32,21 @@ Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n assurebor
 Xload load reset_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p
 
+* FINE WINDOWS
+* Breakpoints every 50 ns (fine) keep the step near 12 ns where the holder or RESET_N can switch. They
+* drive only their own 1 ohm load.
+.param fine=50n
+Ib1 0 bk pulse(0 1 0 {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib2 0 bk pulse(0 1 20u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib3 0 bk pulse(0 1 150u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib4 0 bk pulse(0 1 171u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib5 0 bk pulse(0 1 191u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib6 0 bk pulse(0 1 322u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib7 0 bk pulse(0 1 352u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Rbk bk 0 1
+
 * The SG13G2 models stop with a too small time step on larger steps (design notes).
-.tran 0.1u 1300u
+.tran 0.2u 500u
 .save v(vdd) v(reset_n) v(en) v(xdut.hold_n)
 .control
 run
