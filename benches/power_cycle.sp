@@ -42,7 +42,8 @@ Cwire reset_n 0 0.5p
 
 * FINE WINDOWS
 * Breakpoints every 50 ns (fine) keep the step near 12 ns for 8 us after each supply or EN edge and
-* while a timer can end (20 to 100 us after a start). They drive only their own 1 ohm load.
+* while a timer can end: 20 to 100 us after the first start, 20 to 60 us after a start at 1.00 V
+* (its timer runs 27 to 49 us). They drive only their own 1 ohm load.
 .param fine=50n
 Ib1 0 bk pulse(0 1 0 {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
 Ib2 0 bk pulse(0 1 20u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
@@ -57,10 +58,10 @@ Ib10 0 bk pulse(0 1 1030u {fine} {fine} {fine} {4 * fine} {15u / (4 * fine)})
 Ib11 0 bk pulse(0 1 1211u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
 Ib12 0 bk pulse(0 1 1360u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
 Ib13 0 bk pulse(0 1 1461u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
-Ib14 0 bk pulse(0 1 361u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
-Ib15 0 bk pulse(0 1 720u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
-Ib16 0 bk pulse(0 1 1057u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
-Ib17 0 bk pulse(0 1 1482u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib14 0 bk pulse(0 1 361u {fine} {fine} {fine} {4 * fine} {40u / (4 * fine)})
+Ib15 0 bk pulse(0 1 720u {fine} {fine} {fine} {4 * fine} {40u / (4 * fine)})
+Ib16 0 bk pulse(0 1 1057u {fine} {fine} {fine} {4 * fine} {40u / (4 * fine)})
+Ib17 0 bk pulse(0 1 1482u {fine} {fine} {fine} {4 * fine} {40u / (4 * fine)})
 Rbk bk 0 1
 
 * The SG13G2 models stop with a too small time step on larger steps (design notes).

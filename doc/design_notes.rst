@@ -105,9 +105,10 @@ however small the step becomes. A run restarted from the beginning at a smaller 
 never visits that iterate, which is why rerunning the whole deck works where ngspice's own step
 cut does not. We keep the circuit as it is.
 
-Fix: whole-circuit transients run at a largest step of 0.1 us, and scripts/trim.py runs a deck
-again from the start at 0.7, 0.5, 0.35, 0.25, 0.18 and 0.125 of that step when ngspice stops this
-way, printing each retry; a run that still stops fails. The retry is kept only for this
+Fix: scripts/trim.py runs a deck again from the start at 0.7, 0.5, 0.35, 0.25, 0.18 and 0.125 of
+its largest step when ngspice stops this way, printing each retry; a run that still stops fails.
+The largest step was 0.1 us at first; the entry "CI time and whole-circuit transients that run
+through" replaces it by shorter stimuli and fine windows. The retry is kept only for this
 simulator cause; an integrator who simulates assurebor in ngspice should expect the same stop at
 RESET_N edges and rerun at a smaller largest step. The threshold itself is taken from DC sweeps (next entry), which never
 meet the problem. A whole-circuit transient costs about 3 ms of CPU per time point.
@@ -660,3 +661,64 @@ trimmed_mc costs about 90 CPU-minutes of the release run's 466, so it runs outsi
 trimmed-mc``); its last result is in the README and the row stays on our own open list until
 every sample gives a figure. A sturdier deck would start every released sweep at 1.32 V, where
 the first point is checked, at the cost of about 20 more points a sweep.
+
+CI time and whole-circuit transients that run through
+-----------------------------------------------------
+
+Seen: the sign-off of the whole supervisor took 20478 s of user CPU (341 CPU-minutes; ``signoff
+run signoff/assurebor.toml`` at 143ec8e on this 8-core machine, 2026-12-23, 54 min wall), far
+over the 150 CPU-minutes that CI may use on a 2-core machine. By the span of each bench's run
+folders, lv_yield took 253 min (30 samples, the longest 28 min, 26 samples rerun 71 times in
+all), power_cycle 39 (11 reruns), supervisor 15 (9 reruns), holder_ramp 15, model 10, trimmed 8,
+dip 6 (5 reruns), trim_sweep 6, untrimmed 4, holder_timer 3 and hysteresis 3.
+
+What we tried, each deck run by hand with ngspice on the netlists of that run (power_cycle at tt
+code 16 unless named; lv_yield at slow code 7 on its own mismatch samples):
+
+- Options on power_cycle at 0.1 us: itl4 3, 5 and 100, gmin 1e-9 and a 1 mohm supply stop at
+  the same 50.69 us as the deck; rshunt 1e12, 1e11, 1e10 and 1e9 and method trap only move the
+  stop (700, 451, 3.4 and 2750 us). That itl4 changes nothing means the first Newton solve of the
+  failing step diverges at once; the retry from its iterate is the restart fault of the entry
+  above.
+- The largest step on power_cycle: 1, 0.5, 0.2, 0.1, 0.05 and 0.025 us stop (at 3.2, 3.2, 50, 51,
+  451 and 700 us); 0.0125 us runs through in 790 s.
+- cshunt 1 fF and 10 fF, absdv/reldv, KLU and reltol 1e-3 on lv_yield: stops move from sample to
+  sample, no setting runs every sample through. KLU costs the same per point.
+- A bench-side step governor (a sine of 1 to 50 MHz on its own 1 pF, gated by the output stage's
+  deglitch node or by a set of holder and output nodes) forces steps of a few ns. It passes the
+  events it watches, but lv_yield still stopped at 0.66 V with 104000 points, so a small step
+  alone does not cure the stop.
+- lv_yield with the shorter stimulus below and one largest step, 16 slow samples each: 0.5 us,
+  16 stop; 0.1 us, 14 stop (about 50 s a run); 0.05 us, 12 stop; 0.025 us, 10 stop (about 180 s);
+  0.0125 us, 1 of 8 stops (about 290 s). Every stop lies where the holder or RESET_N switches:
+  0.76 to 0.80 V and 1.05 to 1.08 V on the way up, 1.03 to 1.05 V and 0.75 to 0.79 V on the way
+  down.
+
+Fix, in three parts.
+
+- Shorter stimuli: each deck simulates only what its judges read. lv_yield rises to 0.55 V in
+  20 us, then at the 1 ms ramp's 1.2 mV/us to 1.15 V, at 10 mV/us to 1.32 V, and falls from 1.13
+  to 0.58 V at 1.2 mV/us (1024 us in place of 2440 us). power_cycle keeps every event (1 us
+  ramps, the dip, the three starts at 1.00 V held at least 170 us, twice the slowest timer of
+  84 us) with holds at the supply of 150 us (1640 us in place of 3200 us); the judge's settle time
+  drops from 300 us to 120 us, a stricter gate, since the slowest release comes 90 us after a
+  start. dip keeps both dips 100 us apart (290 us); the four supervisor runs keep their 1 us and
+  1 ms ramps, the dip and the EN pulses with 150 us holds (3580 us in place of 6600 us, settle
+  120 us in place of 400 us); holder_ramp ramps at 0.1 V/ms only from 0.6 to 0.95 V (7.4 ms in
+  place of 27 ms).
+- Fine windows: the largest step is 0.2 us (0.24 mV on a 1 ms ramp) except in windows around the
+  events, where current-source pulses on their own 1 ohm load put a breakpoint every 50 ns (the
+  deck's ``.param fine``) and ngspice's step stays near 12 ns. In lv_yield the windows lie at
+  0.70 to 0.90 V and 1.03 to 1.11 V up and 1.08 to 1.00 V and 0.84 to 0.72 V down; in the other
+  decks 8 us after each supply or EN edge and 20 to 100 us after each start, where a timer ends.
+  With them lv_yield ran through at the first try in 18 of 24 slow samples at about 120 s each.
+- Retries: a run that stops is run again from the start with the largest step and the fine
+  spacing both scaled by 0.7, 0.5, 0.35, 0.25, 0.18 and 0.125, so that the retry meets a new step
+  sequence inside the windows as well. The trim search runs a falling-only deck
+  (benches/threshold_fall.sp, every sweep started released at 1.32 V), which also serves trimmed,
+  untrimmed and trim_sweep; its thresholds agree with the full deck's within 0.02 mV (tt code 16,
+  1.05372 against 1.05374 V).
+
+Not reached: a first-try run for every deck and sample. The stop is chaotic: which sample stops
+changes with any change of the step sequence, and no setting we tried removes it. The reruns stay
+as the last resort and the README counts them.

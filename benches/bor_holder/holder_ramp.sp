@@ -16,7 +16,7 @@ Cl hold_n 0 10f
 * A larger step stops on the detector's flip (ngspice retries from a failed iterate).
 .control
 save v(vdd) v(hold_n) v(x3.invalid)
-tran 0.1u 7400u
+tran 0.07u 7400u
 let hn = v(hold_n) - 0.5*v(vdd)
 let dv = v(x3.invalid) - 0.5*v(vdd)
 meas tran holder_rise_v find v(vdd) when hn=0 rise=1 td=100u

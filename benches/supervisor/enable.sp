@@ -39,10 +39,10 @@ Cwire reset_n 0 0.5p
 Ib1 0 bk pulse(0 1 0 {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
 Ib2 0 bk pulse(0 1 20u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
 Ib3 0 bk pulse(0 1 280u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
-Ib4 0 bk pulse(0 1 300u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib4 0 bk pulse(0 1 300u {fine} {fine} {fine} {4 * fine} {60u / (4 * fine)})
 Ib5 0 bk pulse(0 1 400u {fine} {fine} {fine} {4 * fine} {30u / (4 * fine)})
 Ib6 0 bk pulse(0 1 600u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
-Ib7 0 bk pulse(0 1 650u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib7 0 bk pulse(0 1 650u {fine} {fine} {fine} {4 * fine} {60u / (4 * fine)})
 Rbk bk 0 1
 
 * The SG13G2 models stop with a too small time step on larger steps (design notes).

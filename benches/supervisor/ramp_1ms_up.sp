@@ -35,7 +35,7 @@ Cwire reset_n 0 0.5p
 * Breakpoints every 50 ns (fine) keep the step near 12 ns where the holder or RESET_N can switch. They
 * drive only their own 1 ohm load.
 .param fine=50n
-Ib1 0 bk pulse(0 1 580u {fine} {fine} {fine} {4 * fine} {180u / (4 * fine)})
+Ib1 0 bk pulse(0 1 640u {fine} {fine} {fine} {4 * fine} {120u / (4 * fine)})
 Ib2 0 bk pulse(0 1 880u {fine} {fine} {fine} {4 * fine} {60u / (4 * fine)})
 Rbk bk 0 1
 

@@ -40,7 +40,7 @@ Ib1 0 bk pulse(0 1 0 {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
 Ib2 0 bk pulse(0 1 20u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
 Ib3 0 bk pulse(0 1 150u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
 Ib4 0 bk pulse(0 1 171u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
-Ib5 0 bk pulse(0 1 191u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib5 0 bk pulse(0 1 191u {fine} {fine} {fine} {4 * fine} {60u / (4 * fine)})
 Ib6 0 bk pulse(0 1 322u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
 Ib7 0 bk pulse(0 1 352u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
 Rbk bk 0 1
