@@ -711,7 +711,8 @@ Fix, in three parts.
   deck's ``.param fine``) and ngspice's step stays near 12 ns. In lv_yield the windows lie at
   0.70 to 0.90 V and 1.03 to 1.11 V up and 1.08 to 1.00 V and 0.84 to 0.72 V down; in the other
   decks 8 us after each supply or EN edge and 20 to 100 us after each start, where a timer ends.
-  With them lv_yield ran through at the first try in 18 of 24 slow samples at about 120 s each.
+  In two trials of such windows (the first a little narrower), lv_yield ran through at the first
+  try in 18 of 24 slow samples at about 120 s each.
 - Retries: a run that stops is run again from the start with the largest step and the fine
   spacing both scaled by 0.7, 0.5, 0.35, 0.25, 0.18 and 0.125, so that the retry meets a new step
   sequence inside the windows as well. The trim search runs a falling-only deck
@@ -722,3 +723,15 @@ Fix, in three parts.
 Not reached: a first-try run for every deck and sample. The stop is chaotic: which sample stops
 changes with any change of the step sequence, and no setting we tried removes it. The reruns stay
 as the last resort and the README counts them.
+
+Measured, ``signoff run signoff/assurebor.toml`` on this machine, before at 143ec8e and after at
+b8d7019 (2026-12-23), minutes by the span of each bench's run folders (one thread a run):
+lv_yield 253.1 and 85.8, power_cycle 38.7 and 12.1, supervisor 14.9 and 6.6, holder_ramp 14.8
+and 6.5, model 9.6 and 9.7, trimmed 8.4 and 7.6, dip 5.6 and 5.8, trim_sweep 5.5 and 4.0,
+untrimmed 4.3 and 4.1, the rest 7.2 and 7.1. User CPU of the whole command: 20478 s and 8987 s.
+Reruns: 96 and 5. holder_ramp at 0.1 us stopped at tt and slow on the shorter ramp and runs at
+0.07 us (tt, slow and fast ran through by hand, switching points within 0.01 mV of the old
+deck's). The lowest lv_release moved from 1.0497 to 1.0503 V with the steeper 1 ms ramp; the fast
+detection delay moved from 0.963 to 1.073 us, and the new deck repeats 1.067 to 1.074 us with a
+0.05 us largest step, a 20 ns fine spacing or the old dip times, so we take the old figure as the
+coarser step's.

@@ -156,8 +156,8 @@ blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --c
    * - R25
      - Whole-circuit transients stop on a too small time step.
      - moderate, simulator
-     - No circuit change; benches rerun from the start at smaller steps; cause in the design
-       notes.
+     - No circuit change; shorter stimuli, fine-step windows around the events, benches rerun
+       from the start at smaller steps; cause in the design notes.
      - every whole-circuit bench
-     - every whole-circuit bench gives a figure at every corner in the release run, some after
-       retries (power_cycle at slow on the last, 0.125 of the step).
+     - every whole-circuit bench gives a figure at every corner; 5 reruns in the run at b8d7019
+       (96 at 143ec8e).

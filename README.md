@@ -23,7 +23,8 @@ assurebor is a brown-out and power-on reset supervisor for a 1.2 V PMIC core rai
 
 ## Results
 
-Figures come from the release sign-off run `signoff run signoff/assurebor.toml --release` of
+The rows below were run again by `signoff run signoff/assurebor.toml` at b8d7019 with the
+shorter stimuli of the section CI time; the two figures that moved are named there. Figures come from the release sign-off run `signoff run signoff/assurebor.toml --release` of
 2026-12-23 at commit 3d87bcb (61 min wall and 27967 s CPU on 8 cores, shared for its last few minutes with the CI run), with bor_bias, bor_reference and bor_comparator simulated from
 their extracted layouts (wiring capacitance) and bor_divider, bor_holder and bor_output from
 schematics, unless a cell names another run. Corners: tt 1.2 V 27 C; slow ss, wcs, 1.14 V,
@@ -47,8 +48,8 @@ step 7.86 mV; the node set); threshold_sigma is its own, with all 30 samples.
 | threshold_sigma | sigma at most 12 mV | 10.12 mV (30 samples, code 16; CI run, the release run's sample 28 stopped) | | | met |
 | trim_lowest / trim_highest / trim_step | 0.930 / 1.170 V / 8 mV | 0.92877 V / 1.17088 V / 7.852 mV | | | met |
 | hysteresis | 20 to 60 mV | 35.0 mV | 30.8 mV | 38.6 mV | met, core extracted |
-| lv_release / lv_hold | 0.98 V / 0.1 | | 1.0497 V lowest of 30 / 0 | | met |
-| detection_delay | at most 3 us | 1.466 us | 2.070 us | 0.963 us | met |
+| lv_release / lv_hold | 0.98 V / 0.1 | | 1.0503 V lowest of 30 / 0 | | met |
+| detection_delay | at most 3 us | 1.472 us | 2.076 us | 1.073 us | met |
 | quiescent | at most 8 uA (stretch 4) | 3.748 uA | | | met, stretch met |
 | function_typical | 0 errors | 0 | | | met |
 | function_corners | 0 errors | 0 | 0 (at 0.125 of the largest step) | 0 | met |
@@ -158,10 +159,45 @@ prints the multiplier table of the design notes; `signoff sim benches/crossings/
 --corner C` runs a block bench at the crossings outside the sign-off.
 
 Whole-circuit transients in ngspice-45 with the SG13G2 models can stop with "Timestep too small"
-at a regenerative flip (RESET_N, HOLD_N or the comparator's output). The cause is the simulator's
-retry from a failed iterate, not the netlist (design notes). The benches rerun the deck from the
-start at smaller largest steps and print each retry; an integrator who meets the stop should do
-the same.
+where the holder or RESET_N switches. The cause is the simulator's retry from a failed iterate,
+not the netlist (design notes). The benches keep the largest step at 0.2 us and put breakpoints
+every 50 ns (the deck's `.param fine`) in windows around those events; a run that still stops is
+rerun from the start with the step and the spacing scaled down, and each retry is printed. An
+integrator who meets the stop should do the same.
+
+## CI time
+
+CI must finish within 120 minutes on a machine that may have only 2 cores, so `.ci/run` has a
+budget of 150 CPU-minutes of user time. The sign-off run `signoff run signoff/assurebor.toml` at
+b8d7019 on this 8-core machine (2026-12-23) took 8987 s user (149.8 CPU-minutes, 20.3 min
+wall), against 20478 s (341 CPU-minutes, 53.8 min wall) for the same command at 143ec8e on the
+same machine earlier that day. The drawn blocks' configurations took 15.1 s (bor_bias), 26.0 s
+(bor_comparator) and 13.5 s (bor_reference), and `make unit` 6.5 s, so the measured parts of CI
+add up to 9048 s, 150.8 CPU-minutes, just over the budget; the netlist and layout builds come on
+top (signoff/pending, ci_cpu).
+
+| Bench, minutes (sum of its run folders' spans; each run is one thread) | 143ec8e | b8d7019 |
+|---|---|---|
+| lv_yield (30 samples) | 253.1 | 85.8 |
+| power_cycle (3 corners) | 38.7 | 12.1 |
+| model | 9.6 | 9.7 |
+| trimmed (3 corners, 3 temperatures) | 8.4 | 7.6 |
+| supervisor | 14.9 | 6.6 |
+| holder_ramp | 14.8 | 6.5 |
+| dip | 5.6 | 5.8 |
+| trim_sweep | 5.5 | 4.0 |
+| untrimmed (30 samples) | 4.3 | 4.1 |
+| the rest | 7.2 | 7.1 |
+
+Each bench's longest single run was 5.2 min (an lv_yield sample), under a third of its 60-minute
+limit. Reruns after a stop: 5 in the run at b8d7019 (three lv_yield samples once each,
+power_cycle once, dip once), against 96 at 143ec8e (lv_yield 71 in 26 samples, power_cycle 11,
+supervisor 9, dip 5). The design notes ("CI time and whole-circuit transients that run through")
+give what was tried. Two figures moved when the stimuli were shortened: lv_release's lowest
+sample from 1.0497 to 1.0503 V (1.2 mV/us ramps in place of 1 mV/us), and detection_delay at fast
+from 0.963 to 1.073 us; the new deck gives 1.067 to 1.074 us at fast whatever its step (0.05 us
+largest step, 20 ns fine spacing, or the dips at the old times), so the old figure came from the
+coarser step. Every other figure of the table above repeated within 0.1 mV or 0.01 us.
 
 ## Model
 
@@ -181,7 +217,8 @@ code (model_agreement, at most 5 mV).
 
 scripts/trim.py picks, at 27 C on the corner's nominal models, the code whose falling threshold
 lies nearest 1.050 V. It bisects over the five bits and then takes the nearer of the two
-neighbouring codes, and a tie goes to the lower code. Thresholds that do not rise with the code,
+neighbouring codes, and a tie goes to the lower code. The search runs benches/threshold_fall.sp,
+the falling sweeps alone, each started released at 1.32 V. Thresholds that do not rise with the code,
 a missing code, and missing or garbled ngspice output stop the search with an error. The unit
 tests in tests/test_trim.py run on made-up threshold tables and logs in tests/cases and need no
 simulator. Every command bench repeats the search; nothing is cached.
