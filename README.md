@@ -174,7 +174,12 @@ wall), against 20478 s (341 CPU-minutes, 53.8 min wall) for the same command at 
 same machine earlier that day. The drawn blocks' configurations took 15.1 s (bor_bias), 26.0 s
 (bor_comparator) and 13.5 s (bor_reference), and `make unit` 6.5 s, so the measured parts of CI
 add up to 9048 s, 150.8 CPU-minutes, just over the budget; the netlist and layout builds come on
-top (signoff/pending, ci_cpu).
+top (signoff/pending, ci_cpu). The clean-clone CI run `bash .ci/run` at d2e91c4 (empty HOME, this
+machine, 2026-12-23) exited 0 in 23.8 min wall with assurebor SIGNOFF OPEN and the three drawn
+blocks SIGNOFF PASS, but took 10584 s user (176.4 CPU-minutes): 10508 s for assurebor with the
+same 5 reruns, 21.1, 26.5 and 13.1 s for bor_bias, bor_comparator and bor_reference. The same
+command's user time thus varies by about 17 % between runs on this machine, and the budget is not
+met.
 
 | Bench, minutes (sum of its run folders' spans; each run is one thread) | 143ec8e | b8d7019 |
 |---|---|---|
