@@ -191,8 +191,7 @@ def main(argv):
 
     # trim and the transistors' thresholds
     nominal = trim.nominal_header(header)
-    search_template = trim.SEARCH_DECK.read_text()
-    code, _ = trim.search(lambda one: trim.run_code(search_template, nominal, netlist, one, folder, "search"))
+    code, _ = trim.search_code(nominal, netlist, folder)
     log = trim.simulate(template, header, netlist, code, folder, "threshold")
     fall_transistors = trim.parse_fall(log, "fall_v")
     rise_transistors = trim.parse_fall(log, "rise_v")

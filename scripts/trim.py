@@ -195,6 +195,12 @@ def run_code(template, header, netlist, code, folder, stem="threshold"):
     return parse_fall(simulate(template, header, netlist, code, folder, stem))
 
 
+def search_code(header, netlist, folder):
+    """(code, thresholds seen) of the search on SEARCH_DECK under header."""
+    template = SEARCH_DECK.read_text()
+    return search(lambda one: run_code(template, header, netlist, one, folder, "search"))
+
+
 def sweep_figures(table):
     """(lowest_v, highest_v, step_max_mv) of a full table of falling thresholds by code."""
     missing = [code for code in range(CODES) if code not in table]
@@ -265,8 +271,7 @@ def main(argv):
     else:
         own = "--own-models" in options
         header = header_at(corner_header, 27) if own else nominal_header(corner_header)
-        search_template = SEARCH_DECK.read_text()
-        code, seen = search(lambda one: run_code(search_template, header, netlist, one, folder, "search"))
+        code, seen = search_code(header, netlist, folder)
         models = "the sample's own models" if own else "nominal models"
         for one, volts in seen.items():
             print(f"* code {one:2d}: {volts:.5f} V at 27 C, {models}")
