@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # the search needs only falling thresholds
 SEARCH_DECK = ROOT / "benches/threshold_fall.sp"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# a sweep's 10 mV steps may judge a threshold this close to the target on either side
+SIGN_TOLERANCE_V = 0.001
 
 
 class TrimError(Exception):
@@ -22,12 +24,16 @@ class TrimError(Exception):
 
 # SEARCH
 
-def search(threshold_of, target=TARGET_V, bits=BITS):
+def search(threshold_of, target=TARGET_V, bits=BITS, below=None):
     """Return (code, thresholds seen). Bisection over the bits, then the nearer of the two neighbours.
 
-    The threshold must rise with the code. Ties go to the lower code.
+    The threshold must rise with the code. Ties go to the lower code. below(code), where given,
+    answers the bisection's question (does the code's threshold lie at or under the target?)
+    without measuring the threshold; only the two neighbours are then measured, and each answer
+    must agree with them to SIGN_TOLERANCE_V.
     """
     seen = {}
+    answers = {}
 
     def measure(code):
         if code not in seen:
@@ -37,15 +43,25 @@ def search(threshold_of, target=TARGET_V, bits=BITS):
             seen[code] = float(value)
         return seen[code]
 
+    def is_below(code):
+        if below is None:
+            return measure(code) <= target
+        answers[code] = bool(below(code))
+        return answers[code]
+
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        if measure(trial) <= target:
+        if is_below(trial):
             code = trial
 
     candidates = [code] + ([code + 1] if code + 1 < (1 << bits) else [])
     best = min(candidates, key=lambda one: (abs(measure(one) - target), one))
     _check_monotonic(seen)
+    for one, answer in answers.items():
+        if one in seen and answer != (seen[one] <= target) and abs(seen[one] - target) > SIGN_TOLERANCE_V:
+            raise TrimError(f"code {one}: the sweep to {target} V says the threshold lies "
+                            f"{'under' if answer else 'over'} it, the measured one is {seen[one]:.5f} V")
     return best, dict(sorted(seen.items()))
 
 
@@ -195,10 +211,121 @@ def run_code(template, header, netlist, code, folder, stem="threshold"):
     return parse_fall(simulate(template, header, netlist, code, folder, stem))
 
 
+# ONE SIMULATOR FOR A SEARCH
+# Starting ngspice and reading the models costs about 2 s, a fine threshold about 4.5 s and a
+# plain sweep to the target about 1 s. A search therefore keeps one ngspice in pipe mode: each code
+# is set by altering the pin resistors, the bisection asks only whether RESET_N is still released
+# at the target, and only the two codes beside the target are measured with the deck's own sweeps.
+
+CONTROL = re.compile(r"(?ms)^\.control\s*\n(.*?)^\.endc\s*\n")
+MARK = "@@done@@"
+
+
+class Session:
+    """One ngspice process in pipe mode holding a threshold deck without its .control block."""
+
+    def __init__(self, template, header, netlist, folder, stem="search"):
+        blocks = CONTROL.findall(template)
+        if len(blocks) != 1:
+            raise TrimError(f"the threshold deck has {len(blocks)} .control blocks, expected one")
+        self.sweeps = blocks[0]
+        # a pin resistor Rt<bit><h|l> that the deck lacks fails at its first alter
+        self.folder = Path(folder)
+        deck = self.folder / f"{stem}.sp"
+        deck.write_text(CONTROL.sub("", deck_text(template, header, netlist, 0)))
+        self.log_path = deck.with_suffix(".log")
+        self.log = []
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT)
+
+    def send(self, commands):
+        """The output of the commands, up to the mark that follows them."""
+        try:
+            self.process.stdin.write(commands.rstrip("\n") + f"\necho {MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == MARK:
+                break
+            lines.append(line)
+        else:
+            self.log.extend(lines)
+            self.close()
+            raise TrimError(f"ngspice stopped during a search (exit {self.process.returncode}); "
+                            f"see {self.log_path}")
+        self.log.extend(lines)
+        text = "".join(lines)
+        errors = [line for line in lines if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b", line)
+                  or "failed!" in line or "aborted" in line]
+        if errors:
+            self.close()
+            raise TrimError(f"ngspice reported {errors[0].strip()!r} during a search; see {self.log_path}")
+        return text
+
+    def set_code(self, code):
+        lines = []
+        for bit in range(BITS):
+            high = code >> bit & 1
+            lines.append(f"alter rt{bit}h = {'1e3' if high else '1e12'}")
+            lines.append(f"alter rt{bit}l = {'1e12' if high else '1e3'}")
+        self.send("\n".join(lines))
+
+    def fall(self, code):
+        """The falling threshold of the code, from the deck's own sweeps."""
+        self.set_code(code)
+        self.send(f"echo * code {code}: the deck's sweeps")
+        return parse_fall(self.send(self.sweeps))
+
+    def below(self, code, target=TARGET_V, top=1.32, step=0.01):
+        """Whether RESET_N, released at top, is still released at target: the code's falling
+        threshold lies under the target."""
+        self.set_code(code)
+        count = max(1, round((top - target) / step))
+        text = self.send(f"""echo * code {code}: sweep from {top} V to {target} V
+alter vv0 dc = {top}
+alter vdir dc = -1
+alter vk1 dc = 1
+alter vk2 dc = 1
+dc vx 0 {top - target:.9g} {(top - target) / count:.9g}
+let margin = v(reset_n) - 0.5 * v(vdd)
+let first_margin = margin[0]
+let last_margin = margin[{count}]
+let last_vdd = v(vdd)[{count}]
+print first_margin last_margin last_vdd""")
+        first, last = parse_value(text, "first_margin"), parse_value(text, "last_margin")
+        end = parse_value(text, "last_vdd")
+        if abs(end - target) > 1e-6:
+            raise TrimError(f"code {code}: the sweep ended at {end} V, not at {target} V")
+        if first < 0:
+            raise TrimError(f"code {code}: RESET_N is not released at {top} V")
+        return last > 0
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            try:
+                rest, _ = self.process.communicate(timeout=30)
+                self.log.append(rest or "")
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log_path.write_text("".join(self.log))
+
+
 def search_code(header, netlist, folder):
-    """(code, thresholds seen) of the search on SEARCH_DECK under header."""
-    template = SEARCH_DECK.read_text()
-    return search(lambda one: run_code(template, header, netlist, one, folder, "search"))
+    """(code, thresholds seen) of the search on SEARCH_DECK under header, in one ngspice."""
+    session = Session(SEARCH_DECK.read_text(), header, netlist, folder)
+    try:
+        return search(session.fall, below=session.below)
+    finally:
+        session.close()
 
 
 def sweep_figures(table):
@@ -211,15 +338,31 @@ def sweep_figures(table):
     return table[0], table[CODES - 1], max(steps) * 1000
 
 
+def events_text(template, values):
+    """The bench deck with its @EVENTS@ line set to the levels that the events deck found."""
+    count = template.count("@EVENTS@")
+    if values is None:
+        if count:
+            raise TrimError("the bench deck has @EVENTS@ but no --events deck gives its levels")
+        return template
+    if count != 1:
+        raise TrimError(f"the bench deck has {count} @EVENTS@ lines; --events needs exactly one")
+    line = ".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
+    return template.replace("@EVENTS@", line)
+
+
 def main(argv):
-    """trim.py THRESHOLD_DECK [--code N | --sweep] [--own-models] [--temps T1,T2,...] [--bench DECK ...]
+    """trim.py THRESHOLD_DECK [--code N | --sweep] [--own-models] [--temps T1,T2,...]
+    [--events DECK] [--bench DECK ...]
 
     Finds the corner's code (or takes N), then runs each DECK (default: the threshold deck) at that
     code on the corner's own header and prints the figures that it declares. --sweep runs the
     threshold deck at every code on the corner's own header and prints the trim range and step.
     The search itself runs the falling-only deck, SEARCH_DECK.
     --own-models trims each mismatch sample on its own models (at 27 C) instead of the corner's
-    nominal ones; --temps runs the benches at each of those temperatures in turn.
+    nominal ones; --temps runs the benches at each of those temperatures in turn. --events runs a
+    DC deck at the code on the same header first and sets the levels it declares, as .param
+    lines, in place of each bench deck's @EVENTS@ (where its fine-step windows go).
     """
     args = argv[1:]
     options = {}
@@ -228,7 +371,7 @@ def main(argv):
             options[flag] = True
             args.remove(flag)
     benches = []
-    while len(args) > 1 and args[-2] in ("--code", "--bench", "--temps"):
+    while len(args) > 1 and args[-2] in ("--code", "--bench", "--temps", "--events"):
         if args[-2] == "--bench":
             benches.insert(0, args[-1])
         else:
@@ -239,7 +382,7 @@ def main(argv):
     if len(args) != 1 or ("--sweep" in options and len(options) > 1) or \
             ("--own-models" in options and "--code" in options):
         raise SystemExit("usage: trim.py THRESHOLD_DECK [--code N | --sweep] [--own-models] "
-                         "[--temps T1,T2,...] [--bench DECK ...]")
+                         "[--temps T1,T2,...] [--events DECK] [--bench DECK ...]")
     header_path, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header_path or not netlist:
         raise SystemExit("trim.py needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
@@ -264,6 +407,14 @@ def main(argv):
     for path in bench_paths:
         text = Path(path).read_text()
         benches.append((Path(path).stem, text, declared_figures(text)))
+    events = None
+    if "--events" in options:
+        text = Path(options["--events"]).read_text()
+        events = (Path(options["--events"]).stem, text, declared_figures(text))
+        if not events[2]:
+            raise TrimError("the events deck declares no figures")
+    for stem, text, _ in benches:
+        events_text(text, {} if events else None)
     if "--code" in options:
         code = int(options["--code"])
         if not 0 <= code < CODES:
@@ -281,8 +432,13 @@ def main(argv):
     for temp, header, suffix in runs:
         if temp is not None:
             print(f"* at {temp} C")
+        values = None
+        if events:
+            log = simulate(events[1], header, netlist, code, folder, events[0] + suffix)
+            values = {name: parse_value(log, name) for name in events[2]}
+            print("* levels for the windows: " + ", ".join(f"{name} {value:.4f}" for name, value in values.items()))
         for stem, text, names in benches:
-            log = simulate(text, header, netlist, code, folder, stem + suffix)
+            log = simulate(events_text(text, values), header, netlist, code, folder, stem + suffix)
             for name in names:
                 print(f"{name} = {parse_value(log, name):.6g}")
     print(f"code = {code}")

@@ -236,3 +236,126 @@ def test_transient_stop_is_retried_then_fails(monkeypatch, tmp_path):
                       tmp_path, "dip")
     assert len(calls) == 1 + len(trim.RETRY_SCALES)
     assert ".tran 1.25e-08 10u" in (tmp_path / "dip_03.sp").read_text()  # the last, 0.125 of 0.1 us
+
+
+# ONE SIMULATOR FOR A SEARCH
+# The falling-only deck's own sweeps on a toy supervisor (tests/cases/toy_supervisor.spice) whose
+# threshold is 0.93 V + 7.9 mV * code, run by ngspice in pipe mode.
+
+TOY = CASES / "toy_supervisor.spice"
+TOY_HEADER = "* toy\n.temp 27\n"
+
+
+def toy_deck():
+    deck = trim.SEARCH_DECK.read_text()
+    assert ".include @ROOT@/top/assurebor.spice\n" in deck
+    return deck.replace(".include @ROOT@/top/assurebor.spice\n", "")
+
+
+def toy_session(tmp_path, deck=None, netlist=TOY):
+    return trim.Session(deck or toy_deck(), TOY_HEADER, netlist, tmp_path)
+
+
+def test_session_fall_known_answer(tmp_path):
+    session = toy_session(tmp_path)
+    try:
+        assert session.fall(16) == pytest.approx(0.93 + 16 * 0.0079, abs=1e-4)
+        assert session.fall(3) == pytest.approx(0.93 + 3 * 0.0079, abs=1e-4)
+    finally:
+        session.close()
+    assert "code 3" in (tmp_path / "search.log").read_text()
+
+
+def test_session_below_either_side(tmp_path):
+    session = toy_session(tmp_path)
+    try:
+        assert session.below(15)  # 1.0485 V under 1.05 V
+        assert not session.below(16)  # 1.0564 V over it
+        assert not session.below(31)
+        assert session.below(0)
+    finally:
+        session.close()
+
+
+def test_session_search_measures_two_codes(tmp_path):
+    session = toy_session(tmp_path)
+    try:
+        code, seen = trim.search(session.fall, below=session.below)
+    finally:
+        session.close()
+    assert code == 15
+    assert sorted(seen) == [15, 16]
+
+
+def test_session_missing_pin_resistor_fails(tmp_path):
+    deck = toy_deck()
+    circuit = (trim.ROOT / "benches/threshold_circuit.inc").read_text().replace("Rt0h ", "Rzero ")
+    deck = deck.replace(".include @ROOT@/benches/threshold_circuit.inc\n", circuit)
+    session = toy_session(tmp_path, deck)
+    with pytest.raises(trim.TrimError, match="rt0h"):
+        session.fall(5)
+
+
+def test_session_not_released_fails(tmp_path):
+    netlist = tmp_path / "toy_high.spice"
+    netlist.write_text(TOY.read_text().replace(".param thr0=0.93", ".param thr0=1.4"))
+    session = toy_session(tmp_path, netlist=netlist)
+    with pytest.raises(trim.TrimError, match="not released|stopped"):
+        session.fall(5)
+
+
+def test_session_garbled_deck_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="0 .control blocks"):
+        toy_session(tmp_path, "title\n@HEADER@\n.include @NETLIST@\n@TRIM@\n.end\n")
+
+
+# SEARCH BY SIGNS
+
+def test_search_with_signs_known_answer():
+    table = linear()
+    code, seen = trim.search(trim.from_table(table), below=lambda one: table[one] < trim.TARGET_V)
+    assert code == 15
+    assert sorted(seen) == [15, 16]
+
+
+def test_search_with_signs_ends_of_range():
+    for low, expected in ((1.2, 0), (0.7, 31)):
+        table = {code: low + code * 0.008 for code in range(32)}
+        assert trim.search(trim.from_table(table), below=lambda one: table[one] < trim.TARGET_V)[0] == expected
+
+
+def test_search_sign_against_measure_fails():
+    table = linear()
+    # the sweep says code 16 lies under the target, the measured 1.0544 V lies 4.4 mV over it
+    with pytest.raises(trim.TrimError, match="code 16"):
+        trim.search(trim.from_table(table), below=lambda one: table[one] < trim.TARGET_V or one == 16)
+
+
+def test_search_sign_within_tolerance_passes():
+    table = linear()
+    table[16] = 1.0504  # 0.4 mV over the target: a 10 mV sweep may call it either side
+    code, _ = trim.search(trim.from_table(table), below=lambda one: one <= 16)
+    assert code == 16
+
+
+# WINDOWS FROM THE EVENTS DECK
+
+def test_events_text_sets_levels():
+    text = trim.events_text("title\n@EVENTS@\n.tran 0.2u 1m\n", {"hold_v": 0.7675, "rise_v": 1.0625})
+    assert ".param hold_v=0.7675 rise_v=1.0625\n" in text
+    assert "@EVENTS@" not in text
+
+
+def test_events_text_without_events_deck_fails():
+    with pytest.raises(trim.TrimError, match="no --events deck"):
+        trim.events_text("title\n@EVENTS@\n", None)
+
+
+@pytest.mark.parametrize("deck, count", [("title\n.tran 0.2u 1m\n", 0), ("@EVENTS@\n@EVENTS@\n", 2)])
+def test_events_text_needs_one_line(deck, count):
+    with pytest.raises(trim.TrimError, match=f"has {count} @EVENTS@ lines"):
+        trim.events_text(deck, {"hold_v": 0.77})
+
+
+def test_events_text_plain_deck_unchanged():
+    assert trim.events_text("title\n.tran 0.2u 1m\n", None) == "title\n.tran 0.2u 1m\n"
