@@ -357,7 +357,8 @@ def main(argv):
 
     Finds the corner's code (or takes N), then runs each DECK (default: the threshold deck) at that
     code on the corner's own header and prints the figures that it declares. --sweep runs the
-    threshold deck at every code on the corner's own header and prints the trim range and step.
+    threshold deck's sweeps at every code in one ngspice on the corner's own header and prints
+    the trim range and step.
     The search itself runs the falling-only deck, SEARCH_DECK.
     --own-models trims each mismatch sample on its own models (at 27 C) instead of the corner's
     nominal ones; --temps runs the benches at each of those temperatures in turn. --events runs a
@@ -392,7 +393,12 @@ def main(argv):
     temps = parse_temps(options["--temps"]) if "--temps" in options else None
 
     if "--sweep" in options:
-        table = {code: run_code(template, corner_header, netlist, code, folder) for code in range(CODES)}
+        # all 32 codes in one ngspice, each with the deck's own sweeps
+        session = Session(template, corner_header, netlist, folder, "sweep")
+        try:
+            table = {code: session.fall(code) for code in range(CODES)}
+        finally:
+            session.close()
         for code, volts in table.items():
             print(f"* code {code:2d}: {volts:.5f} V")
         lowest, highest, step = sweep_figures(table)
