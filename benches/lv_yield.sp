@@ -33,17 +33,19 @@ Cwire reset_n 0 0.5p
 * FINE WINDOWS
 * Breakpoints every 50 ns (fine) hold the step near 12 ns where the holder and RESET_N switch. The
 * levels come from this sample's own DC sweeps (benches/lv_events.sp, 5 mV steps): HOLD_N's DC
-* point hold_v, where the holder's timer starts on the way up (-10 to +15 mV) and HOLD_N falls on
-* the way down (+10 to -20 mV); the timer's end, 52 to 67 mV above hold_v on this ramp (+40 to
-* +80 mV); RESET_N's edges rise_v and fall_v (+-15 mV). The pulses drive only their own 1 ohm
-* load. Elsewhere the step is 0.2 us, 0.24 mV of the ramp.
+* point hold_v, where the holder's timer starts on the way up (-6 to +14 mV) and HOLD_N falls on
+* the way down (+5 to -15 mV); the timer's end, 52 to 67 mV above hold_v on this ramp (+45 to
+* +75 mV); RESET_N's edges, rise_v up (-8 to +12 mV) and fall_v down (+6 to -14 mV). On 30 slow
+* samples the transient's edges lay -2 to +6 mV from rise_v, -7 to -2 mV from fall_v and -7 to
+* -3 mV from hold_v. The pulses drive only their own 1 ohm load. Elsewhere the step is 0.2 us,
+* 0.24 mV of the ramp.
 @EVENTS@
 .param fine=50n
-Ib0 0 bk pulse(0 1 {tup + (hold_v - 0.010 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.025 / rate / (4 * fine)})
-Ib1 0 bk pulse(0 1 {tup + (hold_v + 0.040 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.040 / rate / (4 * fine)})
-Ib2 0 bk pulse(0 1 {tup + (rise_v - 0.015 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.030 / rate / (4 * fine)})
-Ib3 0 bk pulse(0 1 {tdown + (1.13 - fall_v - 0.015) / rate} {fine} {fine} {fine} {4 * fine} {0.030 / rate / (4 * fine)})
-Ib4 0 bk pulse(0 1 {tdown + (1.13 - hold_v - 0.010) / rate} {fine} {fine} {fine} {4 * fine} {0.030 / rate / (4 * fine)})
+Ib0 0 bk pulse(0 1 {tup + (hold_v - 0.006 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
+Ib1 0 bk pulse(0 1 {tup + (hold_v + 0.045 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.030 / rate / (4 * fine)})
+Ib2 0 bk pulse(0 1 {tup + (rise_v - 0.008 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
+Ib3 0 bk pulse(0 1 {tdown + (1.13 - fall_v - 0.006) / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
+Ib4 0 bk pulse(0 1 {tdown + (1.13 - hold_v - 0.005) / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
 Rbk bk 0 1
 
 * The SG13G2 models stop with a too small time step on larger steps (design notes).

@@ -222,11 +222,16 @@ code (model_agreement, at most 5 mV).
 
 scripts/trim.py picks, at 27 C on the corner's nominal models, the code whose falling threshold
 lies nearest 1.050 V. It bisects over the five bits and then takes the nearer of the two
-neighbouring codes, and a tie goes to the lower code. The search runs benches/threshold_fall.sp,
-the falling sweeps alone, each started released at 1.32 V. Thresholds that do not rise with the code,
-a missing code, and missing or garbled ngspice output stop the search with an error. The unit
-tests in tests/test_trim.py run on made-up threshold tables and logs in tests/cases and need no
-simulator. Every command bench repeats the search; nothing is cached.
+neighbouring codes, and a tie goes to the lower code. The whole search runs in one ngspice in
+pipe mode on benches/threshold_fall.sp, the falling sweeps alone, each started released at 1.32 V:
+each code is set by altering the pin resistors, each bisection step only sweeps from 1.32 V to
+1.050 V and asks whether RESET_N is still released there, and the two neighbours get the deck's
+own three-stage sweeps; an answer of a bisection step that disagrees with a neighbour's measured
+threshold by more than 1 mV stops the search. Thresholds that do not rise with the code, a
+missing code, an ngspice error and missing or garbled output stop the search with an error. The
+unit tests in tests/test_trim.py run on made-up threshold tables and logs in tests/cases, and the
+pipe-mode session on a toy supervisor (tests/cases/toy_supervisor.spice, a behavioural threshold
+of 0.93 V + 7.9 mV per code) with ngspice and no kit. Every command bench repeats the search; nothing is cached.
 
 ## Documents
 
