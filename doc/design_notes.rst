@@ -735,3 +735,65 @@ deck's). The lowest lv_release moved from 1.0497 to 1.0503 V with the steeper 1 
 detection delay moved from 0.963 to 1.073 us, and the new deck repeats 1.067 to 1.074 us with a
 0.05 us largest step, a 20 ns fine spacing or the old dip times, so we take the old figure as the
 coarser step's.
+
+CI time, second round: one simulator per search, windows on each sample
+-----------------------------------------------------------------------
+
+Seen: the clean-clone CI run at fd286f6 took 10279 s user (171.3 CPU-minutes) against our budget
+of 150, and lv_yield alone 85.8 of the 150 minutes of the sign-off run at b8d7019. Each of its 30
+samples repeated the corner's trim search (five or six threshold runs of 6 to 7 s, about 30 s
+together at slow, nominal models, the same code 7 every time) and spent 30000 of its 36000 time
+points in fixed fine windows 367 us long, which had to hold every sample's events.
+
+What we measured first (ngspice in pipe mode, slow nominal models, 27 C, one thread): starting
+ngspice and reading the models costs about 1.3 s; every ``dc`` command costs about 1.2 to 1.5 s
+for its first point (ngspice solves it from scratch with gmin stepping), the further points 4 to
+20 ms each. A threshold run of three sweeps is thus mostly its three first points.
+
+Changes, in the order we made them:
+
+- The search runs in one ngspice (scripts/trim.py, ``Session``): the pin resistors are altered for
+  each code; a bisection step is one sweep from 1.32 V to 1.050 V that asks whether RESET_N is
+  still released; only the two codes beside the target get the deck's three-stage sweeps. At slow
+  the search took 30.5 s with five runs and takes 17.4 s, with the same code 7 and the same
+  thresholds (1.047423 and 1.055723 V); at tt the hysteresis bench repeats 1.05374 / 1.08875 V and
+  35.014 mV. A version that decided between the two neighbours on the deck's 0.5 mV stage saved
+  only 1 s a code (the fine stage is mostly its one first point) and cost two more runs where the
+  neighbours lie almost equally far from the target; we did not keep it.
+- trim_sweep's 32 codes run in the same way in one ngspice (230 s at tt, the same range and
+  step, 0.92877 / 1.17088 V and 7.852 mV).
+- holder_timer: every event 100 us after the one before, 750 us in place of 1.2 ms at 14 ns
+  (135 to 84 s at slow, 126 to 71 s at fast; every figure within 0.01 %).
+- lv_yield: a DC deck on the sample's own models (benches/lv_events.sp, 5 mV steps, about 6 s)
+  gives HOLD_N's DC point hold_v and RESET_N's edges rise_v and fall_v; trim.py sets them into the
+  transient deck (``--events``), whose windows sit on them. Trials on the 30 slow samples at code
+  7 (one run each, seven or eight at once on this machine, CPU of the whole sample without the
+  search):
+
+  - the fixed windows (367 us): 3 samples rerun once (12, 21, 26), about 180 s each;
+  - windows on the timer's end (+35 to +85 mV from hold_v), RESET_N's edges (+-15 mV) and
+    HOLD_N's fall (+10 to -20 mV): 11 of 22 samples rerun. The four stops we looked at lay on the
+    way up at 2 to 6 mV above hold_v (sample 1: 0.771 V against hold_v 0.7675 V; 2: 0.764 and
+    0.7625; 5: 0.758 and 0.7525; 6: 0.809 and 0.8075), where the holder's timer starts;
+  - the same with a window at the timer's start (-10 to +15 mV), 129 us in all: 3 samples rerun
+    (1 twice, 12, 29), 116 s a sample;
+  - the windows narrowed to the transient's spread about the DC levels (-6 to +14 mV at the
+    timer's start, +45 to +75 at its end, -8 to +12 about rise_v, +6 to -14 about fall_v, +5 to
+    -15 about hold_v on the way down; 92 us in all): 5 samples rerun once (3, 8, 15, 23, 26),
+    72 s a sample. We keep these: the reruns cost less than the wider windows' points.
+
+  Which sample stops still changes with any change of the step sequence: the same deck with the
+  levels rounded to four decimals instead of six digits ran samples 1 and 12 through at the first try.
+  The release itself repeats to about 2 mV between such runs of one sample (sample 17: 1.0912 V
+  with the fixed windows, 1.0933 V with placed ones; 25 of 30 samples within 0.03 mV); the
+  lowest sample, 29, gives 1.0503 V in every trial.
+
+Measured, ``signoff run signoff/assurebor.toml`` on this 8-core machine (2026-12-23), at b8d7019
+before (8987 s user) and at 8b48f5b after (6146 s user, 102.4 CPU-minutes, 14.6 min wall),
+minutes by the span of each bench's run folders: lv_yield 85.8 and 48.7, power_cycle 12.1 and
+10.3, model 9.7 and 6.6, holder_ramp 6.5 and 6.1, supervisor 6.6 and 5.9, trimmed 7.6 and 4.8,
+dip 5.8 and 4.7, untrimmed 4.1 and 4.3, trim_sweep 4.0 and 4.2, holder_timer 2.1 after (in the
+rest before), the rest 7.1 and 2.9. Reruns 5 and 7 (lv_yield samples 3, 8, 15, 23 and 26,
+power_cycle at slow, dip at tt). Every figure of the results table repeated: thresholds to
+0.01 mV, lv_release's lowest 1.0503 V, detection delays 1.4717 / 2.0755 / 1.0729 us, model
+agreement 0.01 / 0.12 / 0.03 mV.

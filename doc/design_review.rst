@@ -159,5 +159,5 @@ blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --c
      - No circuit change; shorter stimuli, fine-step windows around the events, benches rerun
        from the start at smaller steps; cause in the design notes.
      - every whole-circuit bench
-     - every whole-circuit bench gives a figure at every corner; 5 reruns in the run at b8d7019
-       (96 at 143ec8e).
+     - every whole-circuit bench gives a figure at every corner; 7 reruns in the run at 8b48f5b
+       (5 at b8d7019, 96 at 143ec8e).

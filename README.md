@@ -24,7 +24,8 @@ assurebor is a brown-out and power-on reset supervisor for a 1.2 V PMIC core rai
 ## Results
 
 The rows below were run again by `signoff run signoff/assurebor.toml` at b8d7019 with the
-shorter stimuli of the section CI time; the two figures that moved are named there. Figures come from the release sign-off run `signoff run signoff/assurebor.toml --release` of
+shorter stimuli of the section CI time, and again at 8b48f5b, which repeated every figure; the
+two figures that moved at b8d7019 are named there. Figures come from the release sign-off run `signoff run signoff/assurebor.toml --release` of
 2026-12-23 at commit 3d87bcb (61 min wall and 27967 s CPU on 8 cores, shared for its last few minutes with the CI run), with bor_bias, bor_reference and bor_comparator simulated from
 their extracted layouts (wiring capacitance) and bor_divider, bor_holder and bor_output from
 schematics, unless a cell names another run. Corners: tt 1.2 V 27 C; slow ss, wcs, 1.14 V,
@@ -169,40 +170,43 @@ integrator who meets the stop should do the same.
 
 CI must finish within 120 minutes on a machine that may have only 2 cores, so `.ci/run` has a
 budget of 150 CPU-minutes of user time. The sign-off run `signoff run signoff/assurebor.toml` at
-b8d7019 on this 8-core machine (2026-12-23) took 8987 s user (149.8 CPU-minutes, 20.3 min
-wall), against 20478 s (341 CPU-minutes, 53.8 min wall) for the same command at 143ec8e on the
-same machine earlier that day. The drawn blocks' configurations took 15.1 s (bor_bias), 26.0 s
-(bor_comparator) and 13.5 s (bor_reference), and `make unit` 6.5 s, so the measured parts of CI
-add up to 9048 s, 150.8 CPU-minutes, just over the budget; the netlist and layout builds come on
-top (signoff/pending, ci_cpu). The clean-clone CI run `bash .ci/run` at d2e91c4 (empty HOME, this
-machine, 2026-12-23) exited 0 in 23.8 min wall with assurebor SIGNOFF OPEN and the three drawn
-blocks SIGNOFF PASS, but took 10584 s user (176.4 CPU-minutes): 10508 s for assurebor with the
-same 5 reruns, 21.1, 26.5 and 13.1 s for bor_bias, bor_comparator and bor_reference. The same
-command's user time thus varies by about 17 % between runs on this machine, and the budget is not
-met.
+8b48f5b on this 8-core machine (2026-12-23) took 6146 s user (102.4 CPU-minutes, 14.6 min wall),
+against 8987 s at b8d7019 and 20478 s at 143ec8e on the same machine the same day. The clean-clone
+CI run `bash .ci/run` at fd286f6 (empty HOME) took 10279 s user (171.3 CPU-minutes): assurebor
+10211 s, bor_bias 15.3 s, bor_comparator 26.5 s and bor_reference 13.5 s; the same command's user
+time varied by about 17 % between runs on this machine. Shares of CI by configuration are thus
+about 99 % assurebor and under 1 % for the three drawn blocks together. The five costliest
+benches now are lv_yield, power_cycle, model, holder_ramp and supervisor (table).
 
-| Bench, minutes (sum of its run folders' spans; each run is one thread) | 143ec8e | b8d7019 |
-|---|---|---|
-| lv_yield (30 samples) | 253.1 | 85.8 |
-| power_cycle (3 corners) | 38.7 | 12.1 |
-| model | 9.6 | 9.7 |
-| trimmed (3 corners, 3 temperatures) | 8.4 | 7.6 |
-| supervisor | 14.9 | 6.6 |
-| holder_ramp | 14.8 | 6.5 |
-| dip | 5.6 | 5.8 |
-| trim_sweep | 5.5 | 4.0 |
-| untrimmed (30 samples) | 4.3 | 4.1 |
-| the rest | 7.2 | 7.1 |
+| Bench, minutes (sum of its run folders' spans; each run is one thread) | 143ec8e | b8d7019 | 8b48f5b |
+|---|---|---|---|
+| lv_yield (30 samples) | 253.1 | 85.8 | 48.7 |
+| power_cycle (3 corners) | 38.7 | 12.1 | 10.3 |
+| model | 9.6 | 9.7 | 6.6 |
+| holder_ramp | 14.8 | 6.5 | 6.1 |
+| supervisor | 14.9 | 6.6 | 5.9 |
+| trimmed (3 corners, 3 temperatures) | 8.4 | 7.6 | 4.8 |
+| dip | 5.6 | 5.8 | 4.7 |
+| untrimmed (30 samples) | 4.3 | 4.1 | 4.3 |
+| trim_sweep | 5.5 | 4.0 | 4.2 |
+| the rest | 7.2 | 7.1 | 5.0 |
 
-Each bench's longest single run was 5.2 min (an lv_yield sample), under a third of its 60-minute
-limit. Reruns after a stop: 5 in the run at b8d7019 (three lv_yield samples once each,
-power_cycle once, dip once), against 96 at 143ec8e (lv_yield 71 in 26 samples, power_cycle 11,
-supervisor 9, dip 5). The design notes ("CI time and whole-circuit transients that run through")
-give what was tried. Two figures moved when the stimuli were shortened: lv_release's lowest
-sample from 1.0497 to 1.0503 V (1.2 mV/us ramps in place of 1 mV/us), and detection_delay at fast
-from 0.963 to 1.073 us; the new deck gives 1.067 to 1.074 us at fast whatever its step (0.05 us
-largest step, 20 ns fine spacing, or the dips at the old times), so the old figure came from the
-coarser step. Every other figure of the table above repeated within 0.1 mV or 0.01 us.
+What brought the last column: the trim search runs in one ngspice, with the bisection's steps
+as plain sweeps to 1.050 V (section Trim); lv_yield places its fine-step windows on each sample's
+own DC levels (benches/lv_events.sp), 92 us of windows in place of 367 us; holder_timer runs
+750 us in place of 1.2 ms; trim_sweep's 32 codes share one ngspice. Every figure of the results
+table repeated at 8b48f5b: thresholds to 0.01 mV, lv_release's lowest 1.0503 V, detection delays
+1.4717 / 2.0755 / 1.0729 us. A sample's release repeats to about 2 mV between runs whose step
+sequences differ (design notes, "CI time, second round").
+
+The longest single run was 5.9 min (the supervisor bench at tt), under a third of its 60-minute
+limit. Reruns after a stop at a too small time step, the last resort: 7 in the run at 8b48f5b
+(lv_yield samples 3, 8, 15, 23 and 26 once each, power_cycle at slow, dip at tt), 5 at b8d7019,
+96 at 143ec8e. The design notes ("CI time and whole-circuit transients that run through" and
+"CI time, second round") give what was tried. When the stimuli were shortened at b8d7019 two
+figures moved: lv_release's lowest sample from 1.0497 to 1.0503 V (1.2 mV/us ramps in place of
+1 mV/us), and detection_delay at fast from 0.963 to 1.073 us; the new deck gives 1.067 to
+1.074 us at fast whatever its step, so the old figure came from the coarser step.
 
 ## Model
 
