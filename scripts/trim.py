@@ -212,8 +212,9 @@ def run_code(template, header, netlist, code, folder, stem="threshold"):
 
 
 # ONE SIMULATOR FOR A SEARCH
-# Starting ngspice and reading the models costs about 2 s, a fine threshold about 4.5 s and a
-# plain sweep to the target about 1 s. A search therefore keeps one ngspice in pipe mode: each code
+# Starting ngspice and reading the models costs about 1.3 s, a threshold from the deck's three
+# sweeps about 5 s and a plain sweep to the target about 1.4 s, most of each sweep its first point
+# (slow, one thread). A search therefore keeps one ngspice in pipe mode: each code
 # is set by altering the pin resistors, the bisection asks only whether RESET_N is still released
 # at the target, and only the two codes beside the target are measured with the deck's own sweeps.
 

@@ -169,14 +169,18 @@ integrator who meets the stop should do the same.
 ## CI time
 
 CI must finish within 120 minutes on a machine that may have only 2 cores, so `.ci/run` has a
-budget of 150 CPU-minutes of user time. The sign-off run `signoff run signoff/assurebor.toml` at
-8b48f5b on this 8-core machine (2026-12-23) took 6146 s user (102.4 CPU-minutes, 14.6 min wall),
-against 8987 s at b8d7019 and 20478 s at 143ec8e on the same machine the same day. The clean-clone
-CI run `bash .ci/run` at fd286f6 (empty HOME) took 10279 s user (171.3 CPU-minutes): assurebor
-10211 s, bor_bias 15.3 s, bor_comparator 26.5 s and bor_reference 13.5 s; the same command's user
-time varied by about 17 % between runs on this machine. Shares of CI by configuration are thus
-about 99 % assurebor and under 1 % for the three drawn blocks together. The five costliest
-benches now are lv_yield, power_cycle, model, holder_ramp and supervisor (table).
+budget of 150 CPU-minutes of user time. The clean-clone CI run `bash .ci/run` at fe19238 (empty
+HOME, this 8-core machine, 2026-12-23) exited 0 in 13.9 min wall with
+5622 s user, 93.7 CPU-minutes: assurebor 5552 s (SIGNOFF OPEN, open only on the rows in
+signoff/pending; 98.8 % of CI), bor_comparator 27.4 s, bor_reference 14.8 s and bor_bias 14.7 s
+(SIGNOFF PASS each, 1.0 % together), the installs, builds and 116 unit tests the remaining 13 s.
+Its figures equal, value for value, those of the sign-off run `signoff run
+signoff/assurebor.toml` at 8b48f5b (6146 s user, 14.6 min wall), and its reruns are the same 7.
+Before, at fd286f6, the same CI took 10279 s user (171.3 CPU-minutes), and the sign-off run took
+8987 s at b8d7019 and 20478 s at 143ec8e; the same command's user time has varied by up to 17 %
+between runs on this machine. The five costliest benches are lv_yield, power_cycle, model,
+holder_ramp and supervisor (table; the CI run's spans were within 1 minute of these except
+lv_yield, 40.9 min).
 
 | Bench, minutes (sum of its run folders' spans; each run is one thread) | 143ec8e | b8d7019 | 8b48f5b |
 |---|---|---|---|
