@@ -207,10 +207,6 @@ def simulate(template, header, netlist, code, folder, stem):
     return log
 
 
-def run_code(template, header, netlist, code, folder, stem="threshold"):
-    return parse_fall(simulate(template, header, netlist, code, folder, stem))
-
-
 # ONE SIMULATOR FOR A SEARCH
 # Starting ngspice and reading the models costs about 1.3 s, a threshold from the deck's three
 # sweeps about 5 s and a plain sweep to the target about 1.4 s, most of each sweep its first point
