@@ -174,6 +174,10 @@ HOME, this 8-core machine, 2026-12-23) exited 0 in 13.9 min wall with
 5622 s user, 93.7 CPU-minutes: assurebor 5552 s (SIGNOFF OPEN, open only on the rows in
 signoff/pending; 98.8 % of CI), bor_comparator 27.4 s, bor_reference 14.8 s and bor_bias 14.7 s
 (SIGNOFF PASS each, 1.0 % together), the installs, builds and 116 unit tests the remaining 13 s.
+A second clean-clone run at 3b7c21f (after an unused function was removed from scripts/trim.py)
+exited 0 in 15.4 min wall with 6423 s user, 107.0 CPU-minutes (assurebor 6347 s, bor_comparator
+31.4 s, bor_reference 16.8 s, bor_bias 15.3 s), with the same figures and the same 7 reruns, so
+the user time of the same CI varied by 14 % between the two runs.
 Its figures equal, value for value, those of the sign-off run `signoff run
 signoff/assurebor.toml` at 8b48f5b (6146 s user, 14.6 min wall), and its reruns are the same 7.
 Before, at fd286f6, the same CI took 10279 s user (171.3 CPU-minutes), and the sign-off run took
