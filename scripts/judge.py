@@ -14,6 +14,12 @@ DELAY = 3e-6         # detection delay allowed after the supply falls through TR
 EN_DELAY = 1e-6      # RESET_N must follow EN low within this time
 HOLD_RATIO = 0.1     # RESET_N at most this share of the supply while held
 
+# RETENTION CHANNEL
+RET_FALL_LOW = 0.770   # lowest falling threshold on VRET after programming
+RET_RISE_HIGH = 0.850  # highest rising threshold on VRET
+RET_TRIP = 0.790       # the VRET level that starts the retention detection delay
+RET_NAMES = ("v(vdd)", "v(reset_n)", "v(en)", "v(vret)", "v(ret_n)", "v(ret_en)")
+
 
 class JudgeError(Exception):
     pass
@@ -150,6 +156,74 @@ def dip_delays(data):
     return delays
 
 
+# RETENTION CHANNEL
+
+def ret_edges(data):
+    """RET_N crossing half the supply, with VRET at that instant."""
+    time, vdd, ret = data["time"], data["v(vdd)"], data["v(ret_n)"]
+    margin = np.where(vdd > 0.3, ret - 0.5 * vdd, -1.0)
+    edges = [(t, "release") for t in crossings(time, margin, 0.0, +1)]
+    edges += [(t, "assert") for t in crossings(time, margin, 0.0, -1)]
+    return sorted((t, kind, float(np.interp(t, time, data["v(vret)"]))) for t, kind in edges)
+
+
+def ret_function_errors(data, settle):
+    """Missed and false events of RET_N: (errors, lines to print).
+
+    RET_N must be under 0.1 of the supply wherever the supply is at least VMIN and EN, RET_EN or
+    RESET_N has been low for EN_DELAY, or VRET has been under RET_FALL_LOW for longer than DELAY
+    since it last fell through RET_TRIP. It must be above half the supply wherever EN, RET_EN,
+    RESET_N released and VRET above RET_RISE_HIGH have all held for settle seconds.
+    """
+    time, vdd, vret = data["time"], data["v(vdd)"], data["v(vret)"]
+    ret = data["v(ret_n)"]
+    enabled = (data["v(en)"] > 0.5 * vdd) & (data["v(ret_en)"] > 0.5 * vdd)
+    released = data["v(reset_n)"] > 0.5 * vdd
+    off_long = _held_for(time, ~enabled, EN_DELAY) | _held_for(time, ~released, EN_DELAY)
+    fell = crossings(time, vret, RET_TRIP, -1)
+    low_rail = (vret < RET_FALL_LOW) & ~_since(time, fell, DELAY)
+    must_low = (vdd >= VMIN) & (off_long | low_rail)
+    must_high = _held_for(time, enabled & released & (vret > RET_RISE_HIGH), settle)
+
+    lines = [f"* event: RET_N {kind} at {t * 1e6:.2f} us, VRET {volts:.4f} V"
+             for t, kind, volts in ret_edges(data)]
+    errors = 0
+    for begin, end in _intervals(time, must_low & (ret > HOLD_RATIO * vdd)):
+        errors += 1
+        lines.append(f"* error: RET_N high while it must be held, {begin * 1e6:.2f} to {end * 1e6:.2f} us")
+    for begin, end in _intervals(time, must_high & (ret < 0.5 * vdd)):
+        errors += 1
+        lines.append(f"* error: RET_N low while it must be released, {begin * 1e6:.2f} to {end * 1e6:.2f} us")
+    if not np.any(must_high):
+        raise JudgeError("RET_N is never due to be released in this run")
+    return errors, lines
+
+
+def ret_dip_delay(data, after):
+    """Detection delay of the first VRET fall through RET_TRIP at or after 'after' seconds."""
+    falls = [t for t in crossings(data["time"], data["v(vret)"], RET_TRIP, -1) if t >= after]
+    if not falls:
+        raise JudgeError(f"VRET never fell through {RET_TRIP} V after {after * 1e6:.2f} us")
+    asserts = [t for t, kind, _ in ret_edges(data) if kind == "assert" and t >= falls[0] - 1e-9]
+    if not asserts:
+        raise JudgeError(f"no RET_N assert after VRET fell through {RET_TRIP} V at {falls[0] * 1e6:.2f} us")
+    return asserts[0] - falls[0]
+
+
+def crosstalk(data, start):
+    """(RESET_N edges over the run, RET_N edges after start, largest VREF excursion after start
+    from its value at start, in volts)."""
+    time = data["time"]
+    after = time >= start
+    if np.count_nonzero(after) < 10:
+        raise JudgeError(f"the run has too few samples after {start * 1e6:.2f} us")
+    reset = len(reset_edges(data))
+    ret = len([t for t, _, _ in ret_edges(data) if t >= start])
+    vref = data["v(xdut.vref)"]
+    excursion = float(np.max(np.abs(vref[after] - np.interp(start, time, vref))))
+    return reset, ret, excursion
+
+
 # LOW SUPPLY
 
 def low_voltage(data):
@@ -196,21 +270,45 @@ def _take_seconds(args, option, default):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("function", "dip", "lv"):
-        raise SystemExit("usage: judge.py function|dip|lv [WAVES[:END_US] ...] [--settle-us N] [--end-us N]")
+    modes = ("function", "dip", "lv", "ret", "crosstalk")
+    if len(argv) < 2 or argv[1] not in modes:
+        raise SystemExit("usage: judge.py function|dip|lv|ret|crosstalk [WAVES[:END_US] ...] [--settle-us N] "
+                         "[--end-us N] [--dip-us N] [--start-us N]")
+    mode = argv[1]
     args = argv[2:]
     end = _take_seconds(args, "--end-us", None)
     settle = _take_seconds(args, "--settle-us", 400e-6)
+    dip = _take_seconds(args, "--dip-us", None)
+    start = _take_seconds(args, "--start-us", None)
+    if mode == "ret" and dip is None or mode == "crosstalk" and start is None:
+        raise SystemExit("judge.py: ret needs --dip-us and crosstalk needs --start-us")
     paths = args or [str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt")]
-    if argv[1] != "function" and len(paths) != 1:
-        raise SystemExit("judge.py: dip and lv judge one run")
+    if mode != "function" and len(paths) != 1:
+        raise SystemExit("judge.py: dip, lv, ret and crosstalk judge one run")
     total = 0
     for item in paths:
         # WAVES or WAVES:END_US, the time at which that run must end
         path, _, end_us = item.partition(":")
-        data = load(path)
+        if mode == "ret":
+            data = load(path, RET_NAMES)
+        elif mode == "crosstalk":
+            data = load(path, ("v(vdd)", "v(reset_n)", "v(vret)", "v(ret_n)", "v(xdut.vref)"))
+        else:
+            data = load(path)
         check_end(data, float(end_us) * 1e-6 if end_us else end)
-        if argv[1] == "function":
+        if mode == "ret":
+            errors, lines = ret_function_errors(data, settle)
+            print("\n".join(lines))
+            print(f"errors = {errors}")
+            print(f"delay_us = {ret_dip_delay(data, dip) * 1e6:.4f}")
+        elif mode == "crosstalk":
+            reset, ret, excursion = crosstalk(data, start)
+            if ret < 10:
+                raise JudgeError(f"RET_N switched {ret} times, fewer than the 10 that VRET's toggles ask")
+            print(f"* RET_N edges while VRET toggles: {ret}")
+            print(f"reset_edges = {reset}")
+            print(f"vref_excursion_mv = {excursion * 1e3:.4f}")
+        elif mode == "function":
             errors, lines = function_errors(data, settle)
             print(f"* run {Path(path).name}")
             print("\n".join(lines))

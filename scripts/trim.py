@@ -1,5 +1,6 @@
 """Trim search of assurebor: the code whose falling threshold lies nearest the target at 27 C."""
 
+import math
 import os
 import re
 import subprocess
@@ -8,11 +9,15 @@ import tempfile
 from pathlib import Path
 
 TARGET_V = 1.050
+RET_TARGET_V = 0.790
+# the retention channel is programmed, and its model compared, at this supply
+RET_VDD = 1.2
 BITS = 5
 CODES = 1 << BITS
 ROOT = Path(__file__).resolve().parents[1]
 # the search needs only falling thresholds
 SEARCH_DECK = ROOT / "benches/threshold_fall.sp"
+RET_SEARCH_DECK = ROOT / "benches/ret_threshold_fall.sp"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # a sweep's 10 mV steps may judge a threshold this close to the target on either side
 SIGN_TOLERANCE_V = 0.001
@@ -101,15 +106,28 @@ def header_at(text, temp):
     return text
 
 
+def header_vdd(text, vdd):
+    """The header with its one '.param vdd=' line set to vdd."""
+    text, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text)
+    if count != 1:
+        raise TrimError(f"the header has {count} '.param vdd=' lines, expected one")
+    return text
+
+
+def parse_list(text, option, low, high, kind=float):
+    """The values of a comma-separated option (--temps, --vdds), each within low to high."""
+    try:
+        values = [kind(one) for one in text.split(",")]
+    except ValueError:
+        raise TrimError(f"{option} needs numbers separated by commas, not {text!r}") from None
+    if not values or any(not low <= one <= high for one in values):
+        raise TrimError(f"{option} {text!r} lies outside {low} to {high}")
+    return values
+
+
 def parse_temps(text):
     """The temperatures of --temps, a comma-separated list of whole degrees."""
-    try:
-        temps = [int(one) for one in text.split(",")]
-    except ValueError:
-        raise TrimError(f"--temps needs whole degrees separated by commas, not {text!r}") from None
-    if not temps or any(not -55 <= one <= 150 for one in temps):
-        raise TrimError(f"--temps {text!r} lies outside -55 to 150 C")
-    return temps
+    return parse_list(text, "--temps", -55, 150, int)
 
 
 def parse_value(text, name):
@@ -127,7 +145,7 @@ def parse_value(text, name):
 def parse_fall(text, name="fall_v"):
     """The falling threshold that a threshold run printed as 'fall_v = number'."""
     value = parse_value(text, name)
-    if not 0.5 < value < 1.5:
+    if not 0.4 < value < 1.5:
         raise TrimError(f"{name} = {value} V lies outside any threshold of this supervisor")
     return value
 
@@ -140,9 +158,12 @@ def declared_figures(template):
     return found[0].split()
 
 
-def deck_text(template, header, netlist, code):
-    """A deck at one code. The template sets each TRIM pin from the 0 or 1 in trim0 to trim4."""
+def deck_text(template, header, netlist, code, ret_code=None):
+    """A deck at one code. The template sets each TRIM pin from the 0 or 1 in trim0 to trim4, and
+    each RTRIM pin from rtrim0 to rtrim4 where a retention code is given."""
     bits = " ".join(f"trim{bit}={code >> bit & 1}" for bit in range(BITS))
+    if ret_code is not None:
+        bits += " " + " ".join(f"rtrim{bit}={ret_code >> bit & 1}" for bit in range(BITS))
     for key in ("@HEADER@", "@NETLIST@", "@TRIM@"):
         if key not in template:
             raise TrimError(f"the threshold deck has no {key}")
@@ -187,8 +208,8 @@ def parse_number(text):
     return float(match.group(1)) * scale
 
 
-def simulate(template, header, netlist, code, folder, stem):
-    text = deck_text(template, header, netlist, code)
+def simulate(template, header, netlist, code, folder, stem, ret_code=None):
+    text = deck_text(template, header, netlist, code, ret_code)
     deck = Path(folder) / f"{stem}_{code:02d}.sp"
     for attempt, scale in enumerate((1.0,) + RETRY_SCALES):
         run_text = text if scale == 1.0 else smaller_step(text, scale)
@@ -219,17 +240,30 @@ MARK = "@@done@@"
 
 
 class Session:
-    """One ngspice process in pipe mode holding a threshold deck without its .control block."""
+    """One ngspice process in pipe mode holding a threshold deck without its .control block.
 
-    def __init__(self, template, header, netlist, folder, stem="search"):
+    On the main channel the codes are TRIM's (pin resistors Rt<bit><h|l>); on the retention
+    channel ("ret") they are RTRIM's (Rr<bit><h|l>) with TRIM held at main_code.
+    """
+
+    def __init__(self, template, header, netlist, folder, stem="search", channel="main", main_code=None):
         blocks = CONTROL.findall(template)
         if len(blocks) != 1:
             raise TrimError(f"the threshold deck has {len(blocks)} .control blocks, expected one")
+        if channel not in ("main", "ret"):
+            raise TrimError(f"unknown channel {channel!r}")
+        if (channel == "ret") != (main_code is not None):
+            raise TrimError("the retention channel, and only it, needs the main channel's code")
         self.sweeps = blocks[0]
-        # a pin resistor Rt<bit><h|l> that the deck lacks fails at its first alter
+        self.channel = channel
+        # a pin resistor that the deck lacks fails at its first alter
         self.folder = Path(folder)
         deck = self.folder / f"{stem}.sp"
-        deck.write_text(CONTROL.sub("", deck_text(template, header, netlist, 0)))
+        if channel == "main":
+            text = deck_text(template, header, netlist, 0)
+        else:
+            text = deck_text(template, header, netlist, main_code, 0)
+        deck.write_text(CONTROL.sub("", text))
         self.log_path = deck.with_suffix(".log")
         self.log = []
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, text=True,
@@ -263,22 +297,25 @@ class Session:
         return text
 
     def set_code(self, code):
+        prefix = "rt" if self.channel == "main" else "rr"
         lines = []
         for bit in range(BITS):
             high = code >> bit & 1
-            lines.append(f"alter rt{bit}h = {'1e3' if high else '1e12'}")
-            lines.append(f"alter rt{bit}l = {'1e12' if high else '1e3'}")
+            lines.append(f"alter {prefix}{bit}h = {'1e3' if high else '1e12'}")
+            lines.append(f"alter {prefix}{bit}l = {'1e12' if high else '1e3'}")
         self.send("\n".join(lines))
 
     def fall(self, code):
         """The falling threshold of the code, from the deck's own sweeps."""
         self.set_code(code)
         self.send(f"echo * code {code}: the deck's sweeps")
-        return parse_fall(self.send(self.sweeps))
+        return parse_fall(self.send(self.sweeps), "fall_v" if self.channel == "main" else "ret_fall_v")
 
     def below(self, code, target=TARGET_V, top=1.32, step=0.01):
         """Whether RESET_N, released at top, is still released at target: the code's falling
         threshold lies under the target."""
+        if self.channel == "ret":
+            return self.ret_below(code, target)
         self.set_code(code)
         count = max(1, round((top - target) / step))
         text = self.send(f"""echo * code {code}: sweep from {top} V to {target} V
@@ -298,6 +335,36 @@ print first_margin last_margin last_vdd""")
             raise TrimError(f"code {code}: the sweep ended at {end} V, not at {target} V")
         if first < 0:
             raise TrimError(f"code {code}: RESET_N is not released at {top} V")
+        return last > 0
+
+    def ret_below(self, code, target, top=0.95, step=0.01, leg=0.12):
+        """Whether RET_N, released at VRET = top after the supply's walk to the header's vdd, is
+        still released at VRET = target, with RESET_N released throughout."""
+        self.set_code(code)
+        count = max(1, round((leg + top - target) / step))
+        step = (leg + top - target) / count
+        first = math.ceil(leg / step - 1e-9)
+        text = self.send(f"""echo * code {code}: VRET from {top} V to {target} V
+alter vr0 dc = {top}
+alter vdir dc = -1
+alter vk1 dc = 1
+alter vk2 dc = 1
+dc vx 0 {leg + top - target + 1e-3 * step:.9g} {step:.9g}
+let margin = v(ret_n) - 0.5 * v(vdd)
+let main_lowest = vecmin(v(reset_n) - 0.5 * v(vdd))
+let first_margin = margin[{first}]
+let last_margin = margin[length(margin) - 1]
+let last_vret = v(vret)[length(margin) - 1]
+print main_lowest first_margin last_margin last_vret""")
+        lowest = parse_value(text, "main_lowest")
+        first, last = parse_value(text, "first_margin"), parse_value(text, "last_margin")
+        end = parse_value(text, "last_vret")
+        if abs(end - target) > 1e-6:
+            raise TrimError(f"code {code}: the sweep ended at VRET = {end} V, not at {target} V")
+        if lowest < 0:
+            raise TrimError(f"code {code}: RESET_N is not released throughout the sweep")
+        if first < 0:
+            raise TrimError(f"code {code}: RET_N is not released at VRET = {top} V")
         return last > 0
 
     def close(self):
@@ -325,6 +392,36 @@ def search_code(header, netlist, folder):
         session.close()
 
 
+def search_ret(header, netlist, folder, main_code, target=RET_TARGET_V):
+    """(retention code, thresholds seen) of the programming search on RET_SEARCH_DECK under header
+    (its supply is the header's vdd), with TRIM at main_code, in one ngspice."""
+    session = Session(RET_SEARCH_DECK.read_text(), header, netlist, folder, "ret_search", "ret", main_code)
+    try:
+        return search(session.fall, target, below=lambda code: session.below(code, target))
+    finally:
+        session.close()
+
+
+def search_ret_code(nominal_header, netlist, folder, target=RET_TARGET_V, main_code=None):
+    """(retention code, its falling threshold): programming at 27 C and VDD = RET_VDD on the
+    header's models, the main channel at main_code or at its own trimmed code."""
+    header = header_vdd(header_at(nominal_header, 27), RET_VDD)
+    if main_code is None:
+        main_code, _ = search_code(header, netlist, folder)
+    code, seen = search_ret(header, netlist, folder, main_code, target)
+    return code, seen[code]
+
+
+def ret_thresholds(header, netlist, folder, code, vdd=RET_VDD, main_code=None):
+    """(falling, rising) retention thresholds at the code under header at supply vdd; a run whose
+    RESET_N is not released fails. The main channel is at main_code or at its own trimmed code."""
+    if main_code is None:
+        main_code, _ = search_code(nominal_header(header), netlist, folder)
+    template = (ROOT / "benches/ret_threshold.sp").read_text()
+    log = simulate(template, header_vdd(header, vdd), netlist, main_code, folder, "ret_threshold", code)
+    return parse_fall(log, "ret_fall_v"), parse_fall(log, "ret_rise_v")
+
+
 def sweep_figures(table):
     """(lowest_v, highest_v, step_max_mv) of a full table of falling thresholds by code."""
     missing = [code for code in range(CODES) if code not in table]
@@ -350,7 +447,8 @@ def events_text(template, values):
 
 def main(argv):
     """trim.py THRESHOLD_DECK [--code N | --sweep] [--own-models] [--temps T1,T2,...]
-    [--events DECK] [--bench DECK ...]
+    [--vdds V1,V2,...] [--events DECK] [--bench DECK ...]
+    [--channel ret [--ret-code N | --target V]]
 
     Finds the corner's code (or takes N), then runs each DECK (default: the threshold deck) at that
     code on the corner's own header and prints the figures that it declares. --sweep runs the
@@ -358,9 +456,13 @@ def main(argv):
     the trim range and step.
     The search itself runs the falling-only deck, SEARCH_DECK.
     --own-models trims each mismatch sample on its own models (at 27 C) instead of the corner's
-    nominal ones; --temps runs the benches at each of those temperatures in turn. --events runs a
-    DC deck at the code on the same header first and sets the levels it declares, as .param
-    lines, in place of each bench deck's @EVENTS@ (where its fine-step windows go).
+    nominal ones; --temps and --vdds run the benches at each of those temperatures and supplies in
+    turn. --events runs a DC deck at the code on the same header first and sets the levels it
+    declares, as .param lines, in place of each bench deck's @EVENTS@ (where its fine-step windows
+    go).
+    --channel ret also programs the retention channel: at 27 C and VDD = RET_VDD on the corner's
+    nominal models, the RTRIM code whose falling threshold on VRET lies nearest the target
+    (RET_TARGET_V unless --target), or takes --ret-code; --sweep then runs the retention codes.
     """
     args = argv[1:]
     options = {}
@@ -369,7 +471,8 @@ def main(argv):
             options[flag] = True
             args.remove(flag)
     benches = []
-    while len(args) > 1 and args[-2] in ("--code", "--bench", "--temps", "--events"):
+    pairs = ("--code", "--bench", "--temps", "--vdds", "--events", "--channel", "--ret-code", "--target")
+    while len(args) > 1 and args[-2] in pairs:
         if args[-2] == "--bench":
             benches.insert(0, args[-1])
         else:
@@ -377,10 +480,16 @@ def main(argv):
         args = args[:-2]
     if benches:
         options["--bench"] = benches
-    if len(args) != 1 or ("--sweep" in options and len(options) > 1) or \
-            ("--own-models" in options and "--code" in options):
-        raise SystemExit("usage: trim.py THRESHOLD_DECK [--code N | --sweep] [--own-models] "
-                         "[--temps T1,T2,...] [--events DECK] [--bench DECK ...]")
+    channel = options.get("--channel", "main")
+    usage = ("usage: trim.py THRESHOLD_DECK [--code N | --sweep] [--own-models] [--temps T1,T2,...] "
+             "[--vdds V1,V2,...] [--events DECK] [--bench DECK ...] [--channel ret [--ret-code N | --target V]]")
+    sweep_mixes = set(options) - {"--sweep", "--code", "--channel"} if channel == "ret" else set(options) - {"--sweep"}
+    if len(args) != 1 or channel not in ("main", "ret") or \
+            ("--sweep" in options and sweep_mixes) or \
+            ("--own-models" in options and "--code" in options) or \
+            (channel == "main" and ("--ret-code" in options or "--target" in options)) or \
+            ("--ret-code" in options and "--target" in options):
+        raise SystemExit(usage)
     header_path, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header_path or not netlist:
         raise SystemExit("trim.py needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
@@ -388,20 +497,17 @@ def main(argv):
     corner_header = Path(header_path).read_text()
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="trim")
     temps = parse_temps(options["--temps"]) if "--temps" in options else None
+    vdds = parse_list(options["--vdds"], "--vdds", 0.5, 1.5) if "--vdds" in options else None
+    target = parse_list(options["--target"], "--target", 0.6, 0.9)[0] if "--target" in options else RET_TARGET_V
 
-    if "--sweep" in options:
+    if "--sweep" in options and channel == "main":
         # all 32 codes in one ngspice, each with the deck's own sweeps
         session = Session(template, corner_header, netlist, folder, "sweep")
         try:
             table = {code: session.fall(code) for code in range(CODES)}
         finally:
             session.close()
-        for code, volts in table.items():
-            print(f"* code {code:2d}: {volts:.5f} V")
-        lowest, highest, step = sweep_figures(table)
-        print(f"lowest_v = {lowest:.6g}")
-        print(f"highest_v = {highest:.6g}")
-        print(f"step_max_mv = {step:.4g}")
+        print_sweep(table)
         return 0
 
     bench_paths = options.get("--bench", [args[0]])
@@ -418,34 +524,80 @@ def main(argv):
             raise TrimError("the events deck declares no figures")
     for stem, text, _ in benches:
         events_text(text, {} if events else None)
+    own = "--own-models" in options
     if "--code" in options:
-        code = int(options["--code"])
-        if not 0 <= code < CODES:
-            raise TrimError(f"code {code} is outside 0 to {CODES - 1}")
+        code = parse_code(options["--code"])
     else:
-        own = "--own-models" in options
         header = header_at(corner_header, 27) if own else nominal_header(corner_header)
         code, seen = search_code(header, netlist, folder)
         models = "the sample's own models" if own else "nominal models"
         for one, volts in seen.items():
             print(f"* code {one:2d}: {volts:.5f} V at 27 C, {models}")
 
-    runs = [(None, corner_header, "")] if temps is None else \
-        [(temp, header_at(corner_header, temp), f"_{temp}c".replace("-", "m")) for temp in temps]
-    for temp, header, suffix in runs:
-        if temp is not None:
-            print(f"* at {temp} C")
+    ret_code = None
+    if channel == "ret" and "--sweep" in options:
+        session = Session(template, corner_header, netlist, folder, "ret_sweep", "ret", code)
+        try:
+            table = {one: session.fall(one) for one in range(CODES)}
+        finally:
+            session.close()
+        print_sweep(table)
+        print(f"code = {code}")
+        return 0
+    if channel == "ret":
+        if "--ret-code" in options:
+            ret_code = parse_code(options["--ret-code"])
+        else:
+            header = header_at(corner_header, 27) if own else nominal_header(corner_header)
+            header = header_vdd(header, RET_VDD)
+            ret_code, seen = search_ret(header, netlist, folder, code, target)
+            for one, volts in seen.items():
+                print(f"* retention code {one:2d}: {volts:.5f} V at 27 C, VDD {RET_VDD} V")
+
+    runs = []
+    for temp in (temps or [None]):
+        for vdd in (vdds or [None]):
+            header = corner_header if temp is None else header_at(corner_header, temp)
+            header = header if vdd is None else header_vdd(header, vdd)
+            suffix = "" if temp is None else f"_{temp}c".replace("-", "m")
+            suffix += "" if vdd is None else f"_{vdd:g}v".replace(".", "p")
+            runs.append((temp, vdd, header, suffix))
+    for temp, vdd, header, suffix in runs:
+        if temp is not None or vdd is not None:
+            where = [f"{temp} C" if temp is not None else "", f"VDD {vdd:g} V" if vdd is not None else ""]
+            print("* at " + ", ".join(one for one in where if one))
         values = None
         if events:
-            log = simulate(events[1], header, netlist, code, folder, events[0] + suffix)
+            log = simulate(events[1], header, netlist, code, folder, events[0] + suffix, ret_code)
             values = {name: parse_value(log, name) for name in events[2]}
             print("* levels for the windows: " + ", ".join(f"{name} {value:.4f}" for name, value in values.items()))
         for stem, text, names in benches:
-            log = simulate(events_text(text, values), header, netlist, code, folder, stem + suffix)
+            log = simulate(events_text(text, values), header, netlist, code, folder, stem + suffix, ret_code)
             for name in names:
                 print(f"{name} = {parse_value(log, name):.6g}")
     print(f"code = {code}")
+    if ret_code is not None:
+        print(f"ret_code = {ret_code}")
     return 0
+
+
+def parse_code(text):
+    try:
+        code = int(text)
+    except ValueError:
+        raise TrimError(f"a code is a whole number, not {text!r}") from None
+    if not 0 <= code < CODES:
+        raise TrimError(f"code {code} is outside 0 to {CODES - 1}")
+    return code
+
+
+def print_sweep(table):
+    for code, volts in table.items():
+        print(f"* code {code:2d}: {volts:.5f} V")
+    lowest, highest, step = sweep_figures(table)
+    print(f"lowest_v = {lowest:.6g}")
+    print(f"highest_v = {highest:.6g}")
+    print(f"step_max_mv = {step:.4g}")
 
 
 if __name__ == "__main__":

@@ -243,7 +243,7 @@ def test_transient_stop_is_retried_then_fails(monkeypatch, tmp_path):
 # threshold is 0.93 V + 7.9 mV * code, run by ngspice in pipe mode.
 
 TOY = CASES / "toy_supervisor.spice"
-TOY_HEADER = "* toy\n.temp 27\n"
+TOY_HEADER = "* toy\n.temp 27\n.param vdd=1.2\n.param vret=0.9\n"
 
 
 def toy_deck():
@@ -307,6 +307,91 @@ def test_session_not_released_fails(tmp_path):
 def test_session_garbled_deck_fails(tmp_path):
     with pytest.raises(trim.TrimError, match="0 .control blocks"):
         toy_session(tmp_path, "title\n@HEADER@\n.include @NETLIST@\n@TRIM@\n.end\n")
+
+
+# RETENTION CHANNEL
+# The retention decks' own sweeps on the toy, whose RET_N falls at VRET = 0.70 V + 5.3 mV * code.
+
+def toy_ret_deck(deck=None):
+    deck = deck or trim.RET_SEARCH_DECK.read_text()
+    assert ".include @ROOT@/top/assurebor.spice\n" in deck
+    return deck.replace(".include @ROOT@/top/assurebor.spice\n", "")
+
+
+def toy_ret_session(tmp_path, main_code=16, header=TOY_HEADER, deck=None):
+    return trim.Session(toy_ret_deck(deck), header, TOY, tmp_path, "ret_search", "ret", main_code)
+
+
+def test_ret_session_fall_known_answer(tmp_path):
+    session = toy_ret_session(tmp_path)
+    try:
+        assert session.fall(16) == pytest.approx(0.70 + 16 * 0.0053, abs=1e-4)
+        assert session.fall(2) == pytest.approx(0.70 + 2 * 0.0053, abs=1e-4)
+    finally:
+        session.close()
+
+
+def test_ret_session_below_either_side(tmp_path):
+    session = toy_ret_session(tmp_path)
+    try:
+        assert session.below(16, 0.790)  # 0.7848 V under 0.790 V
+        assert not session.below(17, 0.790)  # 0.7901 V over it
+        assert session.below(0, 0.790)
+        assert not session.below(31, 0.790)
+    finally:
+        session.close()
+
+
+def test_ret_search_nearest_code(tmp_path):
+    # 0.7901 V at code 17 lies 0.1 mV from the target, 0.7848 V at code 16 lies 5.2 mV under it
+    code, seen = trim.search_ret(TOY_HEADER, TOY, tmp_path, 16)
+    assert code == 17
+    assert sorted(seen) == [16, 17]
+    code, _ = trim.search_ret(TOY_HEADER, TOY, tmp_path, 16, target=0.7555)
+    assert code == 10  # 0.7530 V against 0.7583 V at code 11
+
+
+def test_ret_reset_low_fails(tmp_path):
+    # main code 31 puts RESET_N's threshold at 1.175 V, over a supply of 1.08 V
+    header = trim.header_vdd(TOY_HEADER, 1.08)
+    session = toy_ret_session(tmp_path, main_code=31, header=header)
+    with pytest.raises(trim.TrimError, match="RESET_N is not released"):
+        session.below(16, 0.790)
+    session = toy_ret_session(tmp_path, main_code=31, header=header)
+    with pytest.raises(trim.TrimError, match="stopped|not released"):
+        session.fall(16)
+
+
+def test_ret_thresholds_known_answer(tmp_path, monkeypatch):
+    deck = toy_ret_deck((trim.ROOT / "benches/ret_threshold.sp").read_text())
+    real = trim.simulate
+    monkeypatch.setattr(trim, "simulate", lambda template, *rest: real(deck, *rest))
+    fall, rise = trim.ret_thresholds(TOY_HEADER, TOY, tmp_path, 10, vdd=1.08, main_code=16)
+    # the toy has no hysteresis: both edges at 0.753 V within the rising sweep's 0.5 mV
+    assert fall == pytest.approx(0.753, abs=1e-4)
+    assert rise == pytest.approx(0.753, abs=6e-4)
+    with pytest.raises(trim.TrimError, match="failed"):
+        trim.ret_thresholds(TOY_HEADER, TOY, tmp_path, 10, vdd=1.08, main_code=31)
+
+
+def test_header_vdd():
+    assert ".param vdd=1.08\n" in trim.header_vdd("x\n.param vdd=1.2\n.temp 27\n", 1.08)
+    with pytest.raises(trim.TrimError, match="0 '.param vdd=' lines"):
+        trim.header_vdd("x\n.temp 27\n", 1.08)
+
+
+def test_parse_list():
+    assert trim.parse_list("1.08,1.32", "--vdds", 0.5, 1.5) == [1.08, 1.32]
+    for bad in ("1.08;1.32", "", "1.08,9"):
+        with pytest.raises(trim.TrimError, match="--vdds"):
+            trim.parse_list(bad, "--vdds", 0.5, 1.5)
+
+
+def test_ret_session_needs_main_code(tmp_path):
+    with pytest.raises(trim.TrimError, match="main channel's code"):
+        trim.Session(toy_ret_deck(), TOY_HEADER, TOY, tmp_path, "x", "ret")
+    with pytest.raises(trim.TrimError, match="unknown channel"):
+        trim.Session(toy_ret_deck(), TOY_HEADER, TOY, tmp_path, "x", "retention", 16)
 
 
 # SEARCH BY SIGNS
