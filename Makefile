@@ -28,9 +28,9 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 build/netlist/bor_bias_rppd.spice: cells/bor_bias/bor_bias_rppd.sch cells/bor_bias/bor_bias_rppd.sym
 	$(xschem_netlist)
 
-# bor_bias without the injector stack's top device and the enable clamp, for offleak
+# bor_bias without the injector stack's top device and the enable clamps, for offleak
 build/netlist/bor_bias_bare.spice: build/netlist/bor_bias.spice
-	sed -e 's/^\.subckt bor_bias /.subckt bor_bias_bare /' -e '/^XMS3 /d' -e '/^XMC1 /d' $< > $@
+	sed -e 's/^\.subckt bor_bias /.subckt bor_bias_bare /' -e '/^XMS3 /d' -e '/^XMC[1-5] /d' $< > $@
 	grep -q '^\.subckt bor_bias_bare ' $@
 
 # LAYOUT

@@ -9,7 +9,7 @@ X1r vdd 0 ib1 vref1 bor_reference
 XMC1 ibc1 ibc1 0 0 sg13_lv_nmos w=5u l=4u
 XMH1 ibh1 ibh1 0 0 sg13_lv_nmos w=5u l=4u
 
-* BIAS LESS MS3 AND MC1
+* BIAS LESS MS3 AND THE ENABLE CLAMPS MC1 TO MC5
 * MS3 opens the whole injector stack; with no start-up the loop is guided to its operating point
 X2 vdd 0 vdd ibr2 ibc2 ibh2 bor_bias_bare
 Vloop2 ibr2 ib2 0

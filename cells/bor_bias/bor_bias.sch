@@ -226,6 +226,30 @@ C {lab_pin.sym} 580 1850 0 1 {name=l_MC1_G sig_type=std_logic lab=EN}
 C {lab_pin.sym} 620 1820 0 0 {name=l_MC1_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 1850 0 0 {name=l_MC1_B sig_type=std_logic lab=VDD}
 T {EN low: vp to VDD, every mirror off} 660 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1850 0 0 {name=MC2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1820 0 0 {name=l_MC2_D sig_type=std_logic lab=vg}
+C {lab_pin.sym} 880 1850 0 1 {name=l_MC2_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 920 1880 0 0 {name=l_MC2_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1850 0 0 {name=l_MC2_B sig_type=std_logic lab=VSS}
+T {EN low: vg to VSS, injector armed} 960 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1850 0 0 {name=MC3 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1820 0 0 {name=l_MC3_D sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1180 1850 0 1 {name=l_MC3_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1220 1880 0 0 {name=l_MC3_S sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1220 1850 0 0 {name=l_MC3_B sig_type=std_logic lab=VSS}
+T {EN low: vn to VSS; three in series, minimum L: vn leaks least} 1260 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1850 0 0 {name=MC4 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1820 0 0 {name=l_MC4_D sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1480 1850 0 1 {name=l_MC4_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1520 1880 0 0 {name=l_MC4_S sig_type=std_logic lab=co}
+C {lab_pin.sym} 1520 1850 0 0 {name=l_MC4_B sig_type=std_logic lab=VSS}
+T {vn clamp stack} 1560 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1850 0 0 {name=MC5 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1820 0 0 {name=l_MC5_D sig_type=std_logic lab=co}
+C {lab_pin.sym} 1780 1850 0 1 {name=l_MC5_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1820 1880 0 0 {name=l_MC5_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 1850 0 0 {name=l_MC5_B sig_type=std_logic lab=VSS}
+T {vn clamp stack} 1860 1890 0 0 0.2 0.2 {}
 T {START-UP} -100 1980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MS1 w=0.15u l=50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 0 {name=l_MS1_D sig_type=std_logic lab=x}
