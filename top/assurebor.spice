@@ -1,6 +1,7 @@
 * assurebor top cell
 .subckt assurebor VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RESET_N
-Xbias VDD VSS EN IB_REF IB_COMP IB_HOLD bor_bias
+* retention channel not yet wired: RET_EN held low, IB_RET open
+Xbias VDD VSS EN VSS IB_REF IB_COMP IB_HOLD IB_RET bor_bias
 Xref VDD VSS IB_REF VREF bor_reference
 Xdiv VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYS VTAP bor_divider
 Xcomp VDD VSS EN IB_COMP VREF VTAP OUT bor_comparator

@@ -21,6 +21,19 @@ TEMPS = [-40, 27, 125]
 VDD = 1.05
 
 
+# nodes by port name: a candidate bias may lack the retention ports
+NODES = {"VDD": "vdd", "VSS": "0", "EN": "en", "RET_EN": "0", "IB_REF": "ibr", "IB_COMP": "ibc",
+         "IB_HOLD": "ibh", "IB_RET": "ibt"}
+
+
+def ports(net, cell):
+    text = Path(net, f"{cell}.spice").read_text()
+    match = re.search(rf"^\.subckt {cell} (.*)$", text, re.M)
+    if not match:
+        raise SystemExit(f"crossings: no subcircuit {cell} in {net}")
+    return " ".join(NODES[port] for port in match[1].split())
+
+
 def run(net, cell, mos, res):
     lib = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/ngspice/models/"
     deck = f"""* crossings {cell} mos_{mos} res_{res}
@@ -34,7 +47,7 @@ VEN en 0 {VDD}
 Vib ibr ib 0
 Vc ibc 0 0.6
 Vh ibh 0 0.6
-X1 vdd 0 en ibr ibc ibh {cell}
+X1 {ports(net, cell)} {cell}
 X2 vdd 0 ib vref bor_reference
 .control
 set num_threads=1

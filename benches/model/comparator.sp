@@ -4,7 +4,7 @@ model comparator: offset of bor_comparator at the trip, VTAP swept down and up t
 * divider's node impedance).
 .options method=gear reltol=1e-6 vntol=1e-9
 VDD vdd 0 1.05
-X1 vdd 0 vdd ibr ibc ibh bor_bias
+X1 vdd 0 vdd 0 ibr ibc ibh ibt bor_bias
 X2 vdd 0 ibr vref bor_reference
 XH vdd 0 vdd ibh hold_n bor_holder
 XC vdd 0 vdd ibc vref vtap out bor_comparator

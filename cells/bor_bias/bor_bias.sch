@@ -8,9 +8,11 @@ T {bor_bias: beta multiplier, triode degeneration gated from a loop-fed diode} 0
 C {iopin.sym} 0 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 80 -100 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 160 -100 0 0 {name=p3 lab=EN}
+C {iopin.sym} 480 -100 0 0 {name=p7 lab=RET_EN}
 C {iopin.sym} 240 -100 0 0 {name=p4 lab=IB_REF}
 C {iopin.sym} 320 -100 0 0 {name=p5 lab=IB_COMP}
 C {iopin.sym} 400 -100 0 0 {name=p6 lab=IB_HOLD}
+C {iopin.sym} 560 -100 0 0 {name=p8 lab=IB_RET}
 T {PAIR} -100 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1A w=4u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l_M1A_D sig_type=std_logic lab=vn}
@@ -207,6 +209,18 @@ C {lab_pin.sym} 880 1600 0 1 {name=l_M7_G sig_type=std_logic lab=vp}
 C {lab_pin.sym} 920 1570 0 0 {name=l_M7_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 1600 0 0 {name=l_M7_B sig_type=std_logic lab=VDD}
 T {1:1 output, two units wide} 960 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=M8A w=2u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1630 0 0 {name=l_M8A_D sig_type=std_logic lab=ir}
+C {lab_pin.sym} 1220 1570 0 0 {name=l_M8A_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 1600 0 1 {name=l_M8A_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1220 1600 0 0 {name=l_M8A_B sig_type=std_logic lab=VDD}
+T {IB_RET unit} 1260 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1600 0 0 {name=M8B w=2u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1630 0 0 {name=l_M8B_D sig_type=std_logic lab=ir}
+C {lab_pin.sym} 1520 1570 0 0 {name=l_M8B_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 1600 0 1 {name=l_M8B_G sig_type=std_logic lab=vp}
+C {lab_pin.sym} 1520 1600 0 0 {name=l_M8B_B sig_type=std_logic lab=VDD}
+T {IB_RET unit} 1560 1640 0 0 0.2 0.2 {}
 T {ENABLE} -100 1730 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1850 0 0 {name=MI1 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1880 0 0 {name=l_MI1_D sig_type=std_logic lab=enb}
@@ -250,6 +264,25 @@ C {lab_pin.sym} 1780 1850 0 1 {name=l_MC5_G sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1820 1880 0 0 {name=l_MC5_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1850 0 0 {name=l_MC5_B sig_type=std_logic lab=VSS}
 T {vn clamp stack} 1860 1890 0 0 0.2 0.2 {}
+T {RETENTION} 2100 1730 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1850 0 0 {name=MI3 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1880 0 0 {name=l_MI3_D sig_type=std_logic lab=retb}
+C {lab_pin.sym} 2220 1820 0 0 {name=l_MI3_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 1850 0 1 {name=l_MI3_G sig_type=std_logic lab=RET_EN}
+C {lab_pin.sym} 2220 1850 0 0 {name=l_MI3_B sig_type=std_logic lab=VDD}
+T {RET_EN inverter} 2260 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1850 0 0 {name=MI4 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 1820 0 0 {name=l_MI4_D sig_type=std_logic lab=retb}
+C {lab_pin.sym} 2520 1880 0 0 {name=l_MI4_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2480 1850 0 1 {name=l_MI4_G sig_type=std_logic lab=RET_EN}
+C {lab_pin.sym} 2520 1850 0 0 {name=l_MI4_B sig_type=std_logic lab=VSS}
+T {RET_EN inverter} 2560 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1850 0 0 {name=MR1 w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1880 0 0 {name=l_MR1_D sig_type=std_logic lab=IB_RET}
+C {lab_pin.sym} 2820 1820 0 0 {name=l_MR1_S sig_type=std_logic lab=ir}
+C {lab_pin.sym} 2780 1850 0 1 {name=l_MR1_G sig_type=std_logic lab=retb}
+C {lab_pin.sym} 2820 1850 0 0 {name=l_MR1_B sig_type=std_logic lab=VDD}
+T {IB_RET switch; long L: PMOS leaks least} 2860 1890 0 0 0.2 0.2 {}
 T {START-UP} -100 1980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MS1 w=0.15u l=50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 0 {name=l_MS1_D sig_type=std_logic lab=x}
