@@ -4,19 +4,27 @@
 .nodeset v(xdut.hold_n)=1.32 v(xdut.xhold.t)=1.32
 
 * SUPPLY AND RETENTION RAIL
-* One swept variable x first walks VDD from 1.32 V to VS (its first KV), which the main channel
-* passes released, then walks VRET from R0 in direction DIR: 10 mV steps to knee K1, 0.5 mV steps
-* to knee K2, then steps of R2 * 10 mV (x in steps of 10 m), as the main threshold decks do on VDD.
+* One swept variable x first raises VDD from 0 V to 1.32 V (its first KA, 40 mV a step), where
+* the supervisor powers up in DC continuation and releases RESET_N, then walks VDD down to VS (the
+* next KB), then walks VRET from R0 in direction DIR: 10 mV steps to knee K1, 0.5 mV steps to knee
+* K2, then steps of R2 * 10 mV (x in steps of 10 m), as the main threshold decks do on VDD. A first
+* point at 1.32 V, solved from nothing, failed for some codes (design notes); at 0 V it is trivial.
+* Every level comes from an independent source and nothing divides by one, so that source
+* stepping, where a point needs it, scales them all together.
 Vx x 0 0
+Vtop top 0 1.32
 Vvs vs 0 {vdd}
-Vkv kv 0 0.12
+Vka ka 0 0.33
+Vkb kb 0 0.12
+Vga ga 0 {1 / 0.33}
+Vgb gb 0 {1 / 0.12}
 Vr0 r0 0 0.95
 Vdir dir 0 -1
 Vk1 k1 0 1
 Vk2 k2 0 1
 Vr2 r2 0 0.05
-Bsup vdd 0 V = 1.32 + (V(vs) - 1.32) * min(V(x), V(kv)) / V(kv)
-Bxr xr 0 V = max(V(x) - V(kv), 0)
+Bsup vdd 0 V = V(top) * min(V(x), V(ka)) * V(ga) + (V(vs) - V(top)) * min(max(V(x) - V(ka), 0), V(kb)) * V(gb)
+Bxr xr 0 V = max(V(x) - V(ka) - V(kb), 0)
 Bret vret 0 V = V(r0) + V(dir) * (min(V(xr), V(k1)) + 0.05 * (min(V(xr), V(k2)) - min(V(xr), V(k1)))
 + + V(r2) * max(V(xr) - V(k2), 0))
 

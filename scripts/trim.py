@@ -264,9 +264,10 @@ class Session:
         else:
             text = deck_text(template, header, netlist, main_code, 0)
         deck.write_text(CONTROL.sub("", text))
+        self.deck = deck
         self.log_path = deck.with_suffix(".log")
         self.log = []
-        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, text=True,
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
 
@@ -337,7 +338,7 @@ print first_margin last_margin last_vdd""")
             raise TrimError(f"code {code}: RESET_N is not released at {top} V")
         return last > 0
 
-    def ret_below(self, code, target, top=0.95, step=0.01, leg=0.12):
+    def ret_below(self, code, target, top=0.95, step=0.01, leg=0.45):
         """Whether RET_N, released at VRET = top after the supply's walk to the header's vdd, is
         still released at VRET = target, with RESET_N released throughout."""
         self.set_code(code)
@@ -351,7 +352,7 @@ alter vk1 dc = 1
 alter vk2 dc = 1
 dc vx 0 {leg + top - target + 1e-3 * step:.9g} {step:.9g}
 let margin = v(ret_n) - 0.5 * v(vdd)
-let main_lowest = vecmin(v(reset_n) - 0.5 * v(vdd))
+let main_lowest = vecmin(v(reset_n) - 0.5 * v(vdd) + 10 * (v(x) lt {leg - 0.5 * step:.6g}))
 let first_margin = margin[{first}]
 let last_margin = margin[length(margin) - 1]
 let last_vret = v(vret)[length(margin) - 1]
@@ -460,6 +461,7 @@ def main(argv):
     turn. --events runs a DC deck at the code on the same header first and sets the levels it
     declares, as .param lines, in place of each bench deck's @EVENTS@ (where its fine-step windows
     go).
+    --main-offset N (retention channel) runs the benches with TRIM N codes from the trimmed code.
     --channel ret also programs the retention channel: at 27 C and VDD = RET_VDD on the corner's
     nominal models, the RTRIM code whose falling threshold on VRET lies nearest the target
     (RET_TARGET_V unless --target), or takes --ret-code; --sweep then runs the retention codes.
@@ -471,7 +473,8 @@ def main(argv):
             options[flag] = True
             args.remove(flag)
     benches = []
-    pairs = ("--code", "--bench", "--temps", "--vdds", "--events", "--channel", "--ret-code", "--target")
+    pairs = ("--code", "--bench", "--temps", "--vdds", "--events", "--channel", "--ret-code", "--target",
+             "--main-offset")
     while len(args) > 1 and args[-2] in pairs:
         if args[-2] == "--bench":
             benches.insert(0, args[-1])
@@ -487,7 +490,8 @@ def main(argv):
     if len(args) != 1 or channel not in ("main", "ret") or \
             ("--sweep" in options and sweep_mixes) or \
             ("--own-models" in options and "--code" in options) or \
-            (channel == "main" and ("--ret-code" in options or "--target" in options)) or \
+            (channel == "main" and ("--ret-code" in options or "--target" in options
+                                    or "--main-offset" in options)) or \
             ("--ret-code" in options and "--target" in options):
         raise SystemExit(usage)
     header_path, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -553,6 +557,12 @@ def main(argv):
             ret_code, seen = search_ret(header, netlist, folder, code, target)
             for one, volts in seen.items():
                 print(f"* retention code {one:2d}: {volts:.5f} V at 27 C, VDD {RET_VDD} V")
+
+    if "--main-offset" in options:
+        # the benches run with TRIM this many codes from the trimmed one (see RET_MAIN_OFFSET)
+        offset = parse_list(options["--main-offset"], "--main-offset", -CODES, CODES, int)[0]
+        code = min(max(code + offset, 0), CODES - 1)
+        print(f"* the benches run with TRIM at code {code}")
 
     runs = []
     for temp in (temps or [None]):
