@@ -797,3 +797,44 @@ rest before), the rest 7.1 and 2.9. Reruns 5 and 7 (lv_yield samples 3, 8, 15, 2
 power_cycle at slow, dip at tt). Every figure of the results table repeated: thresholds to
 0.01 mV, lv_release's lowest 1.0503 V, detection delays 1.4717 / 2.0755 / 1.0729 us, model
 agreement 0.01 / 0.12 / 0.03 mV.
+
+Retention divider (bor_divider_ret)
+-----------------------------------
+
+Ladder: 1.250 Mohm of rppd at w = 0.5 um from VRET to the foot (8 top units of 126.7 um, 31 tap
+segments of 10.7 to 7.1 um, 10 bottom units of 107.2 um, RH of 87.9 um), 0.72 uA at 0.9 V and tt.
+Tap tree: five levels of 0.5u/0.5u sg13_lv_nmos, gates from NOR gates on VDD (RTRIMk and RET_EN,
+its complement and RET_EN), so no p+ region touches a ladder node and RET_EN low opens every
+switch. Foot: two 2u/0.13u NMOS stacked on RET_EN. Lengths from scripts/tune_divider_ret.py on
+the ret_divider_dc table (two passes), with VREF 0.4146 V (tt, 1.2 V) and 0.6 mV comparator
+offset, for falling thresholds 0.70661 + 5.38 mV x code on VRET and 27 mV of hysteresis at code 16.
+
+Figures, ``signoff sim signoff/assurebor.toml ret_divider_dc`` and ``ret_backpower`` at each
+corner (schematic of the divider, drawn bias and reference), 2026-12-23, offset left out:
+
+- tt: 0.70559 to 0.87210 V, steps 5.369 to 5.375 mV, code 15 0.78617 V, code 16 0.79154 V;
+  with the 0.6 mV offset 1.0 to 1.3 mV higher.
+- hysteresis 18.4 to 36.4 mV (tt), 19.5 to 38.5 (slow), 17.2 to 34.0 (fast); line 15 to 40 mV.
+- VRET current at 0.9 V: 0.720 / 0.661 / 0.782 uA (tt / slow / fast) with RET_EN high;
+  0.02 / 0.14 / 3.35 nA with RET_EN low.
+- VDD off through 100 kohm, VRET at 0.99 V: 0.2 / 3.5 nA from VRET and 7.6 / 1.2 uV on VDD
+  (slow / fast), pins at 0 V or on VDD's node alike.
+- VRET at 0 V under a running core: 0.35 nA at most with RET_EN low; 26.7 nA at fast with
+  RET_EN high (open, below).
+
+Single foot leaks (first choice). Seen: a single 4u/0.13u foot (as in bor_divider) draws 32 nA
+from VRET at ff, 125 C with RET_EN low; 4u at L = 0.5 or 1 um leaks 170 to 200 nA, because the
+minimum length has the highest threshold here. Fix: two 2u/0.13u in series, 3.3 nA at ff, 125 C
+and 0.8 kohm at ss, -40 C, 0.06 % of the ladder.
+
+Gate tunnelling into an unpowered VRET. Seen: with VRET at 0 V and VDD up, the first tree (1u/1u
+switches, gates from plain inverters) drove 88 nA into VRET at ff, 125 C. Cause: gate current of
+the 31 switches that are on, about 6 nA per square micron at 1.32 V, into the ladder. Fix: the
+switches shrunk to 0.5u/0.5u (0.24 V of overdrive at ss, -40 C, 1.08 V, tap at 0.42 V) and gated
+by RET_EN, and MH shrunk to 1u/0.13u: 0.35 nA with RET_EN low. Open: with RET_EN high the 31 on
+switches still give 26.7 nA at fast; only a one-hot select (one switch on) would meet 3 nA.
+
+Solver noise. With vntol 1e-9 and abstol 1e-15 the DC sweeps print about 1700 rppd "vmax"
+warnings from Newton's iterates (results unchanged to 1e-7); the benches use vntol 1e-7 and
+abstol 1e-13 (0.2 ppm of the tap ratio). About 1400 still appear in the signoff run (fewer in a
+bare ngspice run of the same deck); the figures do not move.
