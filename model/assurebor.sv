@@ -1,4 +1,5 @@
-// Real-number model of the assurebor brown-out and power-on reset supervisor.
+// Real-number model of the assurebor brown-out and power-on reset supervisor, with its
+// retention-rail channel (VRET, RET_EN, RTRIM4..0 -> RET_N).
 `timescale 1ns / 1ps
 
 module automatic assurebor #(
@@ -14,6 +15,15 @@ module automatic assurebor #(
     parameter real LADDER_LOWEST_V = 0.9289,   // placeholder ladder, falling threshold at code 0
     parameter real LADDER_STEP_V = 0.00781,    // placeholder ladder, step per code
     parameter real LADDER_HYST_V = 0.035,      // placeholder ladder, hysteresis
+
+    // RETENTION DIVIDER
+    // Table of 'code ratio_low ratio_high', VTAP_RET / VRET with HYS_RET low and high. An empty
+    // name takes the placeholder ladder below, whose thresholds hold at VDD = RET_LADDER_VDD_V.
+    parameter DIVIDER_RET = "",
+    parameter real RET_LADDER_LOWEST_V = 0.710,  // placeholder ladder, falling threshold at code 0
+    parameter real RET_LADDER_STEP_V = 0.00516,  // placeholder ladder, step per code
+    parameter real RET_LADDER_HYST_V = 0.025,    // placeholder ladder, hysteresis
+    parameter real RET_LADDER_VDD_V = 1.2,       // placeholder ladder, supply
 
     // COMPARATOR
     parameter real OFFSET_FALL = 0.0,          // VTAP - VREF where OUT falls, placeholder
@@ -41,25 +51,49 @@ module automatic assurebor #(
     input  logic TRIM2,
     input  logic TRIM1,
     input  logic TRIM0,
-    output logic RESET_N = 1'b0
+    output logic RESET_N = 1'b0,
+    input  real  VRET,
+    input  logic RET_EN,
+    input  logic RTRIM4,
+    input  logic RTRIM3,
+    input  logic RTRIM2,
+    input  logic RTRIM1,
+    input  logic RTRIM0,
+    output logic RET_N = 1'b0
 );
 
   localparam int CODES = 32;
 
   // PINS
-  // An unknown EN or TRIM bit reads as low, so RESET_N never goes unknown.
+  // An unknown EN, RET_EN, TRIM or RTRIM bit reads as low, so neither output goes unknown.
   wire       enable = (EN === 1'b1);
   wire [4:0] code = {TRIM4 === 1'b1, TRIM3 === 1'b1, TRIM2 === 1'b1, TRIM1 === 1'b1, TRIM0 === 1'b1};
+  wire       enable_ret = enable && (RET_EN === 1'b1);
+  wire [4:0] ret_code = {RTRIM4 === 1'b1, RTRIM3 === 1'b1, RTRIM2 === 1'b1, RTRIM1 === 1'b1,
+                         RTRIM0 === 1'b1};
   real       supply = 0.0;
+  real       retention;
 
   always @(VDD or VSS) supply = VDD - VSS;
+  assign retention = VRET - VSS;   // continuous: VRET may hold its level from time zero
 
   // REFERENCE
   function real vref_at(input real vdd);
     return VREF0 + S_VREF * (vdd - VDD0);
   endfunction
 
-  // DIVIDER TABLE
+  // DIVIDER TABLES
+  // One row of a table: a code not seen before, 0 < ratio_high < ratio_low < 1.
+  task automatic read_row(input int file, input string name, input int i, inout bit [CODES-1:0] seen,
+                          output int row, output real low, output real high);
+    int count;
+    count = $fscanf(file, "%d %f %f\n", row, low, high);
+    if (count != 3 || row < 0 || row >= CODES || seen[row] || !(low > 0.0 && low < 1.0) ||
+        !(high > 0.0 && high < low))
+      $fatal(1, "assurebor: divider table %0s, bad row %0d", name, i);
+    seen[row] = 1'b1;
+  endtask
+
   real ratio_low[CODES];
   real ratio_high[CODES];
 
@@ -73,19 +107,43 @@ module automatic assurebor #(
         ratio_high[i] = (vref_at(rise) + OFFSET_RISE) / rise;
       end
     end else begin
-      int file, count, row;
+      int file, row;
       real low, high;
-      bit seen[CODES];
+      bit [CODES-1:0] seen = 0;
       file = $fopen(DIVIDER, "r");
       if (file == 0) $fatal(1, "assurebor: cannot open divider table %0s", DIVIDER);
       for (int i = 0; i < CODES; i++) begin
-        count = $fscanf(file, "%d %f %f\n", row, low, high);
-        if (count != 3 || row < 0 || row >= CODES || seen[row] || !(low > 0.0 && low < 1.0) ||
-            !(high > 0.0 && high < low))
-          $fatal(1, "assurebor: divider table %0s, bad row %0d", DIVIDER, i);
-        seen[row] = 1'b1;
+        read_row(file, DIVIDER, i, seen, row, low, high);
         ratio_low[row] = low;
         ratio_high[row] = high;
+      end
+      $fclose(file);
+    end
+  end
+
+  // The retention ladder divides VRET, while VREF follows VDD.
+  real ratio_low_ret[CODES];
+  real ratio_high_ret[CODES];
+
+  initial begin
+    if (DIVIDER_RET == "") begin
+      for (int i = 0; i < CODES; i++) begin
+        real fall, rise;
+        fall = RET_LADDER_LOWEST_V + RET_LADDER_STEP_V * i;
+        rise = fall + RET_LADDER_HYST_V;
+        ratio_low_ret[i] = (vref_at(RET_LADDER_VDD_V) + OFFSET_FALL) / fall;
+        ratio_high_ret[i] = (vref_at(RET_LADDER_VDD_V) + OFFSET_RISE) / rise;
+      end
+    end else begin
+      int file, row;
+      real low, high;
+      bit [CODES-1:0] seen = 0;
+      file = $fopen(DIVIDER_RET, "r");
+      if (file == 0) $fatal(1, "assurebor: cannot open divider table %0s", DIVIDER_RET);
+      for (int i = 0; i < CODES; i++) begin
+        read_row(file, DIVIDER_RET, i, seen, row, low, high);
+        ratio_low_ret[row] = low;
+        ratio_high_ret[row] = high;
       end
       $fclose(file);
     end
@@ -99,6 +157,15 @@ module automatic assurebor #(
 
   function real rise_threshold(input int at_code);
     return (VREF0 - S_VREF * VDD0 + OFFSET_RISE) / (ratio_high[at_code] - S_VREF);
+  endfunction
+
+  // Retention thresholds at a supply: VRET * ratio_ret = VREF(VDD) + offset.
+  function real ret_fall_threshold(input int at_code, input real vdd);
+    return (vref_at(vdd) + OFFSET_FALL) / ratio_low_ret[at_code];
+  endfunction
+
+  function real ret_rise_threshold(input int at_code, input real vdd);
+    return (vref_at(vdd) + OFFSET_RISE) / ratio_high_ret[at_code];
   endfunction
 
   // HOLDER
@@ -163,6 +230,38 @@ module automatic assurebor #(
 
   // below the holder's switching point the driver holds RESET_N low with no delay
   always @(driven or supply_valid) RESET_N = driven && supply_valid;
+
+  // RETENTION COMPARATOR
+  // The same cell on VTAP_RET and the shared VREF, powered down while EN_RET is low.
+  logic hys_ret;
+  logic decision_ret = 1'b0;
+  logic out_ret;
+  real  vtap_ret, vref_ret;
+
+  always @(supply or retention or ret_code or hys_ret or enable_ret) begin
+    vref_ret = vref_at(supply);
+    vtap_ret = retention * (hys_ret ? ratio_high_ret[ret_code] : ratio_low_ret[ret_code]);
+    if (!enable_ret) decision_ret = 1'b0;
+    else if (decision_ret) decision_ret = vtap_ret > vref_ret + OFFSET_FALL;
+    else decision_ret = vtap_ret > vref_ret + OFFSET_RISE;
+  end
+
+  delay_line #(.RISE_NS(COMP_RISE_NS), .FALL_NS(COMP_FALL_NS)) comparator_ret (.d(decision_ret), .q(out_ret));
+
+  // RETENTION OUTPUT STAGE
+  // The same cell with RESET_N on its HOLD_N input and EN_RET on its EN input.
+  logic drive_ret, filtered_ret, good_ret, driven_ret;
+
+  assign drive_ret = out_ret && RESET_N && enable_ret;
+
+  delay_line #(.RISE_NS(DEGLITCH_RISE_NS), .FALL_NS(DEGLITCH_FALL_NS)) deglitch_ret (.d(drive_ret), .q(filtered_ret));
+
+  assign good_ret = filtered_ret && RESET_N && enable_ret;
+  assign hys_ret = !good_ret;
+
+  delay_line #(.RISE_NS(DRIVER_RISE_NS), .FALL_NS(DRIVER_FALL_NS)) driver_ret (.d(good_ret), .q(driven_ret));
+
+  always @(driven_ret or supply_valid) RET_N = driven_ret && supply_valid;
 
 endmodule
 

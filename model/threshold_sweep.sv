@@ -18,7 +18,10 @@ module threshold_sweep;
   assurebor `ASSUREBOR_PARAMS dut (
       .VDD(vdd), .VSS(0.0), .EN(en),
       .TRIM4(code[4]), .TRIM3(code[3]), .TRIM2(code[2]), .TRIM1(code[1]), .TRIM0(code[0]),
-      .RESET_N(reset_n)
+      .RESET_N(reset_n),
+      .VRET(0.0), .RET_EN(1'b0),
+      .RTRIM4(1'b0), .RTRIM3(1'b0), .RTRIM2(1'b0), .RTRIM1(1'b0), .RTRIM0(1'b0),
+      .RET_N()
   );
 
   real fall_v = -1.0, rise_v = -1.0;
