@@ -797,3 +797,22 @@ rest before), the rest 7.1 and 2.9. Reruns 5 and 7 (lv_yield samples 3, 8, 15, 2
 power_cycle at slow, dip at tt). Every figure of the results table repeated: thresholds to
 0.01 mV, lv_release's lowest 1.0503 V, detection delays 1.4717 / 2.0755 / 1.0729 us, model
 agreement 0.01 / 0.12 / 0.03 mV.
+
+Model: retention channel
+------------------------
+
+Retention level held from time zero (model testbench). The first cut of the retention comparator
+read VRET through ``always @(VRET or VSS)``. A testbench whose VRET starts at 0.9 V by its
+declaration makes no event at time zero, so the model saw 0 V until VRET first moved, and RET_N
+stayed low above its rising threshold (12927 failed checks in ``make model-test``). Fix: VRET - VSS
+is a continuous assignment. VDD keeps its event form, because every bench ramps it from 0 V.
+
+Check of the retention model against the chain (scratch, tt, schematic, nominal models at 27 C,
+VDD = 1.2 V, code 16, retention divider from its branch's netlist): the model's VRET sweep falls at
+0.79177 V (table equation 0.79178 V), a DC sweep of bias, reference, comparator, retention divider
+and output stage at 0.1 mV steps at 0.79145 V, +0.32 mV. Of this, +0.18 mV is VREF taken by its
+slope at 1.05 V to 1.2 V (0.41470 V against 0.41460 V simulated, times 1.91). The same decks on the
+mismatch sections (seed 1) differ by +3.6 mV, because each block deck draws its own mismatch; the
+corner header that sign-off gives the bench holds the nominal sections (seen in the model
+bench's run folder at tt), so the bench compares like with like.
+

@@ -230,6 +230,20 @@ model --corner CORNER`); an integrator includes those to simulate that corner. T
 sweeps the model in Icarus against the transistors' falling threshold at the corner's trimmed
 code (model_agreement, at most 5 mV).
 
+The model also carries the retention channel (VRET, RET_EN, RTRIM4..RTRIM0, RET_N). Its falling
+threshold solves VRET * G_RET(code) = VREF(VDD) + offset, with G_RET from the retention divider's
+table (DIVIDER_RET, HYS_RET low; the rising threshold with HYS_RET high) and VREF taken at VDD, not
+at VRET. A second comparator and output stage with the same offsets and delays follow; the output
+stage's HOLD_N input is RESET_N and its EN input is EN and RET_EN, so RET_N is low while VRET is
+under its threshold, while RESET_N is low and while EN or RET_EN is low. An unknown RTRIM bit reads
+as low. The command bench `ret_model` (`model_bench.py --channel ret`) programs the corner to
+0.790 V at 27 C and VDD = 1.2 V on its nominal models, takes the transistors' retention thresholds
+at that code and VDD = 1.2 V, runs the reference, retention divider (benches/model/divider_ret.sp),
+comparator and output decks, writes assurebor_ret_params.svh and assurebor_divider_ret.txt (its
+holder and main divider stay placeholders) and sweeps VRET in the model
+(model/ret_threshold_sweep.sv, 10 uV steps held 20 us): ret_model_agreement, at most 5 mV at every
+corner.
+
 ## Trim
 
 scripts/trim.py picks, at 27 C on the corner's nominal models, the code whose falling threshold
