@@ -68,7 +68,7 @@ module automatic assurebor #(
   // An unknown EN, RET_EN, TRIM or RTRIM bit reads as low, so neither output goes unknown.
   wire       enable = (EN === 1'b1);
   wire [4:0] code = {TRIM4 === 1'b1, TRIM3 === 1'b1, TRIM2 === 1'b1, TRIM1 === 1'b1, TRIM0 === 1'b1};
-  wire       enable_ret = enable && (RET_EN === 1'b1);
+  wire       en_ret = enable && (RET_EN === 1'b1);   // EN_RET, the and gate of the top cell
   wire [4:0] ret_code = {RTRIM4 === 1'b1, RTRIM3 === 1'b1, RTRIM2 === 1'b1, RTRIM1 === 1'b1,
                          RTRIM0 === 1'b1};
   real       supply = 0.0;
@@ -238,10 +238,10 @@ module automatic assurebor #(
   logic out_ret;
   real  vtap_ret, vref_ret;
 
-  always @(supply or retention or ret_code or hys_ret or enable_ret) begin
+  always @(supply or retention or ret_code or hys_ret or en_ret) begin
     vref_ret = vref_at(supply);
     vtap_ret = retention * (hys_ret ? ratio_high_ret[ret_code] : ratio_low_ret[ret_code]);
-    if (!enable_ret) decision_ret = 1'b0;
+    if (!en_ret) decision_ret = 1'b0;
     else if (decision_ret) decision_ret = vtap_ret > vref_ret + OFFSET_FALL;
     else decision_ret = vtap_ret > vref_ret + OFFSET_RISE;
   end
@@ -252,15 +252,16 @@ module automatic assurebor #(
   // The same cell with RESET_N on its HOLD_N input and EN_RET on its EN input.
   logic drive_ret, filtered_ret, good_ret, driven_ret;
 
-  assign drive_ret = out_ret && RESET_N && enable_ret;
+  assign drive_ret = out_ret && RESET_N && en_ret;
 
   delay_line #(.RISE_NS(DEGLITCH_RISE_NS), .FALL_NS(DEGLITCH_FALL_NS)) deglitch_ret (.d(drive_ret), .q(filtered_ret));
 
-  assign good_ret = filtered_ret && RESET_N && enable_ret;
+  assign good_ret = filtered_ret && RESET_N && en_ret;
   assign hys_ret = !good_ret;
 
   delay_line #(.RISE_NS(DRIVER_RISE_NS), .FALL_NS(DRIVER_FALL_NS)) driver_ret (.d(good_ret), .q(driven_ret));
 
+  // low at once below the holder's switching point, as RESET_N
   always @(driven_ret or supply_valid) RET_N = driven_ret && supply_valid;
 
 endmodule
