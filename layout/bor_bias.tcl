@@ -6,10 +6,10 @@
 #   row C       MB MT                                 (long NMOS, own rings)
 #   channel B   trunks of the pair's lower row and row C
 #   NMOS row B  dummy M2 M2 M2 M2 M1B M2 M2 M2 M2 dummy
-#   NMOS row A  dummy M2 M2 M2 M2 M1A M2 M2 M2 M2 dummy | MKD MK MS4 | small NMOS
+#   NMOS row A  dummy M2 M2 M2 M2 M1A M2 M2 M2 M2 dummy | MKD MK MS4 | small NMOS, enable clamps
 #   channel N   metal2 trunks for the NMOS side
 #   channel P   metal2 trunks for the PMOS side
-#   PMOS row    dummy M3A M5A MBPA M4A M4B MBPB M5B M3B dummy | M6 M7 | MS1 MC1 | small PMOS
+#   PMOS row    dummy M8A M3A M5A MBPA M4A M4B MBPB M5B M3B M8B dummy | M6 M7 | MS1 MC1 MR1 | small PMOS
 # Pair: the 1 side's units at the centre column of both rows, the K side's around them.
 # Mirror: the two units of each device mirrored about the row centre, diode in the middle.
 # Long devices have their own tap ring, abutted pair and mirror units share it;
@@ -39,6 +39,10 @@ set WS1 0.15; set LS1 50
 set WS2 0.3;  set LS2 0.5
 set WS3 0.15; set LS3 0.13
 set WS4 0.15; set LS4 2
+# enable clamps of vg and vn
+set WC2 0.15; set LC2 0.13
+# retention: IB_RET switch
+set WR1 0.3;  set LR1 2
 
 load bor_bias
 box 0 0 0 0
@@ -270,7 +274,8 @@ foreach {name w l} [list MKD $WKD $LKD  MK $WK $LK  MS4 $WS4 $LS4] {
 # small NMOS on a 3.0 um pitch, gate contacts 1.5 um under RT, tap strip below
 set x [expr {$x + 1.3}]
 set xs0 [expr {$x - 2.0}]
-set SMALLN [list MI2 $WI $LI 0  MS7 $WS2 $LS2 0  MS2 $WS2 $LS2 1  MS3 $WS3 $LS3 1  MS5 $WS3 $LS3 1  MS6 $WS3 $LS3 1]
+set SMALLN [list MI2 $WI $LI 0  MS7 $WS2 $LS2 0  MS2 $WS2 $LS2 1  MS3 $WS3 $LS3 1  MS5 $WS3 $LS3 1  MS6 $WS3 $LS3 1 \
+                MC2 $WC2 $LC2 0  MC3 $WC2 $LC2 1  MC4 $WC2 $LC2 1  MC5 $WC2 $LC2 0  MI4 $WI $LI 0]
 foreach {name w l sv} $SMALLN {
     dev $name nmos $w $l $x [expr {$RT - 1.5 - $w/2.0 - 0.22}] $sv
     if {!$sv} {stap $name [expr {$RT - 3.4}]}
@@ -281,8 +286,8 @@ strip psubdiff $xs0 $x [expr {$RT - 3.4}] $RT
 set xn $x
 
 # trunks, channel N (bottom up) then P, and channel B below row B
-set nets_n {vn vc vr vk vp ns nt nu x xm vg enb EN}
-set nets_p {vp vk vg x enb EN IB_REF IB_COMP IB_HOLD}
+set nets_n {vn vc vr vk vp ns nt nu x xm vg enb EN cn co retb RET_EN}
+set nets_p {vp vk vg x enb EN IB_REF IB_COMP IB_HOLD ir retb RET_EN IB_RET}
 set nets_b {vn vc vr vg}
 set y [expr {$RT + 1.2}]
 foreach n $nets_n {set TR(N,$n) $y; set y [expr {$y + 0.7}]}
@@ -301,29 +306,32 @@ set XC [ldev MT nmos $WT $LT $x $RC 1]
 set HXM [expr {$LM/2.0 + 0.85}]
 set yp [expr {$RB + $WM/2.0 + 0.74}]
 set i 0
-set MIRROR {DP0 M3A M5A MBPA M4A M4B MBPB M5B M3B DP9}
+set MIRROR {DP0 M8A M3A M5A MBPA M4A M4B MBPB M5B M3B M8B DP11}
 foreach name $MIRROR {
     dev $name pmos $WM $LM [expr {$i*($LM + 1.4)}] $yp
     incr i
 }
 set x [expr {($i - 1)*($LM + 1.4) + $HXM + 1.2}]
-foreach {name w l} [list M6 $WO $LO  M7 $WO $LO  MS1 $WS1 $LS1  MC1 $WC1 $LC1] {
+foreach {name w l} [list M6 $WO $LO  M7 $WO $LO  MS1 $WS1 $LS1  MC1 $WC1 $LC1  MR1 $WR1 $LR1] {
     set x [expr {[ldev $name pmos $w $l $x $RB 0] + 1.2}]
 }
 # small PMOS, mirrored above RB
 set x [expr {$x + 1.3}]
 set xs0 [expr {$x - 2.0}]
-dev MI1 pmos $WI $LI $x [expr {$RB + 1.5 + $WI/2.0 + 0.22}]
-stap MI1 [expr {$RB + 3.4}]
-set x [expr {$x + 1.1}]
+foreach name {MI1 MI3} {
+    dev $name pmos $WI $LI $x [expr {$RB + 1.5 + $WI/2.0 + 0.22}]
+    stap $name [expr {$RB + 3.4}]
+    set x [expr {$x + 3.0}]
+}
+set x [expr {$x - 3.0 + 1.1}]
 strip nsubdiff $xs0 $x [expr {$RB + 3.4}] $RB
 set xp $x
 
 # DUMMIES AND TIES
-foreach d [list DA0 DA[expr {$NC+1}] DB0 DB[expr {$NC+1}] DP0 DP9] {dummy $d}
-foreach d {M1A M1B MT M3A M3B M4A M4B MBPA MBPB M5A M5B M6 M7 MS1 MC1} {tie $d S}
+foreach d [list DA0 DA[expr {$NC+1}] DB0 DB[expr {$NC+1}] DP0 DP11] {dummy $d}
+foreach d {M1A M1B MT M3A M3B M4A M4B MBPA MBPB M5A M5B M8A M8B M6 M7 MS1 MC1} {tie $d S}
 foreach d {MS1 MC1} {if {[lindex $D($d) 1] < 0.5} {tiepad $d}}
-foreach d {MS4 MS1 MC1} {if {[lindex $D($d) 1] < 0.5} {farpad $d}}
+foreach d {MS4 MS1 MC1 MR1} {if {[lindex $D($d) 1] < 0.5} {farpad $d}}
 
 # DROPS
 # pair: upper row to channel N, lower row to channel B
@@ -349,14 +357,21 @@ drop MS2 DX N x;   drop MS2 GX N vg;  drop MS2 SX N xm
 drop MS3 DX N ns;  drop MS3 GX N x;   drop MS3 SX N nt
 drop MS5 DX N nt;  drop MS5 GX N x;   drop MS5 SX N nu
 drop MS6 DX N nu;  drop MS6 GX N x;   drop MS6 SX N vn
+drop MC2 DX N vg;  drop MC2 GX N enb
+drop MC3 DX N vn;  drop MC3 GX N enb;  drop MC3 SX N cn
+drop MC4 DX N cn;  drop MC4 GX N enb;  drop MC4 SX N co
+drop MC5 DX N co;  drop MC5 GX N enb
+drop MI4 DX N retb; drop MI4 GX N RET_EN
 # PMOS row to channel P
 foreach {name net} {M3A vk  M3B vk  M4A vp  M4B vp  MBPA vg  MBPB vg  M5A IB_REF  M5B IB_REF
-                    M6 IB_COMP  M7 IB_HOLD} {
+                    M8A ir  M8B ir  M6 IB_COMP  M7 IB_HOLD} {
     drop $name D P $net; drop $name GB P vp
 }
 drop MS1 D P x;       drop MS1 GB P enb
 drop MC1 D P vp;      drop MC1 GB P EN
+drop MR1 D P IB_RET;  drop MR1 S P ir;  drop MR1 GB P retb
 drop MI1 DX P enb;    drop MI1 GX P EN
+drop MI3 DX P retb;   drop MI3 GX P RET_EN
 
 # LINKS AND TRUNKS
 # one metal3 column a net: the pair's nets left of the rows, the others right of them
@@ -377,9 +392,9 @@ foreach n {vn vc vr vg} {link $n $xc; set xc [expr {$xc - 0.7}]}
 set XL [expr {$xc - 1.0}]
 set XR [expr {max($xn,$xp) + 1.0}]
 set xc $XR
-foreach n {vp vk x enb EN} {link $n $xc; set xc [expr {$xc + 0.7}]}
+foreach n {vp vk x enb EN retb RET_EN} {link $n $xc; set xc [expr {$xc + 0.7}]}
 set XE $xc
-foreach n {IB_REF IB_COMP IB_HOLD EN} {lappend X(P,$n) $XE}
+foreach n {IB_REF IB_COMP IB_HOLD IB_RET EN RET_EN} {lappend X(P,$n) $XE}
 # each trunk only as long as its taps
 foreach key [array names TR] {
     set y $TR($key)
@@ -404,7 +419,7 @@ proc pad {net layer x1 y1 x2 y2} {
     label $net c $layer
     port make
 }
-foreach n {EN IB_REF IB_COMP IB_HOLD} {
+foreach n {EN RET_EN IB_REF IB_COMP IB_HOLD IB_RET} {
     set y $TR(P,$n)
     pad $n metal2 [expr {$XE-0.15}] [expr {$y-0.15}] [expr {$XE+0.15}] [expr {$y+0.15}]
 }
