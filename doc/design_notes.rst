@@ -797,3 +797,53 @@ rest before), the rest 7.1 and 2.9. Reruns 5 and 7 (lv_yield samples 3, 8, 15, 2
 power_cycle at slow, dip at tt). Every figure of the results table repeated: thresholds to
 0.01 mV, lv_release's lowest 1.0503 V, detection delays 1.4717 / 2.0755 / 1.0729 us, model
 agreement 0.01 / 0.12 / 0.03 mV.
+
+Enable clamps and the retention bias output
+-------------------------------------------
+
+**Slow return after a short EN pulse.** After EN was low for 1, 3 or 10 us at 1.2 V, a settled
+loop came back within 2 % only 21.2, 16.9 and 2.0 us after EN rose (tt, schematic). Cause: with vp clamped to VDD nothing discharged vg (0.45, 0.30 and
+0.19 V at the end of the pulse) or vn, and the injector, which senses vg, stayed off while the loop
+crept up from a state neither off nor running. Fix: NMOS switches on enb pull vg (MC2) and vn
+(MC3, MC4, MC5) to VSS while EN is low, so every start begins in the zero-current state that the
+injector detects. Minimum-length NMOS leak least here (0.15u/0.13u: 1.75 nA at ff, 125 C, 0.8 V
+across; 0.15u/0.5u: 16.5 nA). A leak on vn lowers the loop current almost one for one, so the vn
+clamp is three in series: the loop moves by -0.92 nA with one device, -0.46 with two, -0.31 with
+three; the vg clamp moves it by +0.14 nA. The Makefile's bor_bias_bare drops MC1 to MC5 with MS3;
+offleak at fast: 0.256 nA (schematic), 0.276 nA with the bias extracted (signoff sim
+signoff/assurebor.toml offleak --corner fast), against our 1 nA.
+
+**Start-up bench.** benches/startup.sp now starts five copies at the same edge (25 us): EN rising
+from zero, a 1 us supply ramp, and EN pulses low of 1, 3 and 10 us from a loop forced and settled
+at the start of the run. Each settle time runs from EN's rising edge (the ramp's end) to the last
+crossing of 2 % of the forced copy's current; a start outside the band at the end of the 50 us run,
+or a pulse that leaves an unsettled loop, prints no figure. ``signoff sim signoff/assurebor.toml
+startup --corner X``, bias extracted, in us:
+
+====== ===== ===== ===== ===== ====== ======= ========= ======
+corner EN    ramp  1 us  3 us  10 us  worst   timer_us  margin
+====== ===== ===== ===== ===== ====== ======= ========= ======
+tt     11.16 10.58 11.18 11.18 11.18  11.18   49.11     37.9
+slow   12.27 11.68 12.28 12.29 12.30  12.30   84.31     72.0
+fast   8.92  2.01  8.91  8.92  8.92   8.92    35.33     26.4
+====== ===== ===== ===== ===== ====== ======= ========= ======
+
+timer_us is the holder timer at each corner (``signoff sim signoff/assurebor.toml holder_timer
+--corner X``); the margin is the timer less the worst start. Without the clamps the same deck
+gives 19.7 us for the 1 us pulse at tt (schematic), so it catches the fault. The EN start at tt
+moved from 9.34 to 11.18 us: the clamps add 0.3 us (schematic, 7.79 to 8.06) and the two IB_RET
+units' gates on vp 1.2 us (schematic, 9.29 with them, 8.08 without).
+
+**IB_RET.** Two more 2u/12u units in the mirror row (M8A, M8B, one at each end) feed a PMOS switch
+MR1 gated by RET_EN through its own inverter (MI3, MI4). PMOS leak least at long L (0.15u/0.13u:
+2.3 nA, 0.15u/2u: 0.11 nA at ff, 125 C, 1 V across), so MR1 is 0.3u/2u. ``signoff sim
+signoff/assurebor.toml ib_ret --corner X``, bias extracted, into a diode-connected 5u/4u NMOS:
+252.5 / 207.0 / 294.1 nA on and 0.0006 / 0.00003 / 0.223 nA off (tt / slow / fast). Rows:
+ib_ret_on 190 to 318 nA (the schematic's corner values, about 8 % each way) and ib_ret_off at most
+1.0 nA at fast. The top holds RET_EN low and leaves IB_RET open until the retention channel is
+wired; at tt the trimmed threshold stays at code 16, 1.0505 / 1.0536 / 1.0488 V at -40 / 27 /
+125 C (1.0506 / 1.0537 / 1.0491 V before; ``signoff sim signoff/assurebor.toml trimmed --corner
+tt``).
+
+**Layout.** ``signoff run signoff/bor_bias.toml``: SIGNOFF PASS, 12425 um2 and 831 fF of wiring
+(9453 um2 and 712 fF before); the loop current 253.1 / 207.8 / 294.4 nA (tt / slow / fast).

@@ -86,7 +86,7 @@ The drawn blocks' own configurations, each `signoff run signoff/CELL.toml`, end 
 |---|---|---|---|---|---|
 | bor_comparator | offset within +-5 mV | 0.608 mV | 0.547 mV | 0.837 mV | 4292 um2, 231 fF |
 | bor_reference | VREF at 250 nA at least 350 mV | 413.2 mV | 454.5 mV | 368.5 mV | 431 um2, 51 fF |
-| bor_bias | loop current 190 to 320 nA | 253.3 nA | 207.9 nA | 294.9 nA | 9453 um2, 712 fF |
+| bor_bias | loop current 190 to 320 nA | 253.1 nA | 207.8 nA | 294.4 nA | 12425 um2, 831 fF |
 
 The planted faults are caught: tests/faults/no_startup_injector.patch (the start-up injector
 removed from schematic and layout) by bias_startup, tests/faults/hysteresis_segment_short.patch
