@@ -27,9 +27,21 @@ Rr0 rtrim0 0 1k
 Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n vret ret_en rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
 + ret_n assurebor
 Cl reset_n 0 0.5p
+
+* IB_RET BRANCH
+* A copy of bor_bias on its own supply, with the same RET_EN, feeds IB_RET into the retention
+* comparator's 5u/4u input diode, so that the branch's current shows both ways.
+Vsupb supb 0 pwl(0 0 1u {vdd} 500u {vdd})
+Brenb renb 0 v=v(supb) * v(ren_high)
+Xbias2 supb 0 supb renb ibr2 ibc2 ibh2 ibt2 bor_bias
+XMR2 ibr2 ibr2 0 0 sg13_lv_nmos w=1.6u l=50u
+XMC2 ibc2 ibc2 0 0 sg13_lv_nmos w=5u l=4u
+XMH2 ibh2 ibh2 0 0 sg13_lv_nmos w=5u l=4u
+Vibret ibt2 ibt2m 0
+XMT2 ibt2m ibt2m 0 0 sg13_lv_nmos w=5u l=4u
 * The SG13G2 models stop with a too small time step on larger steps (design notes).
 .tran 0.1u 500u
-.save v(vdd) v(reset_n) v(ret_n) i(vi) i(vret)
+.save v(vdd) v(reset_n) v(ret_n) i(vi) i(vret) i(vibret)
 .control
 run
 * RETENTION CHANNEL ON, RET_N released
@@ -41,11 +53,17 @@ if retn > 0.9 * vmid
   let idd_ret_ua = idd_on * 1e6
   let iret_ua = -iret_on * 1e6
   print idd_ret_ua iret_ua
+  meas tran ibret_on avg i(vibret) from=250u to=299u
+  let ib_ret_on_na = ibret_on * 1e9
+  print ib_ret_on_na
 else
   echo iq: RET_N is not released at 299 us
 end
 * RETENTION CHANNEL OFF
 meas tran idd avg i(vi) from=350u to=399u
+meas tran ibret_off avg i(vibret) from=350u to=399u
+let ib_ret_off_na = ibret_off * 1e9
+print ib_ret_off_na
 meas tran rst find v(reset_n) at=399u
 meas tran vend find v(vdd) at=399u
 * the supply pin current, counted only with RESET_N released (above 90 % of the supply)

@@ -4,17 +4,18 @@
 .nodeset v(xdut.hold_n)=1.32 v(xdut.xhold.t)=1.32
 
 * SUPPLY AND RETENTION RAIL
-* One swept variable x first raises VDD from 0 V to 1.32 V (its first KA, 40 mV a step), where
-* the supervisor powers up in DC continuation and releases RESET_N, then walks VDD down to VS (the
-* next KB), then walks VRET from R0 in direction DIR: 10 mV steps to knee K1, 0.5 mV steps to knee
-* K2, then steps of R2 * 10 mV (x in steps of 10 m), as the main threshold decks do on VDD. A first
-* point at 1.32 V, solved from nothing, failed for some codes (design notes); at 0 V it is trivial.
+* One swept variable x walks VDD from 1.32 V to VS (the header's vdd) over KB, then walks VRET from
+* R0 in direction DIR: 10 mV steps to knee K1, 0.5 mV steps to knee K2, then steps of R2 * 10 mV
+* (x in steps of 10 m), as the main threshold decks do on VDD. With FULL = 0 and KA > 0, VDD first
+* rises from 0 V to 1.32 V over KA, the supervisor powering up in DC continuation: scripts/trim.py
+* takes that path where the first point at 1.32 V, solved from nothing, fails (design notes).
 * Every level comes from an independent source and nothing divides by one, so that source
-* stepping, where a point needs it, scales them all together.
+* stepping scales them all together.
 Vx x 0 0
 Vtop top 0 1.32
 Vvs vs 0 {vdd}
-Vka ka 0 0.33
+Vfull full 0 1
+Vka ka 0 0
 Vkb kb 0 0.12
 Vga ga 0 {1 / 0.33}
 Vgb gb 0 {1 / 0.12}
@@ -23,7 +24,8 @@ Vdir dir 0 -1
 Vk1 k1 0 1
 Vk2 k2 0 1
 Vr2 r2 0 0.05
-Bsup vdd 0 V = V(top) * min(V(x), V(ka)) * V(ga) + (V(vs) - V(top)) * min(max(V(x) - V(ka), 0), V(kb)) * V(gb)
+Bsup vdd 0 V = V(top) * min(V(x) * V(ga) + V(full), 1)
++ + (V(vs) - V(top)) * min(max(V(x) - V(ka), 0), V(kb)) * V(gb)
 Bxr xr 0 V = max(V(x) - V(ka) - V(kb), 0)
 Bret vret 0 V = V(r0) + V(dir) * (min(V(xr), V(k1)) + 0.05 * (min(V(xr), V(k2)) - min(V(xr), V(k1)))
 + + V(r2) * max(V(xr) - V(k2), 0))

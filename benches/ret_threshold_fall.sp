@@ -2,9 +2,11 @@ ret_threshold_fall: falling threshold of the retention channel at one pair of co
 * figures: ret_fall_v
 *
 * DC sweeps of VRET at the supply VS (the header's vdd), reached from 1.32 V with RESET_N
-* released; the limit of an arbitrarily slow ramp. A run in which RESET_N is low anywhere, or RET_N
-* is low before VRET falls, stops without a figure. A coarse sweep finds the edge to 10 mV, the
-* next to 0.5 mV and the last to 0.05 mV.
+* released; the limit of an arbitrarily slow ramp. scripts/trim.py drives the sweeps in one ngspice
+* (Session.ret_threshold), because a first point that fails to converge is run again: a sweep that
+* leaves RESET_N low, or starts with RET_N in the wrong state, fails. A coarse sweep finds each edge
+* to 10 mV, the next the falling edge to 0.5 mV and the last to 0.05 mV; the rising edge is found
+* to 0.5 mV.
 @HEADER@
 .include @NETLIST@
 .include @ROOT@/top/assurebor.spice
@@ -12,65 +14,5 @@ ret_threshold_fall: falling threshold of the retention channel at one pair of co
 .include @ROOT@/benches/ret_circuit.inc
 
 .control
-* Both margins are lifted by 10 V during the power-up and the walk of VDD, so that only the
-* VRET leg can cross zero.
-* 1. coarse falling sweep of VRET from 0.95 V
-alter vr0 dc = 0.95
-alter vdir dc = -1
-alter vk1 dc = 1
-alter vk2 dc = 1
-dc vx 0 0.8 10m
-let main_margin = v(reset_n) - 0.5 * v(vdd) + 10 * (v(x) lt 0.445)
-let margin = v(ret_n) - 0.5 * v(vdd) + 10 * (v(x) lt 0.445)
-if vecmin(main_margin) < 0
-  echo ret_threshold: RESET_N is not released at the supply
-  quit 1
-end
-if margin[45] < 0
-  echo ret_threshold: RET_N is not released at 0.95 V
-  quit 1
-end
-meas dc coarse_fall find v(vret) when margin=0 fall=1
-set cf = $&coarse_fall
-* 2. 10 mV steps to 12 mV above the coarse edge, then 0.5 mV steps to 12 mV under it
-let k1 = 0.95 - coarse_fall - 0.012
-let x_end = 0.45 + k1 + 0.024 / 0.05
-set k1 = $&k1
-set xend = $&x_end
-alter vk1 dc = $k1
-alter vk2 dc = 100
-dc vx 0 $xend 10m
-let main_margin = v(reset_n) - 0.5 * v(vdd) + 10 * (v(x) lt 0.445)
-let margin = v(ret_n) - 0.5 * v(vdd) + 10 * (v(x) lt 0.445)
-if vecmin(main_margin) < 0
-  echo ret_threshold: RESET_N is not released at the supply
-  quit 1
-end
-if margin[45] < 0
-  echo ret_threshold: RET_N is not released at 0.95 V
-  quit 1
-end
-meas dc medium_fall find v(vret) when margin=0 fall=1
-* 3. the same, then 0.05 mV steps from 1 mV above the 0.5 mV edge to 1 mV under it
-let k2 = $k1 + ($cf + 0.012 - medium_fall - 0.001) / 0.05
-let x_end = 0.45 + k2 + 0.002 / 0.005
-set k2 = $&k2
-set xend = $&x_end
-alter vk2 dc = $k2
-alter vr2 dc = 0.005
-dc vx 0 $xend 10m
-let main_margin = v(reset_n) - 0.5 * v(vdd) + 10 * (v(x) lt 0.445)
-let margin = v(ret_n) - 0.5 * v(vdd) + 10 * (v(x) lt 0.445)
-if vecmin(main_margin) < 0
-  echo ret_threshold: RESET_N is not released at the supply
-  quit 1
-end
-if margin[45] < 0
-  echo ret_threshold: RET_N is not released at 0.95 V
-  quit 1
-end
-meas dc fall_edge find v(vret) when margin=0 fall=1
-let ret_fall_v = fall_edge
-print ret_fall_v
 .endc
 .end

@@ -8,6 +8,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 TARGET_V = 1.050
 RET_TARGET_V = 0.790
 # the retention channel is programmed, and its model compared, at this supply
@@ -18,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # the search needs only falling thresholds
 SEARCH_DECK = ROOT / "benches/threshold_fall.sp"
 RET_SEARCH_DECK = ROOT / "benches/ret_threshold_fall.sp"
+RET_DECK = ROOT / "benches/ret_threshold.sp"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # a sweep's 10 mV steps may judge a threshold this close to the target on either side
 SIGN_TOLERANCE_V = 0.001
@@ -235,6 +238,45 @@ def simulate(template, header, netlist, code, folder, stem, ret_code=None):
 # is set by altering the pin resistors, the bisection asks only whether RESET_N is still released
 # at the target, and only the two codes beside the target are measured with the deck's own sweeps.
 
+RET_TOP = 0.95       # VRET where every retention sweep down starts
+RET_WALK = 0.12      # x over which VDD walks from 1.32 V to the header's vdd
+RET_POWER_UP = 0.33  # x over which VDD rises from 0 V, where that path is taken
+RET_ATTEMPTS = ((1e12, False), (1.1e12, False), (0.9e12, False), (1e12, True))
+RET_FAILED = ("could not be simulated", "simulation(s) aborted", "Timestep too small")
+
+
+def crossing(level, margin, direction):
+    """level where margin first crosses zero, falling (direction -1) or rising (+1), linearly
+    between the points around it as ngspice's meas does; None where it never does."""
+    for k in range(len(margin) - 1):
+        one, two = margin[k], margin[k + 1]
+        if (direction < 0 and one > 0 >= two) or (direction > 0 and one < 0 <= two):
+            return level[k] + (level[k + 1] - level[k]) * one / (one - two)
+    return None
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"no sweep file {path}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise TrimError(f"{path} lacks the columns {' '.join(missing)}")
+    rows = []
+    for line in lines[1:]:
+        if line.strip():
+            try:
+                rows.append([float(one) for one in line.split()])
+            except ValueError:
+                raise TrimError(f"{path} holds a value that is not a number: {line!r}") from None
+    if not rows or any(len(row) != len(header) for row in rows):
+        raise TrimError(f"{path} has no rows or ragged rows")
+    return {name: np.array([row[header.index(name)] for row in rows]) for name in names}
+
+
 CONTROL = re.compile(r"(?ms)^\.control\s*\n(.*?)^\.endc\s*\n")
 MARK = "@@done@@"
 
@@ -271,8 +313,9 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
 
-    def send(self, commands):
-        """The output of the commands, up to the mark that follows them."""
+    def send(self, commands, check=True):
+        """The output of the commands, up to the mark that follows them. Error lines stop the
+        search unless check is False (a sweep that may fail to converge)."""
         try:
             self.process.stdin.write(commands.rstrip("\n") + f"\necho {MARK}\n")
             self.process.stdin.flush()
@@ -292,7 +335,7 @@ class Session:
         text = "".join(lines)
         errors = [line for line in lines if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b", line)
                   or "failed!" in line or "aborted" in line]
-        if errors:
+        if errors and check:
             self.close()
             raise TrimError(f"ngspice reported {errors[0].strip()!r} during a search; see {self.log_path}")
         return text
@@ -308,6 +351,8 @@ class Session:
 
     def fall(self, code):
         """The falling threshold of the code, from the deck's own sweeps."""
+        if self.channel == "ret":
+            return self.ret_threshold(code, rising=False)[0]
         self.set_code(code)
         self.send(f"echo * code {code}: the deck's sweeps")
         return parse_fall(self.send(self.sweeps), "fall_v" if self.channel == "main" else "ret_fall_v")
@@ -338,35 +383,91 @@ print first_margin last_margin last_vdd""")
             raise TrimError(f"code {code}: RESET_N is not released at {top} V")
         return last > 0
 
-    def ret_below(self, code, target, top=0.95, step=0.01, leg=0.45):
+    def ret_below(self, code, target, top=RET_TOP):
         """Whether RET_N, released at VRET = top after the supply's walk to the header's vdd, is
         still released at VRET = target, with RESET_N released throughout."""
         self.set_code(code)
-        count = max(1, round((leg + top - target) / step))
-        step = (leg + top - target) / count
-        first = math.ceil(leg / step - 1e-9)
-        text = self.send(f"""echo * code {code}: VRET from {top} V to {target} V
-alter vr0 dc = {top}
-alter vdir dc = -1
-alter vk1 dc = 1
-alter vk2 dc = 1
-dc vx 0 {leg + top - target + 1e-3 * step:.9g} {step:.9g}
-let margin = v(ret_n) - 0.5 * v(vdd)
-let main_lowest = vecmin(v(reset_n) - 0.5 * v(vdd) + 10 * (v(x) lt {leg - 0.5 * step:.6g}))
-let first_margin = margin[{first}]
-let last_margin = margin[length(margin) - 1]
-let last_vret = v(vret)[length(margin) - 1]
-print main_lowest first_margin last_margin last_vret""")
-        lowest = parse_value(text, "main_lowest")
-        first, last = parse_value(text, "first_margin"), parse_value(text, "last_margin")
-        end = parse_value(text, "last_vret")
-        if abs(end - target) > 1e-6:
-            raise TrimError(f"code {code}: the sweep ended at VRET = {end} V, not at {target} V")
-        if lowest < 0:
-            raise TrimError(f"code {code}: RESET_N is not released throughout the sweep")
-        if first < 0:
+        span = top - target
+        coarse = math.floor(span / 0.01 + 1e-9) * 0.01
+        # 10 mV steps to the last whole step, then one step of the rest
+        vret, main, ret = self.ret_sweep(top, -1, coarse, coarse, (span - coarse) / 0.01, coarse + 0.01)
+        if abs(vret[-1] - target) > 1e-6:
+            raise TrimError(f"code {code}: the sweep ended at VRET = {vret[-1]} V, not at {target} V")
+        if ret[0] < 0:
             raise TrimError(f"code {code}: RET_N is not released at VRET = {top} V")
-        return last > 0
+        return ret[-1] > 0
+
+    # RETENTION SWEEPS
+    # A first point at 1.32 V solved from nothing fails to converge now and then, and which codes
+    # fail moves with any change of the circuit or the options (design notes). A failed sweep is run
+    # again with the node shunt 10 % up, then 10 % down (about 0.004 mV on a threshold), then with
+    # the supply raised from 0 V in DC continuation, which converges but costs several seconds more.
+
+    def ret_sweep(self, r0, direction, k1, k2, r2, span):
+        """(VRET, RESET_N margin, RET_N margin) over the VRET leg of one sweep: VDD from 1.32 V to
+        the header's vdd, then VRET from r0 with the knees of benches/ret_circuit.inc, for span of x.
+        The margins are each output less half the supply."""
+        for rshunt, rise_from_zero in RET_ATTEMPTS:
+            lead = RET_POWER_UP if rise_from_zero else 0.0
+            leg = lead + RET_WALK
+            text = self.send(f"""option rshunt={rshunt:g}
+alter vfull dc = {0 if rise_from_zero else 1}
+alter vka dc = {lead}
+alter vr0 dc = {r0:.9g}
+alter vdir dc = {direction}
+alter vk1 dc = {k1:.9g}
+alter vk2 dc = {k2:.9g}
+alter vr2 dc = {r2:.9g}
+dc vx 0 {leg + span + 1e-6:.9g} 10m""", check=False)
+            if any(sign in text for sign in RET_FAILED):
+                self.send(f"echo * the sweep did not converge with rshunt {rshunt:g}"
+                          f"{', from 0 V' if rise_from_zero else ''}")
+                continue
+            self.send("set wr_singlescale\nset wr_vecnames\n"
+                      "wrdata ret_sweep.txt v(x) v(vret) v(vdd) v(reset_n) v(ret_n)")
+            table = read_table(self.folder / "ret_sweep.txt", ("v(x)", "v(vret)", "v(vdd)", "v(reset_n)", "v(ret_n)"))
+            keep = table["v(x)"] >= leg - 1e-6
+            if keep.sum() < 2:
+                raise TrimError("a retention sweep has fewer than two points on VRET")
+            vdd = table["v(vdd)"][keep]
+            main = table["v(reset_n)"][keep] - 0.5 * vdd
+            if main.min() < 0:
+                raise TrimError("RESET_N is not released at the supply during a retention sweep")
+            return table["v(vret)"][keep], main, table["v(ret_n)"][keep] - 0.5 * vdd
+        raise TrimError(f"a retention sweep failed to converge in every way tried; see {self.log_path}")
+
+    def ret_edge(self, r0, direction, k1, k2, r2, span):
+        """VRET where RET_N switches in one sweep: falls (direction -1) or rises (+1)."""
+        vret, _, ret = self.ret_sweep(r0, direction, k1, k2, r2, span)
+        if (ret[0] > 0) != (direction < 0):
+            raise TrimError(f"RET_N is not {'released' if direction < 0 else 'low'} at VRET = {r0:.4f} V")
+        edge = crossing(vret, ret, direction)
+        if edge is None:
+            raise TrimError(f"RET_N does not switch between VRET = {r0:.4f} and {vret[-1]:.4f} V")
+        return edge
+
+    def ret_threshold(self, code, rising=True, top=RET_TOP):
+        """(falling, rising or None) retention threshold of the code: the sweeps of
+        benches/threshold.sp, on VRET."""
+        self.set_code(code)
+        self.send(f"echo * retention code {code}: sweeps")
+        coarse_fall = self.ret_edge(top, -1, 1, 1, 0.05, 0.35)
+        coarse_rise = None
+        start = top
+        if rising:
+            low = coarse_fall - 0.02
+            coarse_rise = self.ret_edge(low, 1, 1, 1, 0.05, top - low)
+            start = coarse_rise + 0.02
+        k1 = start - coarse_fall - 0.012
+        medium = self.ret_edge(start, -1, k1, 100, 0.05, k1 + 0.024 / 0.05)
+        k2 = k1 + (coarse_fall + 0.012 - medium - 0.001) / 0.05
+        fall = self.ret_edge(start, -1, k1, k2, 0.005, k2 + 0.002 / 0.005)
+        if not rising:
+            return fall, None
+        low = fall - 0.005
+        k1 = coarse_rise - low - 0.012
+        rise = self.ret_edge(low, 1, k1, 100, 0.05, k1 + 0.024 / 0.05)
+        return fall, rise
 
     def close(self):
         if self.process.poll() is None:
@@ -418,9 +519,24 @@ def ret_thresholds(header, netlist, folder, code, vdd=RET_VDD, main_code=None):
     RESET_N is not released fails. The main channel is at main_code or at its own trimmed code."""
     if main_code is None:
         main_code, _ = search_code(nominal_header(header), netlist, folder)
-    template = (ROOT / "benches/ret_threshold.sp").read_text()
-    log = simulate(template, header_vdd(header, vdd), netlist, main_code, folder, "ret_threshold", code)
-    return parse_fall(log, "ret_fall_v"), parse_fall(log, "ret_rise_v")
+    template = RET_DECK.read_text()
+    return ret_run(template, header_vdd(header, vdd), netlist, folder, "ret_threshold", main_code, code, True)
+
+
+RET_FIGURES = {"ret_fall_v", "ret_rise_v", "ret_hyst_mv"}
+
+
+def ret_run(template, header, netlist, folder, stem, main_code, code, rising):
+    """(falling, rising or None) retention thresholds at the code, swept in one ngspice."""
+    session = Session(template, header, netlist, folder, stem, "ret", main_code)
+    try:
+        fall, rise = session.ret_threshold(code, rising)
+    finally:
+        session.close()
+    for name, value in (("ret_fall_v", fall), ("ret_rise_v", rise)):
+        if value is not None and not 0.4 < value < 1.5:
+            raise TrimError(f"{name} = {value} V lies outside any threshold of this supervisor")
+    return fall, rise
 
 
 def sweep_figures(table):
@@ -582,6 +698,14 @@ def main(argv):
             values = {name: parse_value(log, name) for name in events[2]}
             print("* levels for the windows: " + ", ".join(f"{name} {value:.4f}" for name, value in values.items()))
         for stem, text, names in benches:
+            if ret_code is not None and set(names) <= RET_FIGURES:
+                fall, rise = ret_run(text, header, netlist, folder, stem + suffix, code, ret_code,
+                                     names != ["ret_fall_v"])
+                found = {"ret_fall_v": fall, "ret_rise_v": rise,
+                         "ret_hyst_mv": None if rise is None else (rise - fall) * 1000}
+                for name in names:
+                    print(f"{name} = {found[name]:.6g}")
+                continue
             log = simulate(events_text(text, values), header, netlist, code, folder, stem + suffix, ret_code)
             for name in names:
                 print(f"{name} = {parse_value(log, name):.6g}")

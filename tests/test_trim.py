@@ -363,15 +363,35 @@ def test_ret_reset_low_fails(tmp_path):
 
 
 def test_ret_thresholds_known_answer(tmp_path, monkeypatch):
-    deck = toy_ret_deck((trim.ROOT / "benches/ret_threshold.sp").read_text())
-    real = trim.simulate
-    monkeypatch.setattr(trim, "simulate", lambda template, *rest: real(deck, *rest))
+    deck = tmp_path / "toy_ret_threshold.sp"
+    deck.write_text(toy_ret_deck(trim.RET_DECK.read_text()))
+    monkeypatch.setattr(trim, "RET_DECK", deck)
     fall, rise = trim.ret_thresholds(TOY_HEADER, TOY, tmp_path, 10, vdd=1.08, main_code=16)
-    # the toy has no hysteresis: both edges at 0.753 V within the rising sweep's 0.5 mV
+    # the toy has no hysteresis: both edges at 0.753 V, the rising one within its sweep's 0.5 mV
     assert fall == pytest.approx(0.753, abs=1e-4)
     assert rise == pytest.approx(0.753, abs=6e-4)
-    with pytest.raises(trim.TrimError, match="failed"):
+    with pytest.raises(trim.TrimError, match="RESET_N is not released"):
         trim.ret_thresholds(TOY_HEADER, TOY, tmp_path, 10, vdd=1.08, main_code=31)
+
+
+def test_crossing_both_ways():
+    level = [0.80, 0.79, 0.78, 0.77]
+    assert trim.crossing(level, [0.5, 0.3, -0.1, -0.5], -1) == pytest.approx(0.7825)
+    assert trim.crossing(level, [0.5, 0.3, -0.1, -0.5], 1) is None
+    assert trim.crossing(level, [-0.5, -0.1, 0.3, 0.5], 1) == pytest.approx(0.7875)
+    assert trim.crossing(level, [-0.5, -0.1, 0.3, 0.5], -1) is None
+
+
+def test_read_table_garbled(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("v(x) v(vret)\n0 0.95\n0.01 nan?\n")
+    with pytest.raises(trim.TrimError, match="not a number"):
+        trim.read_table(path, ("v(x)", "v(vret)"))
+    path.write_text("v(x)\n0\n")
+    with pytest.raises(trim.TrimError, match="lacks"):
+        trim.read_table(path, ("v(x)", "v(vret)"))
+    with pytest.raises(trim.TrimError, match="no sweep file"):
+        trim.read_table(tmp_path / "none.txt", ("v(x)",))
 
 
 def test_header_vdd():
