@@ -388,9 +388,13 @@ print first_margin last_margin last_vdd""")
         still released at VRET = target, with RESET_N released throughout."""
         self.set_code(code)
         span = top - target
-        coarse = math.floor(span / 0.01 + 1e-9) * 0.01
-        # 10 mV steps to the last whole step, then one step of the rest
-        vret, main, ret = self.ret_sweep(top, -1, coarse, coarse, (span - coarse) / 0.01, coarse + 0.01)
+        # 10 mV steps to 12 to 22 mV above the target, 0.5 mV steps to it, then one step of the
+        # rest: a 10 mV step that lands close to the edge can flip RET_N early in DC (4 mV seen)
+        coarse = math.floor((span - 0.012) / 0.01 + 1e-9) * 0.01
+        count = math.floor((span - coarse) / 0.0005 + 1e-9)
+        rest = span - coarse - count * 0.0005
+        vret, main, ret = self.ret_sweep(top, -1, coarse, coarse + count * 0.01, rest / 0.01,
+                                         coarse + count * 0.01 + 0.01)
         if abs(vret[-1] - target) > 1e-6:
             raise TrimError(f"code {code}: the sweep ended at VRET = {vret[-1]} V, not at {target} V")
         if ret[0] < 0:
