@@ -907,3 +907,43 @@ tt``).
 
 **Layout.** ``signoff run signoff/bor_bias.toml``: SIGNOFF PASS, 12425 um2 and 831 fF of wiring
 (9453 um2 and 712 fF before); the loop current 253.1 / 207.8 / 294.4 nA (tt / slow / fast).
+
+
+Retention channel on the whole supervisor
+-----------------------------------------
+
+The top cell gains the second channel: an sg13g2_and2_1 makes EN_RET from EN and RET_EN, which
+gates the bias's IB_RET switch, the retention divider's foot, the second comparator and the second
+bor_output; the second output's HOLD_N input is RESET_N and its HYS output (HYS_RET) drives the
+retention divider's hysteresis switch. The main benches tie RET_EN and RTRIM low and hold VRET at
+the corner's vret. The wiring estimate on VREF went from 10 to 20 fF for the second comparator's
+input.
+
+**First point of a DC sweep at 1.32 V.** With the retention decks built like the main threshold
+decks (first point at VDD = 1.32 V, solved from nothing), the operating point failed at some codes
+(tt: codes 1 and 8 one time, code 16 another; slow, -40 C: three codes of eleven), ending in
+"Transient op failed" with "trouble with node trim2". Which codes failed moved with every change
+we tried (node sets on VREF and the bias nodes, node shunt 1e9 to 1e12, pivrel, itl1, gminsteps,
+klu), also with the retention channel disabled, so we found no single cause; `op` at the same
+point converged where `dc` did not. Two faults of our own made it worse and are mended: the
+supply's B source divided by a source (a NaN under source stepping) and held a constant 1.32 V that
+source stepping could not scale. Fix: scripts/trim.py drives the retention sweeps itself
+(Session.ret_threshold) and runs a sweep whose first point fails again with the node shunt at
+1.1e12 and 0.9e12 ohm (about 0.004 mV on a threshold), and last with the supply raised from 0 V in
+DC continuation, which always converged but costs 4 s at tt and over 30 s at slow, -40 C per
+sweep; raising the supply from 0 V on every sweep made one retention threshold cost 62 s at tt
+and 3.5 min at slow.
+
+**The main channel's state across the retention flip.** At VDD = 1.08 V the trimmed main channel
+sits inside its own hysteresis band at tt (falling 1.054 V, rising about 1.088 V at 27 C). In the
+DC sweeps of VRET, RESET_N fell at the very step where RET_N flipped (tt, 27 C and -40 C, with
+0.05 mV steps; VTAP moved by the hysteresis step, 13.4 mV), and raising itl2 to 100, 200 or 400
+did not keep it. A real supervisor holds its state there; the transient bench ret_crosstalk,
+VDD 5 mV above the main edge while VRET toggles, shows no RESET_N edge. Fix: the retention
+threshold rows run with TRIM six codes (about 47 mV) under the trimmed code, so 1.08 V lies above
+the main rising threshold at every corner; the retention path shares no device with the main
+divider.
+
+**Sign sweep.** The programming search's question (is RET_N still released at 0.790 V?) at slow
+answered "no" for a code whose measured threshold was 0.78615 V: a 10 mV step that lands close to
+the edge flipped RET_N 4 mV early. The sign sweep now slows to 0.5 mV steps over its last 12 mV.

@@ -280,15 +280,22 @@ def main(argv):
     settle = _take_seconds(args, "--settle-us", 400e-6)
     dip = _take_seconds(args, "--dip-us", None)
     start = _take_seconds(args, "--start-us", None)
-    if mode == "ret" and dip is None or mode == "crosstalk" and start is None:
-        raise SystemExit("judge.py: ret needs --dip-us and crosstalk needs --start-us")
+    if mode == "crosstalk" and start is None:
+        raise SystemExit("judge.py: crosstalk needs --start-us")
     paths = args or [str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt")]
-    if mode != "function" and len(paths) != 1:
-        raise SystemExit("judge.py: dip, lv, ret and crosstalk judge one run")
+    if mode not in ("function", "ret") and len(paths) != 1:
+        raise SystemExit("judge.py: dip, lv and crosstalk judge one run")
     total = 0
+    delays = []
     for item in paths:
-        # WAVES or WAVES:END_US, the time at which that run must end
+        # WAVES or WAVES:END_US, the time at which that run must end; for ret also
+        # WAVES:END_US:DIP_US, the run whose VRET dip after DIP_US gives the detection delay
         path, _, end_us = item.partition(":")
+        end_us, _, dip_us = end_us.partition(":")
+        if dip_us:
+            if mode != "ret":
+                raise SystemExit("judge.py: only ret takes a dip time in a run's name")
+            dip = float(dip_us) * 1e-6
         if mode == "ret":
             data = load(path, RET_NAMES)
         elif mode == "crosstalk":
@@ -298,9 +305,11 @@ def main(argv):
         check_end(data, float(end_us) * 1e-6 if end_us else end)
         if mode == "ret":
             errors, lines = ret_function_errors(data, settle)
+            print(f"* run {Path(path).name}")
             print("\n".join(lines))
-            print(f"errors = {errors}")
-            print(f"delay_us = {ret_dip_delay(data, dip) * 1e6:.4f}")
+            total += errors
+            if dip_us:
+                delays.append(ret_dip_delay(data, dip))
         elif mode == "crosstalk":
             reset, ret, excursion = crosstalk(data, start)
             if ret < 10:
@@ -323,8 +332,12 @@ def main(argv):
             print(f"release_v = {release_v:.5f}")
             print(f"hold_ratio = {hold_ratio:.5f}")
             print(f"* falling threshold of the run: {fall_v:.5f} V")
-    if argv[1] == "function":
+    if mode in ("function", "ret"):
         print(f"errors = {total}")
+    if mode == "ret":
+        if len(delays) != 1:
+            raise JudgeError(f"{len(delays)} runs name a VRET dip; ret needs exactly one")
+        print(f"delay_us = {delays[0] * 1e6:.4f}")
     return 0
 
 
