@@ -186,3 +186,91 @@ def test_repeated_time_is_kept_once_and_falling_time_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(judge.JudgeError, match="time does not rise"):
         judge.load(path)
+
+
+# RETENTION CHANNEL
+
+def ret_data(vret_points, delay=1e-6, fall=0.790, rise=0.815, reset_low=(), ret_en_low=()):
+    """A retention channel that works, on a steady 1.2 V supply: RET_N follows VRET with
+    hysteresis after delay, and is low at once while RESET_N or RET_EN is low."""
+    time, vret = supply(vret_points)
+    vdd = np.full_like(time, 1.2)
+    low = np.zeros(time.shape, bool)
+    for begin, end in reset_low:
+        low |= (time >= begin) & (time < end)
+    off = np.zeros(time.shape, bool)
+    for begin, end in ret_en_low:
+        off |= (time >= begin) & (time < end)
+    ret = np.zeros_like(time)
+    state, since = True, None
+    for k, (t, v) in enumerate(zip(time, vret)):
+        want = v > rise if not state else v > fall
+        if want != state:
+            since = since if since is not None else t
+            if t - since >= delay:
+                state, since = want, None
+        else:
+            since = None
+        ret[k] = 1.2 if state and not low[k] and not off[k] else 0.0
+    return {"time": time, "v(vdd)": vdd, "v(reset_n)": np.where(low, 0.0, 1.2), "v(en)": vdd,
+            "v(vret)": vret, "v(ret_n)": ret, "v(ret_en)": np.where(off, 0.0, 1.2)}
+
+
+DIP = [(0, 0.9), (20e-6, 0.9), (20.1e-6, 0.70), (40.1e-6, 0.70), (40.2e-6, 0.9), (80e-6, 0.9)]
+
+
+def test_ret_working_channel_no_errors():
+    data = ret_data(DIP, reset_low=[(50e-6, 55e-6)], ret_en_low=[(60e-6, 65e-6)])
+    errors, _ = judge.ret_function_errors(data, 10e-6)
+    assert errors == 0
+
+
+def test_ret_delay_known_answer():
+    # VRET passes 0.790 V half way down the 100 ns edge; RET_N falls 1 us later
+    delay = judge.ret_dip_delay(ret_data(DIP), 10e-6)
+    assert delay == pytest.approx(1.05e-6, abs=0.11e-6)
+    with pytest.raises(judge.JudgeError, match="never fell"):
+        judge.ret_dip_delay(ret_data(DIP), 50e-6)
+
+
+def test_ret_stuck_high_and_stuck_low_are_errors():
+    data = ret_data(DIP)
+    stuck_high = dict(data, **{"v(ret_n)": np.full_like(data["time"], 1.2)})
+    errors, lines = judge.ret_function_errors(stuck_high, 10e-6)
+    assert errors == 1 and "must be held" in lines[-1]
+    stuck_low = dict(data, **{"v(ret_n)": np.where(data["time"] < 60e-6, data["v(ret_n)"], 0.0)})
+    errors, lines = judge.ret_function_errors(stuck_low, 10e-6)
+    assert errors == 1 and "must be released" in lines[-1]
+
+
+def test_ret_ignores_reset_low():
+    # RET_N left high while RESET_N is low is an error
+    data = ret_data(DIP, reset_low=[(50e-6, 55e-6)])
+    data["v(ret_n)"] = np.where((data["time"] >= 50e-6) & (data["time"] < 55e-6), 1.2, data["v(ret_n)"])
+    errors, _ = judge.ret_function_errors(data, 10e-6)
+    assert errors == 1
+
+
+def test_crosstalk_counts():
+    time = np.arange(0, 100e-6, STEP)
+    vdd = np.full_like(time, 1.06)
+    ret = np.where((time // 10e-6) % 2 == 0, 1.06, 0.0)
+    reset = np.where((time > 70e-6) & (time < 72e-6), 0.0, 1.06)
+    vref = 0.414 + np.where((time > 33e-6) & (time < 33.3e-6), 0.002, 0.0) \
+        - np.where((time > 44e-6) & (time < 44.3e-6), 0.003, 0.0)
+    data = {"time": time, "v(vdd)": vdd, "v(reset_n)": reset, "v(vret)": vdd,
+            "v(ret_n)": ret, "v(xdut.vref)": vref}
+    reset_edges, ret_edges, excursion = judge.crosstalk(data, 5e-6)
+    assert reset_edges == 2
+    assert ret_edges == 9
+    assert excursion == pytest.approx(0.003, abs=1e-6)
+    # the larger excursion wins whichever sign it has
+    data["v(xdut.vref)"] = 0.414 - (vref - 0.414)
+    assert judge.crosstalk(data, 5e-6)[2] == pytest.approx(0.003, abs=1e-6)
+
+
+def test_ret_garbled_file_fails(tmp_path):
+    path = tmp_path / "ret.txt"
+    path.write_text("time v(vdd) v(reset_n)\n0 1.2 1.2\n")
+    with pytest.raises(judge.JudgeError, match="lacks"):
+        judge.load(path, judge.RET_NAMES)
