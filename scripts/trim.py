@@ -702,7 +702,7 @@ def main(argv):
             values = {name: parse_value(log, name) for name in events[2]}
             print("* levels for the windows: " + ", ".join(f"{name} {value:.4f}" for name, value in values.items()))
         for stem, text, names in benches:
-            if ret_code is not None and set(names) <= RET_FIGURES:
+            if ret_code is not None and names and set(names) <= RET_FIGURES:
                 fall, rise = ret_run(text, header, netlist, folder, stem + suffix, code, ret_code,
                                      names != ["ret_fall_v"])
                 found = {"ret_fall_v": fall, "ret_rise_v": rise,
