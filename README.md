@@ -20,6 +20,66 @@ assurebor is a brown-out and power-on reset supervisor for a 1.2 V PMIC core rai
 | EN | input | Enable, active high |
 | TRIM4 … TRIM0 | input | Threshold trim, binary, the threshold rises with the code |
 | RESET_N | output | Push-pull, low while VDD is below the threshold or EN is low |
+| VRET | input | Retention rail sensed, 0 to 0.99 V, in any order against VDD |
+| RET_EN | input | Retention channel enable, active high, referred to VDD |
+| RTRIM4 … RTRIM0 | input | Retention threshold code, binary, the threshold rises with the code |
+| RET_N | output | Push-pull, low while VRET is below its threshold, while RESET_N is low, or while RET_EN or EN is low |
+
+## Retention channel
+
+A second channel watches a 0.9 V retention rail at VRET, still powered from VDD. It shares the
+bias and VREF and adds an IB_RET output of bor_bias (250 nA, behind a PMOS switch on RET_EN),
+the retention divider bor_divider_ret (1.25 Mohm rppd ladder from VRET, 32 taps, an NMOS-only tap
+tree with its gates in VDD's domain, a hysteresis segment and a foot switch), a second
+bor_comparator and a second bor_output. EN_RET = EN and RET_EN (sg13g2_and2_1) enables all of it;
+the second output's HOLD_N input is RESET_N, so RET_N is low whenever RESET_N is. The falling
+target is 0.790 V (87.8 % of 0.9 V, where the main channel's 1.050 V sits on its rail), judged
+within 0.770 to 0.810 V, with 15 to 40 mV of hysteresis and a rising threshold of at most 0.850 V,
+under the slow corner's 0.855 V rail.
+
+Programming: at 27 C and VDD = 1.2 V on the corner's nominal models, with TRIM at the main
+channel's own code, the RTRIM code whose falling threshold on VRET lies nearest 0.790 V
+(`python3 scripts/trim.py benches/ret_threshold_fall.sp --channel ret [--target V]` under a
+signoff header; a bisection on whether RET_N is still released at the target, then the two
+neighbours measured). The threshold is VTH_RET = (VREF + offset) / k(code), k the tap ratio.
+
+| Figure | tt | slow | fast | Run, netlists |
+|---|---|---|---|---|
+| Code range, divider table (VREF from bias and reference, offset left out) | 0.7055 to 0.8720 V, step 5.37 mV, codes 15 / 16 at 0.7860 / 0.7914 V | | | ret_divider_dc (signoff sim at tt), retention divider schematic, bias extracted |
+| Hysteresis over the codes, divider table | 18.4 to 36.4 mV | 19.5 to 38.5 mV | 17.2 to 34.0 mV | ret_divider_dc |
+| Programmed code, threshold at 27 C, 1.2 V | 16, 0.7914 V | 7, 0.7913 V | | ret search, whole supervisor |
+| Falling threshold, -40 / 27 / 125 C at 1.08 V | 0.7887 / 0.7907 / 0.7875 V | | | ret_threshold, whole supervisor |
+| Falling threshold, -40 / 27 / 125 C at 1.32 V | 0.7900 / 0.7915 / 0.7878 V | | | ret_threshold |
+| Rising threshold, highest | 0.8172 V | | | ret_threshold |
+| Hysteresis | 25.3 to 25.7 mV | | | ret_threshold |
+| Model against transistors, falling threshold | 0.24 mV | | | ret_model |
+| RESET_N edges while VRET toggles, VDD 5 mV over the main edge; VREF's largest excursion | 0, 3.49 mV | | | ret_crosstalk |
+| VDD current, RET_EN high / low (1.2 V, 27 C) | 4.750 / 3.748 uA | | | iq, bias extracted |
+| VRET current at 0.9 V, RET_EN high / low | 0.719 uA / 0.02 nA | | | iq; ret_divider_dc |
+| IB_RET branch, RET_EN high / low | 252.5 nA / 0.0006 nA | 207.0 / 0.00003 nA | 294.1 / 0.223 nA | iq (tt), ib_ret, bias extracted |
+
+The whole-supervisor rows at tt come from `signoff sim` runs of this session with the retention
+divider, holder, dividers and outputs on schematics and bias, reference and comparators
+extracted; the ret_threshold figures are from a run whose every sweep raised the supply from 0 V
+(commit 0c9b2ab), the same circuit and sweeps as the present bench. The slow and fast columns of
+the whole-supervisor rows were not reached: their runs (make retention) take several CPU-minutes
+each, because a DC sweep of the full supervisor whose first point at 1.32 V fails to converge is
+run again, last from 0 V, and that costs over 30 s per sweep at slow, -40 C (design notes). They
+stay open in signoff/pending. The rows that run in CI are the divider's block rows
+(ret_divider_*), back-powering of the whole supervisor (ret_backpower, VDD unpowered through
+100 kohm, VRET at 0.99 V, at slow and fast), the currents (ret_quiescent_vdd, ret_quiescent_vret,
+ib_ret_on, ib_ret_off) and the planted fault tests/faults/ret_tree_transmission_gate.patch (a
+transmission gate in the retention tap tree), which ret_backpower_vdd must catch.
+
+Retention error budget after programming, -40 to 125 C, VDD 1.08 to 1.32 V, limit +-20 mV around
+0.790 V, with G_RET = 1 / k = 1.91 at code 16: ZTC drift of VREF at 1.05 V (-5.8 / +4.9 mV from
+make crossings) times 1.91, -11.1 / +9.4 mV; VDD dependence, s x 0.12 V x 1.91, up to +-3.2 mV at
+slow (s = 0.0142 V/V); comparator offset drift, +-2.3 mV; quantisation, half of a 5.37 mV step at
+tt, +-2.7 mV (about 5.7 mV steps at slow, where VREF is 6 % higher, +-2.9 mV); divider and tap
+leakage, +-1.5 mV (tap drift at most 0.62 mV as a threshold, ret_divider_dc at fast). The linear
+sum at slow, 125 C is -20.9 mV, at the limit; the root sum of squares is 12.4 mV. Measured at tt
+(whole supervisor, programmed code 16): -3.9 to +0.1 mV from 0.790 V over both supplies and
+three temperatures.
 
 ## Results
 
