@@ -161,3 +161,60 @@ blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --c
      - every whole-circuit bench
      - every whole-circuit bench gives a figure at every corner; 7 reruns in the run at 8b48f5b
        (5 at b8d7019, 96 at 143ec8e).
+   * - R26
+     - The holder's small detector devices mismatch by about 14 mV sigma; a slow part could
+       release on a supply lingering between the bias's start and the comparator's valid supply.
+     - serious if it fails (estimate)
+     - Not done yet: the detector's larger devices and 30-sample holder_ramp runs belong to the
+       holder's settling before it is drawn.
+     - holder_ramp (nominal part only)
+     - not measured; holder_rise_v and holder_fall_v stay pending.
+   * - R27
+     - After a short EN pulse vg keeps its charge, the injector stays off and the loop returns
+       late (16.2 us after a 3 us pulse at tt).
+     - moderate
+     - EN low clamps vg (MC2) and vn (MC3 to MC5 in series) to VSS.
+     - startup: EN pulses of 1, 3 and 10 us besides the cold starts, every corner (bias_startup)
+     - worst start 11.18 / 12.30 / 8.92 us (tt / slow / fast, bias extracted); the holder timer's
+       margin 37.9 / 72.0 / 26.4 us; offleak 0.276 nA at fast (limit 1 nA).
+   * - R28
+     - The trim steps at slow exceed the 8 mV stated at tt.
+     - moderate
+     - Trim rows stay at tt; range and step printed at slow and fast with our own reach and step
+       lines (trim_corners_lowest at most 1.020 V, trim_corners_highest at least 1.080 V,
+       trim_corners_step at most 8.5 mV); the budget carries each corner's half step.
+     - trim_sweep at slow and fast (schematic divider)
+     - slow 0.9828 to 1.2396 V, step 8.305 mV; fast 0.8761 to 1.1052 V, step 7.50 mV.
+   * - R29
+     - default_code judged only at slow, -40 C.
+     - minor
+     - default_code_rise at -40, 27 and 125 C at every corner.
+     - default_code
+     - see the CI run in the README.
+   * - R30
+     - A 0.850 V retention target leaves no room to release on a 0.855 V rail.
+     - serious
+     - Target 0.790 V, hysteresis 15 to 40 mV, rising threshold at most 0.850 V.
+     - ret_threshold (rows ret_rise, ret_hysteresis), ret_function at slow (make retention)
+     - tt: rising at most 0.8172 V, hysteresis 25.3 to 25.7 mV; slow and fast not reached.
+   * - R31
+     - At VDD = 1.05 V RESET_N is often low and the retention rows find no edge.
+     - serious
+     - Rows at 1.08 and 1.32 V reached from 1.32 V with RESET_N released; programming at 1.2 V;
+       a sweep where RESET_N falls fails. The 1.08 V sweeps run with TRIM six codes under the
+       trimmed one (design notes).
+     - ret_threshold, every sweep checks RESET_N
+     - tt: 0.7875 to 0.7915 V over -40 to 125 C at both supplies.
+   * - R32
+     - The retention budget carried too little ZTC drift.
+     - serious (budget)
+     - Target 0.790 V, G_RET 1.91, steps of at most 5.5 mV; the linear sum stated at the limit.
+     - README retention budget; ret_divider_dc; retention trimmed Monte Carlo not built
+     - step 5.37 mV at tt (divider table); budget -20.9 mV linear, 12.4 mV root sum of squares.
+   * - R33
+     - IB_RET flows with RET_EN low and costs the quiescent stretch.
+     - moderate
+     - Series PMOS switch MR1 (0.3u/2u) on RET_EN in bor_bias.
+     - iq (RET_EN both ways), ib_ret (ib_ret_off at fast)
+     - IB_RET 252.5 nA on, 0.0006 nA off at tt, 0.223 nA off at fast; quiescent 3.748 uA with
+       RET_EN low (stretch 4 uA), 4.750 uA with RET_EN high (limit 5.0 uA).
