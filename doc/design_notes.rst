@@ -947,3 +947,15 @@ divider.
 **Sign sweep.** The programming search's question (is RET_N still released at 0.790 V?) at slow
 answered "no" for a code whose measured threshold was 0.78615 V: a 10 mV step that lands close to
 the edge flipped RET_N 4 mV early. The sign sweep now slows to 0.5 mV steps over its last 12 mV.
+
+**Path dependence.** The same code's falling threshold differs with the sweep's start: code 16 at
+tt, 27 C, 1.2 V gave 0.79140 V when every sweep raised the supply from 0 V and 0.79255 V when the
+first point was solved at 1.32 V (codes 15: 0.78600 and 0.78715 V). The 1.15 mV offset is the
+same for both codes, so some node that DC leaves undetermined (a floating node of the tap trees
+or the holder's timer) settles differently; we have not found which. It is far inside the rows'
+20 mV, but it bounds what the model row can show to about 1 mV.
+
+**Cost.** ret_function at tt (three decks from power-up, 250, 260 and 400 us, two reruns of one
+deck) took 646 s of CPU; the programming search about 1 min at tt and 3 min at slow; one
+retention threshold with all five sweeps from 0 V 62 s at tt and 3.5 min at slow, -40 C. The
+whole-supervisor retention benches therefore run outside CI (make retention).
