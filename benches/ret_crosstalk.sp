@@ -6,16 +6,15 @@ ret_crosstalk: the second comparator's kickback on the shared VREF, VDD parked o
 @TRIM@
 @EVENTS@
 .options method=gear reltol=1e-4
-* HOLD_N high with the timer node charged is the state after power-up (benches/threshold_circuit.inc).
-.nodeset v(xdut.hold_n)=1.32 v(xdut.xhold.t)=1.32
 
 * SUPPLY AND RETENTION RAIL
-* From the released state at 1.32 V, VDD falls in 20 us to 5 mV above the main falling threshold
-* (fall_v, the DC edge at this code and corner) and stays there. From 30 us VRET toggles ten
-* times between its level and 0.70 V, 5 us each way, with 100 ns edges.
-Vsup sup 0 pwl(0 1.32 20u {fall_v + 0.005} 135u {fall_v + 0.005})
+* VDD rises to 1.32 V in 1 us and RESET_N is released by 110 us (slowest timer 84 us); from 110 us
+* VDD falls in 20 us to 5 mV above the main falling threshold (fall_v, the DC edge at this code and
+* corner) and stays there. From 140 us VRET toggles ten times between its level and 0.70 V, 5 us
+* each way, with 100 ns edges. An operating point solved at 1.32 V failed at slow.
+Vsup sup 0 pwl(0 0 1u 1.32 110u 1.32 130u {fall_v + 0.005} 245u {fall_v + 0.005})
 Rsup sup vdd 10
-Vretsrc rsrc 0 pulse({vret} 0.70 30u 100n 100n 4.9u 10u 10)
+Vretsrc rsrc 0 pulse({vret} 0.70 140u 100n 100n 4.9u 10u 10)
 Rret rsrc vret 10
 
 * PINS
@@ -48,12 +47,15 @@ Xload load reset_n vdd 0 sg13g2_buf_4
 Xloadr loadr ret_n vdd 0 sg13g2_buf_4
 
 * FINE WINDOW
-* Breakpoints every 50 ns (fine) through the toggles; they drive only their own 1 ohm load.
+* Breakpoints every 50 ns (fine) after the supply's rise, while the timer can end (20 to 100 us)
+* and through the toggles; they drive only their own 1 ohm load.
 .param fine=50n
-Ib1 0 bk pulse(0 1 29u {fine} {fine} {fine} {4 * fine} {106u / (4 * fine)})
+Ib1 0 bk pulse(0 1 0 {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib2 0 bk pulse(0 1 20u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
+Ib3 0 bk pulse(0 1 139u {fine} {fine} {fine} {4 * fine} {106u / (4 * fine)})
 Rbk bk 0 1
 
-.tran 0.2u 135u
+.tran 0.2u 245u
 .save v(vdd) v(reset_n) v(vret) v(ret_n) v(xdut.vref)
 .control
 run

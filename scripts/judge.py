@@ -211,13 +211,15 @@ def ret_dip_delay(data, after):
 
 
 def crosstalk(data, start):
-    """(RESET_N edges over the run, RET_N edges after start, largest VREF excursion after start
-    from its value at start, in volts)."""
+    """(RESET_N edges after start, RET_N edges after start, largest VREF excursion after start
+    from its value at start, in volts). RESET_N must be released at start."""
     time = data["time"]
     after = time >= start
     if np.count_nonzero(after) < 10:
         raise JudgeError(f"the run has too few samples after {start * 1e6:.2f} us")
-    reset = len(reset_edges(data))
+    if np.interp(start, time, data["v(reset_n)"]) < 0.5 * np.interp(start, time, data["v(vdd)"]):
+        raise JudgeError(f"RESET_N is not released at {start * 1e6:.2f} us")
+    reset = len([t for t, _, _ in reset_edges(data) if t >= start])
     ret = len([t for t, _, _ in ret_edges(data) if t >= start])
     vref = data["v(xdut.vref)"]
     excursion = float(np.max(np.abs(vref[after] - np.interp(start, time, vref))))
