@@ -264,9 +264,10 @@ def test_crosstalk_counts():
     assert reset_edges == 2
     assert ret_edges == 9
     # edges before the toggles start are not counted; RESET_N low at the start fails
-    assert judge.crosstalk(data, 71e-6)[0] == 1
+    assert judge.crosstalk(data, 69e-6)[0] == 2
+    assert judge.crosstalk(data, 73e-6)[0] == 0
     with pytest.raises(judge.JudgeError, match="not released"):
-        judge.crosstalk(data, 71.5e-6)
+        judge.crosstalk(data, 71e-6)
     assert excursion == pytest.approx(0.003, abs=1e-6)
     # the larger excursion wins whichever sign it has
     data["v(xdut.vref)"] = 0.414 - (vref - 0.414)
