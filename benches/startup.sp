@@ -4,7 +4,7 @@ startup: beta multiplier from the zero-current state: EN rising, supply ramp, EN
 
 * forced start: the operating current that the others must reach
 Vsa vdda 0 {vdd}
-X2 vdda 0 vdda 0 ibr2 ibc2 ibh2 ibt2 bor_bias
+X2 vdda 0 vdda 0 ibr2 ibc2 ibh2 0 bor_bias
 Vm2 ibr2 ib2 0
 X2r vdda 0 ib2 vref2 bor_reference
 X2c vdda 0 ibc2 c2 bor_reference
@@ -14,7 +14,7 @@ X2h vdda 0 ibh2 h2 bor_reference
 * EN rising at a steady supply
 Ven en_src 0 pwl(0 0 25u 0 25.1u {vdd})
 Ren en_src en 1k
-X1 vdda 0 en 0 ibr1 ibc1 ibh1 ibt1 bor_bias
+X1 vdda 0 en 0 ibr1 ibc1 ibh1 0 bor_bias
 Vm1 ibr1 ib1 0
 X1r vdda 0 ib1 vref1 bor_reference
 X1c vdda 0 ibc1 c1 bor_reference
@@ -24,7 +24,7 @@ X1h vdda 0 ibh1 h1 bor_reference
 Vsb sb 0 pwl(0 0 24u 0 25u {vdd})
 Rsb sb vddb 10
 Renb vddb enb 1k
-X3 vddb 0 enb 0 ibr3 ibc3 ibh3 ibt3 bor_bias
+X3 vddb 0 enb 0 ibr3 ibc3 ibh3 0 bor_bias
 Vm3 ibr3 ib3 0
 X3r vddb 0 ib3 vref3 bor_reference
 X3c vddb 0 ibc3 c3 bor_reference
@@ -34,7 +34,7 @@ X3h vddb 0 ibh3 h3 bor_reference
 * 1, 3 and 10 us at a steady supply, each from a loop forced and settled like X2
 Vp1 enp1_src 0 pwl(0 {vdd} 24u {vdd} 24.1u 0 25u 0 25.1u {vdd})
 Rp1 enp1_src enp1 1k
-X4 vdda 0 enp1 0 ibr4 ibc4 ibh4 ibt4 bor_bias
+X4 vdda 0 enp1 0 ibr4 ibc4 ibh4 0 bor_bias
 Vm4 ibr4 ib4 0
 X4r vdda 0 ib4 vref4 bor_reference
 X4c vdda 0 ibc4 c4 bor_reference
@@ -43,7 +43,7 @@ X4h vdda 0 ibh4 h4 bor_reference
 
 Vp3 enp3_src 0 pwl(0 {vdd} 22u {vdd} 22.1u 0 25u 0 25.1u {vdd})
 Rp3 enp3_src enp3 1k
-X5 vdda 0 enp3 0 ibr5 ibc5 ibh5 ibt5 bor_bias
+X5 vdda 0 enp3 0 ibr5 ibc5 ibh5 0 bor_bias
 Vm5 ibr5 ib5 0
 X5r vdda 0 ib5 vref5 bor_reference
 X5c vdda 0 ibc5 c5 bor_reference
@@ -52,7 +52,7 @@ X5h vdda 0 ibh5 h5 bor_reference
 
 Vp10 enp10_src 0 pwl(0 {vdd} 15u {vdd} 15.1u 0 25u 0 25.1u {vdd})
 Rp10 enp10_src enp10 1k
-X6 vdda 0 enp10 0 ibr6 ibc6 ibh6 ibt6 bor_bias
+X6 vdda 0 enp10 0 ibr6 ibc6 ibh6 0 bor_bias
 Vm6 ibr6 ib6 0
 X6r vdda 0 ib6 vref6 bor_reference
 X6c vdda 0 ibc6 c6 bor_reference

@@ -3,7 +3,7 @@ bias_loop: loop current of bor_bias alone into a diode-connected NMOS
 
 * BIAS
 VDD vdd 0 {vdd}
-X1 vdd 0 vdd 0 ibr ibc ibh ibt bor_bias
+X1 vdd 0 vdd 0 ibr ibc ibh 0 bor_bias
 * LOADS
 * IB_REF into five 1.6u/10u in series, the reference leg's W/L, as one device
 Vloop ibr ib 0

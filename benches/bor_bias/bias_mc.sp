@@ -3,7 +3,7 @@ bias_mc: loop current and VREF of bor_bias with bor_reference, one mismatch samp
 
 * BIAS AND LEG
 VDD vdd 0 {vdd}
-X1 vdd 0 vdd 0 ibr ibc ibh ibt bor_bias
+X1 vdd 0 vdd 0 ibr ibc ibh 0 bor_bias
 Vloop ibr ib 0
 X2 vdd 0 ib vref bor_reference
 

@@ -3,7 +3,7 @@ offleak: loop current with and without the devices that are off once the loop ru
 VDD vdd 0 {vdd}
 
 * BIAS AS DRAWN
-X1 vdd 0 vdd 0 ibr1 ibc1 ibh1 ibt1 bor_bias
+X1 vdd 0 vdd 0 ibr1 ibc1 ibh1 0 bor_bias
 Vloop1 ibr1 ib1 0
 X1r vdd 0 ib1 vref1 bor_reference
 XMC1 ibc1 ibc1 0 0 sg13_lv_nmos w=5u l=4u

@@ -3,7 +3,7 @@ vref_supply: VREF of bor_bias with bor_reference against the supply
 
 * BIAS AND LEG
 VDD vdd 0 {vdd}
-X1 vdd 0 vdd 0 ibr ibc ibh ibt bor_bias
+X1 vdd 0 vdd 0 ibr ibc ibh 0 bor_bias
 X2 vdd 0 ibr vref bor_reference
 
 * LOADS LIKE THE TOP CELL

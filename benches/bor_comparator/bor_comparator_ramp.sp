@@ -6,7 +6,7 @@ VSUP sup 0 {vdd}
 RSUP sup vdd 10
 VEN enr 0 PWL(0 0 1u 0 1.1u {vdd})
 REN enr en 1k
-X1 vdd 0 en 0 ibr ibc ibh ibt bor_bias
+X1 vdd 0 en 0 ibr ibc ibh 0 bor_bias
 X2 vdd 0 ibr vref bor_reference
 * the holder's bias output is loaded by a diode-connected NMOS, as a real sink would do
 XMH ibh ibh 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=1

@@ -9,7 +9,7 @@ VSUP sup 0 PWL(0 {vdd} 60u {vdd} 60.1u 0.9 80u 0.9 80.1u {vdd})
 RSUP sup vdd 10
 VEN enr 0 PWL(0 0 1u 0 1.1u {vdd} 160u {vdd} 160.1u 0)
 REN enr en 1k
-X1 vdd 0 en 0 ibr ibc ibh ibt bor_bias
+X1 vdd 0 en 0 ibr ibc ibh 0 bor_bias
 X2 vdd 0 ibr vref bor_reference
 XMH ibh ibh 0 0 sg13_lv_nmos w=5u l=4u ng=1 m=1
 VIC vdd vddc 0

@@ -8,7 +8,7 @@ bor_comparator valid supply: slow supply ramp 0 -> {vdd} -> 0 with +-30 mV overd
 VSUP sup 0 PWL(0 0 200u {vdd} 250u {vdd} 450u 0)
 RSUP sup vdd 10
 REN vdd en 1k
-X1 vdd 0 en 0 ibr ibc ibh ibt bor_bias
+X1 vdd 0 en 0 ibr ibc ibh 0 bor_bias
 X2 vdd 0 ibr vref bor_reference
 XA vdd 0 en ibc vref vtapa outa bor_comparator
 XB vdd 0 en ibh vref vtapb outb bor_comparator

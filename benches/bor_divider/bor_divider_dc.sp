@@ -35,7 +35,7 @@ XDIVB vddb 0 en trim4 trim3 trim2 trim1 trim0 hys vtapb bor_divider
 * REFERENCE AT THE CORNER SUPPLY
 VREFSUP rsup 0 {vdd}
 RREFSUP rsup rvdd 10
-XBIAS rvdd 0 rvdd 0 ibref ibcomp ibhold ibret bor_bias
+XBIAS rvdd 0 rvdd 0 ibref ibcomp ibhold 0 bor_bias
 XREF rvdd 0 ibref vref bor_reference
 VCOMP ibcomp 0 0
 VHOLD ibhold 0 0

@@ -36,7 +36,7 @@ XLOAD tail vtap tail 0 sg13_lv_nmos w=16u l=8u ng=1 m=1
 * REFERENCE AT THE CORNER SUPPLY
 VREFSUP rsup 0 {vdd}
 RREFSUP rsup rvdd 10
-XBIAS rvdd 0 rvdd 0 ibref ibcomp ibhold ibret bor_bias
+XBIAS rvdd 0 rvdd 0 ibref ibcomp ibhold 0 bor_bias
 XREF rvdd 0 ibref vref bor_reference
 VCOMP ibcomp 0 0
 VHOLD ibhold 0 0

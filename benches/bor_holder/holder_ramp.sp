@@ -6,7 +6,7 @@ bor_holder: switching supply of HOLD_N on a slow ramp 0 -> {vdd} -> 0
 Vsup sup 0 PWL(0 0 60u 0.6 3560u 0.95 3600u {vdd} 3800u {vdd} 3840u 0.95 7340u 0.6 7400u 0)
 Rsup sup vdd 10
 Ren vdd en 1k
-X1 vdd 0 en 0 ibr ibc ibh ibt bor_bias
+X1 vdd 0 en 0 ibr ibc ibh 0 bor_bias
 X2 vdd 0 ibr vref bor_reference
 XMC ibc ibc 0 0 sg13_lv_nmos w=2u l=2u
 X3 vdd 0 en ibh hold_n bor_holder

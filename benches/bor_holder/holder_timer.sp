@@ -13,7 +13,7 @@ Vsup sup 0 PWL(0 0 0.1u 0 1.1u {vdd} {tdip} {vdd} {tdip+0.1u} 0.9 {tdip+20.1u} 0
 Rsup sup vdd 10
 Ven ens 0 PWL(0 {vdd} 200u {vdd} 200.1u 0 220u 0 220.1u {vdd} 750u {vdd})
 Ren ens en 1k
-X1 vdd 0 en 0 ibr ibc ibh ibt bor_bias
+X1 vdd 0 en 0 ibr ibc ibh 0 bor_bias
 X2 vdd 0 ibr vref bor_reference
 XMC ibc ibc 0 0 sg13_lv_nmos w=2u l=2u
 Vih vdd vddh 0

@@ -7,7 +7,7 @@ model holder: HOLD_N and the supply-valid decision against a DC supply sweep, 0 
 Vsup sup 0 0
 Rsup sup vdd 10
 Ren vdd en 1k
-X1 vdd 0 en 0 ibr ibc ibh ibt bor_bias
+X1 vdd 0 en 0 ibr ibc ibh 0 bor_bias
 X2 vdd 0 ibr vref bor_reference
 XMC ibc ibc 0 0 sg13_lv_nmos w=2u l=2u
 X3 vdd 0 en ibh hold_n bor_holder

@@ -3,7 +3,7 @@ model reference: VREF of bor_bias with bor_reference near the trip, and its slop
 * Loaded as in the top cell: the comparator and the holder draw IB_COMP and IB_HOLD.
 .options method=gear reltol=1e-6 vntol=1e-9
 VDD vdd 0 1.05
-X1 vdd 0 vdd 0 ibr ibc ibh ibt bor_bias
+X1 vdd 0 vdd 0 ibr ibc ibh 0 bor_bias
 X2 vdd 0 ibr vref bor_reference
 XC vdd 0 vdd ibc vref vtap out bor_comparator
 ETAP vtap 0 VOL = {V(vref) + 0.05}
