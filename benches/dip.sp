@@ -27,9 +27,7 @@ Rt1h vdd trim1 {trim1 > 0 ? 1k : 1T}
 Rt1l trim1 0 {trim1 > 0 ? 1T : 1k}
 Rt0h vdd trim0 {trim0 > 0 ? 1k : 1T}
 Rt0l trim0 0 {trim0 > 0 ? 1T : 1k}
-* retention channel off: RET_EN and its code at VSS, VRET at the corner's level
-Vret vret 0 {vret}
-Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n vret 0 0 0 0 0 0 ret_n assurebor
+Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n assurebor
 Xload load reset_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p
 

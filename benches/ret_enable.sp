@@ -2,7 +2,7 @@ ret_enable: retention channel at the corner's codes, RET_EN low and a VDD dip to
 * figures:
 @HEADER@
 .include @NETLIST@
-.include @ROOT@/top/assurebor.spice
+.include @ROOT@/top/assurebor_ret.spice
 @TRIM@
 .options method=gear reltol=1e-4
 

@@ -23,7 +23,7 @@ Rr1l rtrim1 0 {rtrim1 > 0 ? 1T : 1k}
 Rr0h vdd rtrim0 {rtrim0 > 0 ? 1k : 1T}
 Rr0l rtrim0 0 {rtrim0 > 0 ? 1T : 1k}
 Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n vret ret_en rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
-+ ret_n assurebor
++ ret_n assurebor_ret
 Xload load reset_n vdd 0 sg13g2_buf_4
 Xloadr loadr ret_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p

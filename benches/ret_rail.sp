@@ -2,7 +2,7 @@ ret_rail: retention channel at the corner's codes, 1 us VRET ramps and the VRET 
 * figures:
 @HEADER@
 .include @NETLIST@
-.include @ROOT@/top/assurebor.spice
+.include @ROOT@/top/assurebor_ret.spice
 @TRIM@
 .options method=gear reltol=1e-4
 

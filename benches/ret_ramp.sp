@@ -2,7 +2,7 @@ ret_ramp: retention channel at the corner's codes, VRET ramps at 1 ms through bo
 * figures:
 @HEADER@
 .include @NETLIST@
-.include @ROOT@/top/assurebor.spice
+.include @ROOT@/top/assurebor_ret.spice
 @TRIM@
 .options method=gear reltol=1e-4
 

@@ -9,7 +9,7 @@ ret_threshold: falling and rising thresholds of the retention channel at one pai
 * to 0.5 mV.
 @HEADER@
 .include @NETLIST@
-.include @ROOT@/top/assurebor.spice
+.include @ROOT@/top/assurebor_ret.spice
 @TRIM@
 .include @ROOT@/benches/ret_circuit.inc
 

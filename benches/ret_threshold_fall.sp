@@ -9,7 +9,7 @@ ret_threshold_fall: falling threshold of the retention channel at one pair of co
 * to 0.5 mV.
 @HEADER@
 .include @NETLIST@
-.include @ROOT@/top/assurebor.spice
+.include @ROOT@/top/assurebor_ret.spice
 @TRIM@
 .include @ROOT@/benches/ret_circuit.inc
 

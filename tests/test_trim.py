@@ -314,8 +314,8 @@ def test_session_garbled_deck_fails(tmp_path):
 
 def toy_ret_deck(deck=None):
     deck = deck or trim.RET_SEARCH_DECK.read_text()
-    assert ".include @ROOT@/top/assurebor.spice\n" in deck
-    return deck.replace(".include @ROOT@/top/assurebor.spice\n", "")
+    assert ".include @ROOT@/top/assurebor_ret.spice\n" in deck
+    return deck.replace(".include @ROOT@/top/assurebor_ret.spice\n", "")
 
 
 def toy_ret_session(tmp_path, main_code=16, header=TOY_HEADER, deck=None):
