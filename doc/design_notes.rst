@@ -959,3 +959,18 @@ or the holder's timer) settles differently; we have not found which. It is far i
 deck) took 646 s of CPU; the programming search about 1 min at tt and 3 min at slow; one
 retention threshold with all five sweeps from 0 V 62 s at tt and 3.5 min at slow, -40 C. The
 whole-supervisor retention benches therefore run outside CI (make retention).
+
+**The main decks with the retention channel in the top.** A trial of CI with the retention channel
+in top/assurebor.spice (disabled, RET_EN low) failed on DC decks of the main channel: the first
+points of trimmed at tt, -40 C, of trim_sweep at tt and slow and of lv_events for slow samples 3
+and 17 did not converge ("trouble with node en"), and the tt sweep found equal thresholds at codes
+10 and 11. The failed trimmed deck at tt, -40 C converged with the retention instances removed
+(1.05047 V) and failed again with a 1 Gohm load on VTAP_RET, so the floating input of the
+disabled comparator is not the whole story. The model's comparator deck failed likewise at slow
+from bor_bias alone; the inner nodes of the series vn clamp touch only off devices there, and a
+1e12 ohm node shunt (as in the threshold decks) mended it, and bor_bias's IB_RET now goes to VSS in
+the block decks. Until the DC decks converge with both channels, the retention channel's top
+level is top/assurebor_ret.spice (subckt assurebor_ret, the macro's full port list), used by iq
+(so the locked quiescent row is measured on the whole IP with RET_EN low) and by the retention
+benches; the main channel's benches keep top/assurebor.spice, with bor_bias's RET_EN and IB_RET at
+VSS. This stays open in signoff/pending.
