@@ -974,3 +974,9 @@ level is top/assurebor_ret.spice (subckt assurebor_ret, the macro's full port li
 (so the locked quiescent row is measured on the whole IP with RET_EN low) and by the retention
 benches; the main channel's benches keep top/assurebor.spice, with bor_bias's RET_EN and IB_RET at
 VSS. This stays open in signoff/pending.
+
+**lv_events after the enable clamps.** The first CI run with the new bor_bias stopped lv_events for
+slow samples 2 and 28: its falling sweep's first point, solved at 1.32 V from nothing, did not
+converge ("trouble with node en"). The deck now runs one sweep from 0.6 V up to 1.32 V and back to
+0.92 V in 5 mV steps, so the state at 1.32 V comes by continuation: samples 2, 28, 1 and 15 give
+their levels (1 and 15 exactly as before), and a sample's deck takes about 4 s instead of 65 s.
