@@ -190,7 +190,7 @@ blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --c
      - minor
      - default_code_rise at -40, 27 and 125 C at every corner.
      - default_code
-     - see the CI run in the README.
+     - highest 1.0874 V at slow, 27 C; 1.0206 V at tt, 0.9623 V at fast (CI run at e504dd2).
    * - R30
      - A 0.850 V retention target leaves no room to release on a 0.855 V rail.
      - serious

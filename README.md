@@ -52,17 +52,22 @@ neighbours measured). The threshold is VTH_RET = (VREF + offset) / k(code), k th
 | Falling threshold, -40 / 27 / 125 C at 1.32 V | 0.7900 / 0.7915 / 0.7878 V | | | ret_threshold |
 | Rising threshold, highest | 0.8172 V | | | ret_threshold |
 | Hysteresis | 25.3 to 25.7 mV | | | ret_threshold |
-| Model against transistors, falling threshold | 0.24 mV | | | ret_model |
-| RESET_N edges while VRET toggles, VDD 5 mV over the main edge; VREF's largest excursion | 0, 3.49 mV | | | ret_crosstalk |
+| Model against transistors, falling threshold | 0.24 mV | | 0.13 mV | ret_model |
+| Function errors (1 us and 1 ms VRET ramps, VRET dip, RET_EN, VDD dip) | 0 | 0 (VRET 0.855 V releases) | 0 | ret_function |
+| Detection delay, VRET dip to 0.70 V | 1.573 us | 2.045 us | 1.270 us | ret_function (limit 3 us) |
+| RESET_N edges while VRET toggles, VDD 5 mV over the main edge; VREF's largest excursion | 0, 3.49 mV | | 0, 5.87 mV | ret_crosstalk (our stretch line 5 mV) |
 | VDD current, RET_EN high / low (1.2 V, 27 C) | 4.750 / 3.748 uA | | | iq, bias extracted |
 | VRET current at 0.9 V, RET_EN high / low | 0.719 uA / 0.02 nA | | | iq; ret_divider_dc |
 | IB_RET branch, RET_EN high / low | 252.5 nA / 0.0006 nA | 207.0 / 0.00003 nA | 294.1 / 0.223 nA | iq (tt), ib_ret, bias extracted |
 
-The whole-supervisor rows at tt come from `signoff sim` runs of this session with the retention
+The retention channel's top level is top/assurebor_ret.spice (subckt assurebor_ret, every port
+of the table above); the main channel's benches use top/assurebor.spice, the same blocks without
+the second channel, because with it their DC decks stopped converging (design notes, pending
+ret_in_main_top). The whole-supervisor rows come from `signoff sim` runs of this session with the retention
 divider, holder, dividers and outputs on schematics and bias, reference and comparators
 extracted; the ret_threshold figures are from a run whose every sweep raised the supply from 0 V
-(commit 0c9b2ab), the same circuit and sweeps as the present bench. The slow and fast columns of
-the whole-supervisor rows were not reached: their runs (make retention) take several CPU-minutes
+(commit 0c9b2ab), the same circuit and sweeps as the present bench. The slow and fast ret_threshold,
+ret_trim_sweep, ret_sigma and slow ret_crosstalk and ret_model runs were not reached: their runs (make retention) take several CPU-minutes
 each, because a DC sweep of the full supervisor whose first point at 1.32 V fails to converge is
 run again, last from 0 V, and that costs over 30 s per sweep at slow, -40 C (design notes). They
 stay open in signoff/pending. The rows that run in CI are the divider's block rows
@@ -227,6 +232,23 @@ rerun from the start with the step and the spacing scaled down, and each retry i
 integrator who meets the stop should do the same.
 
 ## CI time
+
+The clean-clone CI run `bash .ci/run` at e504dd2 (empty HOME, this 8-core machine, 2026-12-24,
+with the bias clamps and IB_RET, the retention divider's block rows, back-powering and currents,
+the trim at slow and fast and default_code at three temperatures) exited 0 in 26.7 min wall with
+7512 s user, 125.2 CPU-minutes: assurebor 7448 s (SIGNOFF OPEN, open only on the rows in
+signoff/pending; 43 of 47 spec items passed, faults 3 of 3), bor_comparator 23.2 s, bor_bias 14.9 s
+and bor_reference 12.4 s (SIGNOFF PASS each), the installs, builds, model testbench and 150 unit
+tests the rest. Costliest benches, minutes summed over their run folders: lv_yield 43.8,
+power_cycle 28.6, trim_sweep 9.4 (now at three corners), supervisor 7.3, model 6.6. Reruns after a
+too small time step: 11 (lv_yield 4, power_cycle 6, supervisor 1). Figures that moved against the
+run at 8b48f5b, with the new bor_bias (its enable clamps and IB_RET units): threshold_sigma 10.12
+to 7.53 mV, bias_loop_sigma 7.86 to 6.18 nA, lv_release's lowest sample 1.0503 to 1.0598 V,
+detection delay 1.4717 / 2.0755 / 1.0729 to 1.4785 / 2.0838 / 1.0923 us, bias_startup 9.34 /
+10.32 / 10.74 to 11.18 / 12.30 / 8.91 us (now the worst of five starts); the trimmed thresholds
+moved by at most 0.8 mV (1.0336 to 1.0602 V over the corners and temperatures). The retention
+channel's whole-supervisor benches are not in this run (section Retention channel). After this
+run only README, design review and signoff/pending text changed; CI was not rerun on that commit.
 
 CI must finish within 120 minutes on a machine that may have only 2 cores, so `.ci/run` has a
 budget of 150 CPU-minutes of user time. The clean-clone CI run `bash .ci/run` at fe19238 (empty
