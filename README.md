@@ -220,7 +220,8 @@ Run the tests, as CI does:
 `make test` runs the model's self-checking testbench in Icarus (`make model-test`) and the unit
 tests, then `signoff run` on every configuration in signoff/
 (assurebor, bor_bias, bor_comparator, bor_reference), each with its CPU time. The locked rows in
-signoff/assurebor.limits.toml are a copy of the lock and are never edited here. `make crossings`
+signoff/assurebor.limits.toml are a copy of the lock and are never edited here. `make retention` runs the
+retention channel's whole-supervisor benches (benches/retention/retention.toml) outside CI; `make crossings`
 prints the multiplier table of the design notes; `signoff sim benches/crossings/blocks.toml BENCH
 --corner C` runs a block bench at the crossings outside the sign-off.
 
