@@ -306,10 +306,9 @@ class Session:
         else:
             text = deck_text(template, header, netlist, main_code, 0)
         deck.write_text(CONTROL.sub("", text))
-        self.deck = deck
         self.log_path = deck.with_suffix(".log")
         self.log = []
-        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder, text=True,
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
 
@@ -355,7 +354,7 @@ class Session:
             return self.ret_threshold(code, rising=False)[0]
         self.set_code(code)
         self.send(f"echo * code {code}: the deck's sweeps")
-        return parse_fall(self.send(self.sweeps), "fall_v" if self.channel == "main" else "ret_fall_v")
+        return parse_fall(self.send(self.sweeps))
 
     def below(self, code, target=TARGET_V, top=1.32, step=0.01):
         """Whether RESET_N, released at top, is still released at target: the code's falling
