@@ -280,9 +280,71 @@ T {RET_EN inverter} 2560 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1850 0 0 {name=MR1 w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1880 0 0 {name=l_MR1_D sig_type=std_logic lab=IB_RET}
 C {lab_pin.sym} 2820 1820 0 0 {name=l_MR1_S sig_type=std_logic lab=ir}
-C {lab_pin.sym} 2780 1850 0 1 {name=l_MR1_G sig_type=std_logic lab=retb}
+C {lab_pin.sym} 2780 1850 0 1 {name=l_MR1_G sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2820 1850 0 0 {name=l_MR1_B sig_type=std_logic lab=VDD}
-T {IB_RET switch; long L: PMOS leaks least} 2860 1890 0 0 0.2 0.2 {}
+T {IB_RET pin switch; long L: PMOS leaks least} 2860 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1850 0 0 {name=MR2 w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 1880 0 0 {name=l_MR2_D sig_type=std_logic lab=rd}
+C {lab_pin.sym} 3120 1820 0 0 {name=l_MR2_S sig_type=std_logic lab=ir}
+C {lab_pin.sym} 3080 1850 0 1 {name=l_MR2_G sig_type=std_logic lab=gd}
+C {lab_pin.sym} 3120 1850 0 0 {name=l_MR2_B sig_type=std_logic lab=VDD}
+T {dummy switch, as MR1} 3160 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1850 0 0 {name=MRD w=5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 1820 0 0 {name=l_MRD_D sig_type=std_logic lab=rd}
+C {lab_pin.sym} 3380 1850 0 1 {name=l_MRD_G sig_type=std_logic lab=rd}
+C {lab_pin.sym} 3420 1880 0 0 {name=l_MRD_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3420 1850 0 0 {name=l_MRD_B sig_type=std_logic lab=VSS}
+T {dummy load, as the comparator's MB} 3460 1890 0 0 0.2 0.2 {}
+T {SWITCH DRIVE} 2100 1980 0 0 0.3 0.3 {}
+T {cross-coupled NORs: a switch gate rises only once the other is low, so IB_RET is never open} 2100 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2100 0 0 {name=MG1 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 2130 0 0 {name=l_MG1_D sig_type=std_logic lab=ga}
+C {lab_pin.sym} 2220 2070 0 0 {name=l_MG1_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 2100 0 1 {name=l_MG1_G sig_type=std_logic lab=RET_EN}
+C {lab_pin.sym} 2220 2100 0 0 {name=l_MG1_B sig_type=std_logic lab=VDD}
+T {gp NOR} 2260 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2100 0 0 {name=MG2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 2130 0 0 {name=l_MG2_D sig_type=std_logic lab=gp}
+C {lab_pin.sym} 2520 2070 0 0 {name=l_MG2_S sig_type=std_logic lab=ga}
+C {lab_pin.sym} 2480 2100 0 1 {name=l_MG2_G sig_type=std_logic lab=gd}
+C {lab_pin.sym} 2520 2100 0 0 {name=l_MG2_B sig_type=std_logic lab=VDD}
+T {gp NOR} 2560 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2100 0 0 {name=MG3 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2070 0 0 {name=l_MG3_D sig_type=std_logic lab=gp}
+C {lab_pin.sym} 2780 2100 0 1 {name=l_MG3_G sig_type=std_logic lab=RET_EN}
+C {lab_pin.sym} 2820 2130 0 0 {name=l_MG3_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 2100 0 0 {name=l_MG3_B sig_type=std_logic lab=VSS}
+T {gp NOR} 2860 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 2100 0 0 {name=MG4 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 2070 0 0 {name=l_MG4_D sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3080 2100 0 1 {name=l_MG4_G sig_type=std_logic lab=gd}
+C {lab_pin.sym} 3120 2130 0 0 {name=l_MG4_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3120 2100 0 0 {name=l_MG4_B sig_type=std_logic lab=VSS}
+T {gp NOR} 3160 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2350 0 0 {name=MG5 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 2380 0 0 {name=l_MG5_D sig_type=std_logic lab=gb}
+C {lab_pin.sym} 2220 2320 0 0 {name=l_MG5_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 2350 0 1 {name=l_MG5_G sig_type=std_logic lab=retb}
+C {lab_pin.sym} 2220 2350 0 0 {name=l_MG5_B sig_type=std_logic lab=VDD}
+T {gd NOR} 2260 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2350 0 0 {name=MG6 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 2380 0 0 {name=l_MG6_D sig_type=std_logic lab=gd}
+C {lab_pin.sym} 2520 2320 0 0 {name=l_MG6_S sig_type=std_logic lab=gb}
+C {lab_pin.sym} 2480 2350 0 1 {name=l_MG6_G sig_type=std_logic lab=gp}
+C {lab_pin.sym} 2520 2350 0 0 {name=l_MG6_B sig_type=std_logic lab=VDD}
+T {gd NOR} 2560 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2350 0 0 {name=MG7 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2320 0 0 {name=l_MG7_D sig_type=std_logic lab=gd}
+C {lab_pin.sym} 2780 2350 0 1 {name=l_MG7_G sig_type=std_logic lab=retb}
+C {lab_pin.sym} 2820 2380 0 0 {name=l_MG7_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 2350 0 0 {name=l_MG7_B sig_type=std_logic lab=VSS}
+T {gd NOR} 2860 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 2350 0 0 {name=MG8 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 2320 0 0 {name=l_MG8_D sig_type=std_logic lab=gd}
+C {lab_pin.sym} 3080 2350 0 1 {name=l_MG8_G sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3120 2380 0 0 {name=l_MG8_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3120 2350 0 0 {name=l_MG8_B sig_type=std_logic lab=VSS}
+T {gd NOR} 3160 2390 0 0 0.2 0.2 {}
 T {START-UP} -100 1980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MS1 w=0.15u l=50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 0 {name=l_MS1_D sig_type=std_logic lab=x}
