@@ -6,10 +6,10 @@
 #   row C       MB MT                                 (long NMOS, own rings)
 #   channel B   trunks of the pair's lower row and row C
 #   NMOS row B  dummy M2 M2 M2 M2 M1B M2 M2 M2 M2 dummy
-#   NMOS row A  dummy M2 M2 M2 M2 M1A M2 M2 M2 M2 dummy | MKD MK MS4 | small NMOS, enable clamps
+#   NMOS row A  dummy M2 M2 M2 M2 M1A M2 M2 M2 M2 dummy | MKD MK MS4 MRD | small NMOS, enable clamps, NORs
 #   channel N   metal2 trunks for the NMOS side
 #   channel P   metal2 trunks for the PMOS side
-#   PMOS row    dummy M8A M3A M5A MBPA M4A M4B MBPB M5B M3B M8B dummy | M6 M7 | MS1 MC1 MR1 | small PMOS
+#   PMOS row    dummy M8A M3A M5A MBPA M4A M4B MBPB M5B M3B M8B dummy | M6 M7 | MS1 MC1 MR1 MR2 | small PMOS
 # Pair: the 1 side's units at the centre column of both rows, the K side's around them.
 # Mirror: the two units of each device mirrored about the row centre, diode in the middle.
 # Long devices have their own tap ring, abutted pair and mirror units share it;
@@ -41,8 +41,9 @@ set WS3 0.15; set LS3 0.13
 set WS4 0.15; set LS4 2
 # enable clamps of vg and vn
 set WC2 0.15; set LC2 0.13
-# retention: IB_RET switch
+# retention: IB_RET steered between the pin (MR1) and the dummy load (MR2, MRD)
 set WR1 0.3;  set LR1 2
+set WRD 5;    set LRD 4
 
 load bor_bias
 box 0 0 0 0
@@ -268,14 +269,15 @@ set XA [expr {($NC+1)*$PX + $HXU}]
 
 # rest of row A: cascode and MS4, ring tops on RT, 1.2 um between rings
 set x [expr {$XA + 1.2}]
-foreach {name w l} [list MKD $WKD $LKD  MK $WK $LK  MS4 $WS4 $LS4] {
+foreach {name w l} [list MKD $WKD $LKD  MK $WK $LK  MS4 $WS4 $LS4  MRD $WRD $LRD] {
     set x [expr {[ldev $name nmos $w $l $x $RT 1] + 1.2}]
 }
 # small NMOS on a 3.0 um pitch, gate contacts 1.5 um under RT, tap strip below
 set x [expr {$x + 1.3}]
 set xs0 [expr {$x - 2.0}]
 set SMALLN [list MI2 $WI $LI 0  MS7 $WS2 $LS2 0  MS2 $WS2 $LS2 1  MS3 $WS3 $LS3 1  MS5 $WS3 $LS3 1  MS6 $WS3 $LS3 1 \
-                MC2 $WC2 $LC2 0  MC3 $WC2 $LC2 1  MC4 $WC2 $LC2 1  MC5 $WC2 $LC2 0  MI4 $WI $LI 0]
+                MC2 $WC2 $LC2 0  MC3 $WC2 $LC2 1  MC4 $WC2 $LC2 1  MC5 $WC2 $LC2 0  MI4 $WI $LI 0 \
+                MG3 $WI $LI 0  MG4 $WI $LI 0  MG7 $WI $LI 0  MG8 $WI $LI 0]
 foreach {name w l sv} $SMALLN {
     dev $name nmos $w $l $x [expr {$RT - 1.5 - $w/2.0 - 0.22}] $sv
     if {!$sv} {stap $name [expr {$RT - 3.4}]}
@@ -286,8 +288,9 @@ strip psubdiff $xs0 $x [expr {$RT - 3.4}] $RT
 set xn $x
 
 # trunks, channel N (bottom up) then P, and channel B below row B
-set nets_n {vn vc vr vk vp ns nt nu x xm vg enb EN cn co retb RET_EN}
-set nets_p {vp vk vg x enb EN IB_REF IB_COMP IB_HOLD ir retb RET_EN IB_RET}
+# the switch drive and ir kept from vp, x and the outputs, with EN between
+set nets_n {vn vc vr vk vp ns nt nu x xm vg cn co rd retb RET_EN gp gd EN enb}
+set nets_p {vp vk vg x enb IB_REF IB_COMP IB_HOLD EN IB_RET rd retb RET_EN gp gd ga gb ir}
 set nets_b {vn vc vr vg}
 set y [expr {$RT + 1.2}]
 foreach n $nets_n {set TR(N,$n) $y; set y [expr {$y + 0.7}]}
@@ -312,15 +315,15 @@ foreach name $MIRROR {
     incr i
 }
 set x [expr {($i - 1)*($LM + 1.4) + $HXM + 1.2}]
-foreach {name w l} [list M6 $WO $LO  M7 $WO $LO  MS1 $WS1 $LS1  MC1 $WC1 $LC1  MR1 $WR1 $LR1] {
+foreach {name w l} [list M6 $WO $LO  M7 $WO $LO  MS1 $WS1 $LS1  MC1 $WC1 $LC1  MR1 $WR1 $LR1  MR2 $WR1 $LR1] {
     set x [expr {[ldev $name pmos $w $l $x $RB 0] + 1.2}]
 }
 # small PMOS, mirrored above RB
 set x [expr {$x + 1.3}]
 set xs0 [expr {$x - 2.0}]
-foreach name {MI1 MI3} {
-    dev $name pmos $WI $LI $x [expr {$RB + 1.5 + $WI/2.0 + 0.22}]
-    stap $name [expr {$RB + 3.4}]
+foreach {name sv} {MI1 0  MI3 0  MG2 1  MG1 0  MG6 1  MG5 0} {
+    dev $name pmos $WI $LI $x [expr {$RB + 1.5 + $WI/2.0 + 0.22}] $sv
+    if {!$sv} {stap $name [expr {$RB + 3.4}]}
     set x [expr {$x + 3.0}]
 }
 set x [expr {$x - 3.0 + 1.1}]
@@ -329,9 +332,9 @@ set xp $x
 
 # DUMMIES AND TIES
 foreach d [list DA0 DA[expr {$NC+1}] DB0 DB[expr {$NC+1}] DP0 DP11] {dummy $d}
-foreach d {M1A M1B MT M3A M3B M4A M4B MBPA MBPB M5A M5B M8A M8B M6 M7 MS1 MC1} {tie $d S}
+foreach d {M1A M1B MT M3A M3B M4A M4B MBPA MBPB M5A M5B M8A M8B M6 M7 MS1 MC1 MRD} {tie $d S}
 foreach d {MS1 MC1} {if {[lindex $D($d) 1] < 0.5} {tiepad $d}}
-foreach d {MS4 MS1 MC1 MR1} {if {[lindex $D($d) 1] < 0.5} {farpad $d}}
+foreach d {MS4 MS1 MC1 MR1 MR2} {if {[lindex $D($d) 1] < 0.5} {farpad $d}}
 
 # DROPS
 # pair: upper row to channel N, lower row to channel B
@@ -362,6 +365,11 @@ drop MC3 DX N vn;  drop MC3 GX N enb;  drop MC3 SX N cn
 drop MC4 DX N cn;  drop MC4 GX N enb;  drop MC4 SX N co
 drop MC5 DX N co;  drop MC5 GX N enb
 drop MI4 DX N retb; drop MI4 GX N RET_EN
+drop MRD D N rd;  drop MRD GT N rd
+drop MG3 DX N gp;  drop MG3 GX N RET_EN
+drop MG4 DX N gp;  drop MG4 GX N gd
+drop MG7 DX N gd;  drop MG7 GX N retb
+drop MG8 DX N gd;  drop MG8 GX N gp
 # PMOS row to channel P
 foreach {name net} {M3A vk  M3B vk  M4A vp  M4B vp  MBPA vg  MBPB vg  M5A IB_REF  M5B IB_REF
                     M8A ir  M8B ir  M6 IB_COMP  M7 IB_HOLD} {
@@ -369,9 +377,14 @@ foreach {name net} {M3A vk  M3B vk  M4A vp  M4B vp  MBPA vg  MBPB vg  M5A IB_REF
 }
 drop MS1 D P x;       drop MS1 GB P enb
 drop MC1 D P vp;      drop MC1 GB P EN
-drop MR1 D P IB_RET;  drop MR1 S P ir;  drop MR1 GB P retb
+drop MR1 D P IB_RET;  drop MR1 S P ir;  drop MR1 GB P gp
+drop MR2 D P rd;      drop MR2 S P ir;  drop MR2 GB P gd
 drop MI1 DX P enb;    drop MI1 GX P EN
 drop MI3 DX P retb;   drop MI3 GX P RET_EN
+drop MG1 DX P ga;     drop MG1 GX P RET_EN
+drop MG2 DX P gp;     drop MG2 GX P gd;  drop MG2 SX P ga
+drop MG5 DX P gb;     drop MG5 GX P retb
+drop MG6 DX P gd;     drop MG6 GX P gp;  drop MG6 SX P gb
 
 # LINKS AND TRUNKS
 # one metal3 column a net: the pair's nets left of the rows, the others right of them
@@ -392,9 +405,12 @@ foreach n {vn vc vr vg} {link $n $xc; set xc [expr {$xc - 0.7}]}
 set XL [expr {$xc - 1.0}]
 set XR [expr {max($xn,$xp) + 1.0}]
 set xc $XR
-foreach n {vp vk x enb EN retb RET_EN} {link $n $xc; set xc [expr {$xc + 0.7}]}
+foreach n {vp vk x enb EN} {link $n $xc; set xc [expr {$xc + 0.7}]}
 set XE $xc
 foreach n {IB_REF IB_COMP IB_HOLD IB_RET EN RET_EN} {lappend X(P,$n) $XE}
+# the switch drive's columns beyond the ports, so none crosses IB_REF
+set xc [expr {$XE + 1.0}]
+foreach n {retb RET_EN rd gp gd} {link $n $xc; set xc [expr {$xc + 0.7}]}
 # each trunk only as long as its taps
 foreach key [array names TR] {
     set y $TR($key)
