@@ -980,3 +980,58 @@ slow samples 2 and 28: its falling sweep's first point, solved at 1.32 V from no
 converge ("trouble with node en"). The deck now runs one sweep from 0.6 V up to 1.32 V and back to
 0.92 V in 5 mV steps, so the state at 1.32 V comes by continuation: samples 2, 28, 1 and 15 give
 their levels (1 and 15 exactly as before), and a sample's deck takes about 4 s instead of 65 s.
+
+
+Steered IB_RET (review finding R34)
+-----------------------------------
+
+**VREF kick at a RET_EN edge.** With the series switch MR1 alone, the IB_RET units M8A and M8B
+had no drain voltage while RET_EN was low, and at each edge their channel charge moved onto vp,
+the gate of every mirror output. benches/bor_bias/ret_en_kick.sp (bias and reference leg at the
+corner's rail, IB_RET into a diode-connected 5u/4u NMOS, RET_EN edges of 100 ns both ways) prints
+VREF's largest excursion after each edge; our line is 1.0 mV. Before the fix, rising / falling:
+7.60 / 7.27 mV at tt, 5.95 / 5.68 mV at slow, 9.93 / 9.51 mV at fast (schematic), 6.32 / 4.90 mV
+at tt with the bias extracted. Slowing MR1's gate does not cure it: an ideal 10 us ramp on the
+gate still left 4.7 mV at tt and a 40 us ramp 2.1 mV (schematic), since the loop needs longer
+than that to return the charge.
+
+Fix: the units' current is steered, never stopped. MR2, sized as MR1 (0.3u/2u), passes it to a
+diode-connected 5u/4u NMOS MRD (the same load as the comparator's input diode) while RET_EN is
+low, and MR1 passes it to the pin while RET_EN is high, so ir sits near the same voltage in both
+states. The switch gates come from two cross-coupled NOR gates (MG1 to MG8, 0.5u/0.5u): a gate
+rises only once the other is low, so on either edge both switches are briefly on and the branch
+is never open. Driving MR1 from retb and MR2 from RET_EN directly leaves a short gap with both
+off on the rising edge, 0.14 mV at tt and 0.23 mV at slow (schematic).
+
+``signoff sim signoff/assurebor.toml ret_en_kick --corner X``, rising / falling edge, in mV:
+
+====== ============= =============
+corner schematic     bias extracted
+====== ============= =============
+tt     0.060 / 0.017 0.094 / 0.095
+slow   0.061 / 0.022 0.117 / 0.120
+fast   0.040 / 0.006 0.073 / 0.071
+====== ============= =============
+
+**Layout of the switch drive.** With the new trunks drawn at the top of each channel, the
+extracted bench gave 4.81 mV at tt: gd's trunk ran beside vp's for about 110 um (12 fF). With gd
+moved, 0.49 / 1.06 mV remained. VREF's node reacts to a few hundredths of a femtofarad from a full
+swing, and the drive's link columns crossed the IB_REF trunk; enb, kicked by gd and rd, ran
+beside IB_REF (7 fF). The drive trunks now sit between rd and EN at the top of channel N, ir at
+the top of channel P, and the drive's link columns right of the port column, so none crosses
+IB_REF.
+
+**Other figures** (bias extracted unless noted): ib_ret 252.5 / 207.0 / 294.2 nA on and
+0.00019 / 0.00002 / 0.042 nA off (tt / slow / fast; 0.223 nA off at fast before, since MR1 now
+sees ir near 0.6 V instead of the full supply); startup 10.99 / 12.12 / 8.77 us; offleak at fast
+0.283 nA; vref_supply at tt 0.0080 V/V; ``signoff run signoff/bor_bias.toml`` SIGNOFF PASS,
+14931 um2 (12425 um2 before), loop current 253.2 / 207.8 / 294.6 nA.
+
+**Cost.** MRD draws the branch's current whenever the bias runs with RET_EN low: iq at tt gives
+4.002 uA with RET_EN low (3.748 uA before), under the 8 uA limit and 1.9 nA over our 4 uA
+stretch line; 4.750 uA with RET_EN high, unchanged.
+
+**Inner nodes of the vn clamp.** cn and co touch only off devices while EN is high. Every tie to a
+defined node that we found shortens the stack: an NMOS on EN from cn to VSS raised offleak at
+fast from 0.256 to 0.868 nA (schematic), against our 1 nA. They stay as they are, and the DC
+decks keep their node shunt.

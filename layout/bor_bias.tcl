@@ -267,7 +267,7 @@ foreach row {A B} y [list 0 -$PY] {
 }
 set XA [expr {($NC+1)*$PX + $HXU}]
 
-# rest of row A: cascode and MS4, ring tops on RT, 1.2 um between rings
+# rest of row A: cascode, MS4 and the dummy load, ring tops on RT, 1.2 um between rings
 set x [expr {$XA + 1.2}]
 foreach {name w l} [list MKD $WKD $LKD  MK $WK $LK  MS4 $WS4 $LS4  MRD $WRD $LRD] {
     set x [expr {[ldev $name nmos $w $l $x $RT 1] + 1.2}]
