@@ -37,7 +37,7 @@ proc m3v {x y1 y2} {
 # (the kit's ring and both gate vias leave no DRC-clean exit at w = 0.3 um)
 array set D {}
 array set GEN {}
-proc dev {name type w l cx cy} {
+proc dev {name type w l cx cy {extra {}}} {
     global D GEN
     if {$l >= 1} {
         set opts {guard 1}
@@ -49,6 +49,7 @@ proc dev {name type w l cx cy} {
         set opts {guard 0 topc 0 viagate 0 viasrc 0}
         set off -0.095
     }
+    lappend opts {*}$extra
     set key "$type $w $l $opts"
     if {![info exists GEN($key)]} {
         set GEN($key) [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf 1 m 1 {*}$opts]
@@ -95,9 +96,15 @@ array set TR {}
 array set X {}
 proc drop {name t ch net} {
     global TR X RT RB RBB
-    lassign [pin $name [string map {DX D GX GT} $t]] x y
+    lassign [pin $name [string map {DX D SX S GX GT} $t]] x y
     set yt $TR($ch,$net)
-    if {$t eq "DX"} {lappend X($ch,$net) [expr {$x - 0.7}]} else {lappend X($ch,$net) $x}
+    if {$t eq "DX"} {
+        lappend X($ch,$net) [expr {$x - 0.7}]
+    } elseif {$t eq "SX"} {
+        lappend X($ch,$net) [expr {$x + 0.7}]
+    } else {
+        lappend X($ch,$net) $x
+    }
     switch $t {
         D - S {m3v $x $y $yt}
         GT {
@@ -109,6 +116,13 @@ proc drop {name t ch net} {
             if {$ch eq "B"} {set ye [expr {$RBB - 0.45}]} else {set ye [expr {$RB - 0.45}]}
             rect metal2 [expr {$x-0.1}] $ye [expr {$x+0.1}] $y
             m3v $x $ye $yt
+        }
+        SX {
+            # small device: source out sideways on metal2 (needs its source via); metal1 grown for M1.a
+            set xe [expr {$x + 0.7}]
+            rect metal1 [expr {$x-0.15}] [expr {$y-0.105}] [expr {$x+0.35}] [expr {$y+0.105}]
+            rect metal2 $x [expr {$y-0.1}] $xe [expr {$y+0.1}]
+            m3v $xe $y $yt
         }
         DX {
             # small device: drain out sideways on metal2; metal1 grown for M1.d
@@ -182,9 +196,14 @@ foreach {name w l} {MT 6 4  M6 5 4  MB 5 4} {
 # small NMOS on a 2.4 um pitch, gate contacts 1.5 um under RT, tap strip below
 set x [expr {$x + 2.5}]
 set xs0 [expr {$x - 2.0}]
-foreach {name w} {MFT 1  MF6 1  MIE2 0.3  MCB 0.3  MCO 0.3  MA2 0.3  MA4 0.3} {
-    dev $name nmos $w 0.13 $x [expr {$RT - 1.5 - $w/2.0 - 0.22}]
-    stap $name [expr {$RT - 3.4}]
+# MCT last: its source goes to the tail, out to the right
+foreach {name w} {MFT 1  MF6 1  MIE2 0.3  MCB 0.3  MCO 0.3  MA2 0.3  MA4 0.3  MC6 0.3  MCT 0.3} {
+    if {$name eq "MCT"} {
+        dev $name nmos $w 0.13 $x [expr {$RT - 1.5 - $w/2.0 - 0.22}] {viasrc 100}
+    } else {
+        dev $name nmos $w 0.13 $x [expr {$RT - 1.5 - $w/2.0 - 0.22}]
+        stap $name [expr {$RT - 3.4}]
+    }
     set x [expr {$x + 2.4}]
 }
 set x [expr {$x - 2.4 + 1.1}]
@@ -214,7 +233,7 @@ foreach name {DP0 M3a M4a M4b M3b DP5} {
 # M5 and small PMOS, mirrored above RB, tap strip above M5
 set x [expr {5*$PXM + $HXM + 2.5}]
 set xs0 [expr {$x - 2.0}]
-foreach {name w l} {M5 2 0.5  MIE1 0.3 0.5  MCD 0.3 0.5  MA1 0.3 0.5  MA3 0.6 0.13} {
+foreach {name w l} {M5 2 0.5  MIE1 0.3 0.5  MCD 0.3 0.5  MA1 0.3 0.5  MA3 0.6 0.13  MC1 0.3 0.5} {
     dev $name pmos $w $l $x [expr {$RB + 1.5 + $w/2.0 + 0.22}]
     stap $name [expr {$RB + 4.4}]
     set x [expr {$x + 2.4}]
@@ -246,6 +265,8 @@ drop MCB DX N IB;  drop MCB GX N enb
 drop MCO DX N o2;  drop MCO GX N enb
 drop MA2 DX N o3;  drop MA2 GX N o2
 drop MA4 DX N OUT; drop MA4 GX N o3
+drop MC6 DX N f6;  drop MC6 GX N enb
+drop MCT DX N ft;  drop MCT GX N enb; drop MCT SX N tail
 # PMOS row to channel P
 drop M3a D P d1;   drop M3a GB P d1
 drop M4a D P d2;   drop M4a GB P d1
@@ -256,6 +277,7 @@ drop MIE1 DX P enb; drop MIE1 GX P EN
 drop MCD DX P d2;  drop MCD GX P EN
 drop MA1 DX P o3;  drop MA1 GX P o2
 drop MA3 DX P OUT; drop MA3 GX P o3
+drop MC1 DX P d1;  drop MC1 GX P EN
 
 # LINKS AND TRUNKS
 # links between channels, one metal3 column a net: the pair's nets left of the rows,

@@ -126,3 +126,21 @@ C {lab_pin.sym} -20 850 0 1 {name=l_MA4_G sig_type=std_logic lab=o3}
 C {lab_pin.sym} 20 880 0 0 {name=l_MA4_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 850 0 0 {name=l_MA4_B sig_type=std_logic lab=VSS}
 T {output inverter, minimum length} 60 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 850 0 0 {name=MCT w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 820 0 0 {name=l_MCT_D sig_type=std_logic lab=ft}
+C {lab_pin.sym} 280 850 0 1 {name=l_MCT_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 320 880 0 0 {name=l_MCT_S sig_type=std_logic lab=tail}
+C {lab_pin.sym} 320 850 0 0 {name=l_MCT_B sig_type=std_logic lab=VSS}
+T {EN low: joins ft to the tail, so MT has no VDS and MFT alone leaks; ft to VSS would let MT leak 0.1 uA at ff 125 C through the M1 follower} 360 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 850 0 0 {name=MC6 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 820 0 0 {name=l_MC6_D sig_type=std_logic lab=f6}
+C {lab_pin.sym} 580 850 0 1 {name=l_MC6_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 620 880 0 0 {name=l_MC6_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 850 0 0 {name=l_MC6_B sig_type=std_logic lab=VSS}
+T {EN low: f6 to VSS; M6 has o2 at VSS too, so no leak} 660 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 850 0 0 {name=MC1 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 880 0 0 {name=l_MC1_D sig_type=std_logic lab=d1}
+C {lab_pin.sym} 880 850 0 1 {name=l_MC1_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 920 820 0 0 {name=l_MC1_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 850 0 0 {name=l_MC1_B sig_type=std_logic lab=VDD}
+T {EN low: d1 to VDD, M3 and M4 off; d1 at VSS would turn M3 fully on. Mirrors MCD on d2} 960 890 0 0 0.2 0.2 {}
