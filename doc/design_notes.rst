@@ -832,7 +832,7 @@ switches, gates from plain inverters) drove 88 nA into VRET at ff, 125 C. Cause:
 the 31 switches that are on, about 6 nA per square micron at 1.32 V, into the ladder. Fix: the
 switches shrunk to 0.5u/0.5u (0.24 V of overdrive at ss, -40 C, 1.08 V, tap at 0.42 V) and gated
 by RET_EN, and MH shrunk to 1u/0.13u: 0.35 nA with RET_EN low. Open: with RET_EN high the 31 on
-switches still give 26.7 nA at fast; only a one-hot select (one switch on) would meet 3 nA.
+switches still give 26.7 nA at fast; the decoded select of the next section closes it.
 
 Solver noise. With vntol 1e-9 and abstol 1e-15 the DC sweeps print about 1700 rppd "vmax"
 warnings from Newton's iterates (results unchanged to 1e-7); the benches use vntol 1e-7 and
@@ -980,3 +980,86 @@ slow samples 2 and 28: its falling sweep's first point, solved at 1.32 V from no
 converge ("trouble with node en"). The deck now runs one sweep from 0.6 V up to 1.32 V and back to
 0.92 V in 5 mV steps, so the state at 1.32 V comes by continuation: samples 2, 28, 1 and 15 give
 their levels (1 and 15 exactly as before), and a sample's deck takes about 4 s instead of 65 s.
+
+
+Disabled retention channel: clamps and tap select
+--------------------------------------------------
+
+**Floating nodes of the disabled channel (R35).** Seen (review, whole supervisor at tt and fast):
+with EN_RET low the tap tree, VTAP_RET and the second comparator's tail, ft, f6 and d1 float, and
+RET_N was released for 2.1 us (tt, VTAP_RET bootstrapped to 1.74 V) and 0.76 us (fast, 125 C,
+from power-up) when RET_EN rose with VRET under its threshold. Fix, comparator: with EN low d1 to
+VDD (MC1, 0.3u/0.5u PMOS, the twin of MCD on d2), f6 to VSS (MC6) and ft joined to the tail (MCT),
+so the input pair works as two followers into off devices and sets the tail. We did not take ft
+or the tail to VSS. A tail at VSS lets M1 conduct from VDD with VREF live; ft at VSS removes the
+stack under MT. Disabled comparator alone, VREF 0.414 V, VTAP 0 V (scratch, schematic), VDD
+current: as before 0.13 nA at tt and 19.7 nA at ff, 125 C; with ft to VSS 1.58 and 113 nA; with
+ft joined to the tail 0.15 and 21.6 nA (tail at 0.53 V). Fix, divider: VTAP to VSS through two
+stacked 0.3u/0.13u NMOS on enb (MCV1, MCV2), so a disabled tap reads under the threshold and
+approaches its level from below when RET_EN rises. The select's inner nodes are not clamped:
+with the foot open the ladder rests at VRET, and a clamp to VSS would draw VRET current through
+every off switch; they touch no gate.
+
+**Tap clamp against the last switches.** Seen: with the clamp and the five-level tree,
+ret_divider_off at fast rose from 3.35 to 14.85 nA (line 10 nA). Cause: the two last switches
+(0.5u/0.5u) hold VRET's full 0.99 V from their inner node to the clamped VTAP, 22.7 nA each at
+ff, 125 C (scratch); a stack of two leaks 7.4 nA. Fix: the last stage is two 0.5u/0.13u in
+series, 0.74 nA at 0.99 V (minimum length has the highest threshold here): 4.24 nA at fast.
+
+**Gate tunnelling into an unpowered VRET, closed.** Gate current and on-resistance of single
+switches (scratch: gate current at ff, 125 C, 1.32 V on the gate, channel at 0 V; resistance at
+ss, -40 C, gate 1.03 V, tap 0.45 V; threshold at VSB 0.42 V and 100 nA W/L):
+
+=============  ===============  ===========  ==========  ======================
+switch         gate current     31 on        resistance  overdrive, 1.08 V
+=============  ===============  ===========  ==========  ======================
+0.5u/0.5u      1.70 nA          52.7 nA      21 kohm     0.235 V
+0.3u/0.3u      0.58 nA          17.8 nA      42 kohm     0.184 V
+0.15u/0.3u     0.30 nA          9.4 nA       76 kohm     0.187 V
+0.2u/0.2u      0.16 nA          5.1 nA       107 kohm    0.127 V
+0.15u/0.18u    0.07 nA          2.3 nA       150 kohm    0.116 V
+0.5u/0.13u     0.15 nA          4.5 nA       171 kohm    0.06 V
+=============  ===============  ===========  ==========  ======================
+
+Gate current follows the channel charge, so with 31 switches on no size keeps both 3 nA (about
+half of it reaches VRET) and 0.15 V of overdrive. Fix: a decoded select. RTRIM2..0 drive eight
+NOR4 lines (with enb), each the gate of four 0.3u/0.3u switches, one per group of eight taps;
+RTRIM3 picks one of two group nodes in each half (0.3u/0.3u), RTRIM4 one half (the stacked
+0.5u/0.13u pair). 4 + 2 + 1 switches are on instead of 31; the decoder adds 64 devices and removes
+24. The stacked minimum-length pair in the last stage has 0.06 V of overdrive at ss, -40 C,
+1.08 V, under the 0.15 V we aimed at; scratch at ss, -40 C, VDD 1.04 V, VRET 0.9 to 0.70 V in
+100 ns with the 16u/8u load: VTAP crosses code 16's level 0.594 us after the dip starts, 0.517 us
+with the five-level tree.
+
+Figures, ``signoff sim signoff/assurebor.toml BENCH --corner C`` (divider and output schematic,
+bias, reference and comparator extracted), 2026-12-24 on branch clamps:
+
+- ret_divider_backpower, VRET at 0 V under a running core, RET_EN high: 0.175 / 0.020 / 2.04 nA
+  (tt / slow / fast; 26.7 nA before); RET_EN low 0.030 / 0.003 / 0.337 nA. VDD off, VRET at
+  0.99 V: 0.02 / 0.21 / 3.6 nA from VRET, VDD lifted 0.03 / 1.1 / 0.2 uV.
+- ret_divider_dc at tt: 0.70557 to 0.87213 V, steps up to 5.377 mV, code 15 0.78618 V, code 16
+  0.79154 V (0.79141 V before: the ladder is unchanged, so the tap tuning was not rerun);
+  hysteresis 18.4 to 36.4 / 19.5 to 38.5 / 17.3 to 34.3 mV; VRET 0.720 uA on, RET_EN low
+  0.019 / 0.0005 / 4.24 nA.
+- Tap drift as a threshold (ret_divider_dc): fast +1.12 mV at code 0 and +0.33 mV at code 31
+  (+0.62 / -0.58 mV before), slow -0.11 / +0.22 mV; inside the budget's 1.5 mV. The clamp gives
+  0.16 mV of it; changing the select's sizes or removing its off switches (scratch) moved code 0
+  by under 0.06 mV, and we have not found the rest.
+- ret_enable_block (new): RET_EN rising at 40 us, HOLD_N high, code 16. RET_N's peak over VDD
+  with VRET 10 mV under this corner's falling threshold (0.78146 / 0.8267 / 0.74112 V):
+  4.6e-7 / 1.6e-6 / 1.5e-5; at 0.70 V: 4.5e-7 / 6.1e-7 / 1.5e-5 (line 0.1). VTAP peaks 17 mV
+  under VREF at tt. With VRET at the corner's rail RET_N rises 0.91 / 1.66 / 0.52 us after
+  RET_EN (at slow 0.855 V is only just over code 16's rising threshold). The clamps hold RET_N
+  low alone; the output needed no delayed enable.
+
+**Comparator figures with the clamps** (drawn, extracted): offset 0.608 / 0.545 / 0.709 mV
+(signoff run signoff/bor_comparator.toml, SIGNOFF PASS); bor_comparator_step delay_fall 0.219 /
+0.226 / 0.232 us, small fall 0.760 / 0.780 / 0.714 us, EN-low current 0.20 / 0.06 / 20.1 nA;
+bor_comparator_ramp at tt offset 0.607 mV, no chatter; bor_comparator_supply valid_v 0.579 /
+0.794 / 0.535 V. The slow figure was 0.784 V in the section on the comparator's valid supply; the
+same extracted netlist with MC1, MC6 and MCT taken out gives 0.794 V as well, so the 10 mV come
+from elsewhere (the bias has changed since), not from the clamps.
+
+**Planted fault.** ret_tree_transmission_gate.patch now puts the PMOS beside the first switch of
+the select (t0 to p0). At 0.3u/0.3u it lifted VDD 51.9 mV at fast (line 50 mV), too close; at
+1u/0.3u 57.9 mV at fast and 36.7 mV at tt (ret_backpower), so the fault is caught at fast.
