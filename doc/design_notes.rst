@@ -1063,3 +1063,10 @@ from elsewhere (the bias has changed since), not from the clamps.
 **Planted fault.** ret_tree_transmission_gate.patch now puts the PMOS beside the first switch of
 the select (t0 to p0). At 0.3u/0.3u it lifted VDD 51.9 mV at fast (line 50 mV), too close; at
 1u/0.3u 57.9 mV at fast and 36.7 mV at tt (ret_backpower), so the fault is caught at fast.
+
+**The top's operating point with RET_EN low.** Scratch .op of top/assurebor_ret (EN high, RET_EN
+low, code 16, VRET 0.9 V, schematic divider and output, extracted bias, reference and comparator,
+-40 C): at tt it converges by gmin stepping with VTAP_RET at 0 V and the second tail at 0.48 V;
+with the earlier divider and without the three comparator clamps VTAP_RET rests at 0.82 V, above
+its threshold. At ss it still needs ngspice's transient fallback, so the clamps alone do not
+settle ret_in_main_top; it stays open.
