@@ -802,7 +802,7 @@ Retention divider (bor_divider_ret)
 -----------------------------------
 
 Ladder: 1.250 Mohm of rppd at w = 0.5 um from VRET to the foot (8 top units of 126.7 um, 31 tap
-segments of 10.7 to 7.1 um, 10 bottom units of 107.2 um, RH of 87.9 um), 0.72 uA at 0.9 V and tt.
+segments of 10.68 to 6.99 um, 10 bottom units of 107.90 um, RH of 87.39 um), 0.72 uA at 0.9 V and tt.
 Tap tree: five levels of 0.5u/0.5u sg13_lv_nmos, gates from NOR gates on VDD (RTRIMk and RET_EN,
 its complement and RET_EN), so no p+ region touches a ladder node and RET_EN low opens every
 switch. Foot: two 2u/0.13u NMOS stacked on RET_EN. Lengths from scripts/tune_divider_ret.py on
@@ -900,7 +900,7 @@ MR1 gated by RET_EN through its own inverter (MI3, MI4). PMOS leak least at long
 signoff/assurebor.toml ib_ret --corner X``, bias extracted, into a diode-connected 5u/4u NMOS:
 252.5 / 207.0 / 294.1 nA on and 0.0006 / 0.00003 / 0.223 nA off (tt / slow / fast). Rows:
 ib_ret_on 190 to 318 nA (the schematic's corner values, about 8 % each way) and ib_ret_off at most
-1.0 nA at fast. The top holds RET_EN low and leaves IB_RET open until the retention channel is
+1.0 nA at fast. The top held RET_EN low and tied IB_RET to VSS until the retention channel was
 wired; at tt the trimmed threshold stays at code 16, 1.0505 / 1.0536 / 1.0488 V at -40 / 27 /
 125 C (1.0506 / 1.0537 / 1.0491 V before; ``signoff sim signoff/assurebor.toml trimmed --corner
 tt``).
