@@ -6,7 +6,7 @@ CELLS    := $(notdir $(wildcard cells/*))
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists layout test unit model-test signoff crossings trimmed-mc retention curves datasheet clean
+.PHONY: all netlists layout test unit model-test signoff crossings trimmed-mc curves datasheet clean
 .SECONDEXPANSION:
 
 all: netlists
@@ -76,11 +76,6 @@ test: unit signoff
 # Outside CI for its CPU time; its row and bench are in benches/trimmed_mc/trimmed_mc.toml.
 trimmed-mc: netlists layout
 	signoff run benches/trimmed_mc/trimmed_mc.toml --only spec
-
-# RETENTION CHANNEL
-# Outside CI for its CPU time; its benches and rows are in benches/retention/retention.toml.
-retention: netlists layout
-	signoff run benches/retention/retention.toml --only spec
 
 # DATASHEET
 # From a finished sign-off run (RUN) whose name the datasheet prints (RUN_NAME, required);

@@ -2,7 +2,7 @@ iq: supply current of the whole supervisor at 1.2 V with RESET_N released, and w
 * The locked figure idd_ua is taken with RET_EN low; RET_EN is high from 150 to 300 us, where VDD's and
 * VRET's currents with the retention channel on are taken (its code 16).
 * The current hardly depends on the code; 16 is the middle of the range.
-.include $ROOT/top/assurebor_ret.spice
+.include $ROOT/top/assurebor.spice
 .options method=gear reltol=1e-4
 * SUPPLY AND PINS: 1 us ramp to {vdd}, EN high until 400 us and low after, TRIM = RTRIM = 10000
 Vsup sup 0 pwl(0 0 1u {vdd} 500u {vdd})
@@ -25,7 +25,7 @@ Rr2 rtrim2 0 1k
 Rr1 rtrim1 0 1k
 Rr0 rtrim0 0 1k
 Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n vret ret_en rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
-+ ret_n assurebor_ret
++ ret_n assurebor
 Cl reset_n 0 0.5p
 
 * IB_RET BRANCH

@@ -1,7 +1,7 @@
 ret_backpower: VRET at 0.99 V while VDD is unpowered
 * VDD's source is 0 V behind 100 kohm, so any path from VRET into VDD's wells or rail shows as VDD
 * rising; every pin referred to VDD follows it through 1 kohm.
-.include $ROOT/top/assurebor_ret.spice
+.include $ROOT/top/assurebor.spice
 .options method=gear reltol=1e-4
 
 Vsup sup 0 0
@@ -20,7 +20,7 @@ Rr2 vdd rtrim2 1k
 Rr1 vdd rtrim1 1k
 Rr0 vdd rtrim0 1k
 Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n vret ret_en rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
-+ ret_n assurebor_ret
++ ret_n assurebor
 
 .tran 0.5u 100u
 .save v(vdd) i(vretsrc)

@@ -4,31 +4,35 @@
 .nodeset v(xdut.hold_n)=1.32 v(xdut.xhold.t)=1.32
 
 * SUPPLY AND RETENTION RAIL
-* One swept variable x walks VDD from 1.32 V to VS (the header's vdd) over KB, then walks VRET from
-* R0 in direction DIR: 10 mV steps to knee K1, 0.5 mV steps to knee K2, then steps of R2 * 10 mV
-* (x in steps of 10 m), as the main threshold decks do on VDD. With FULL = 0 and KA > 0, VDD first
-* rises from 0 V to 1.32 V over KA, the supervisor powering up in DC continuation: scripts/trim.py
-* takes that path where the first point at 1.32 V, solved from nothing, fails (design notes).
+* One swept variable x (steps of 10 m). VDD = V0 + DIR * (min(xv, K1) + 0.05 * (min(xv, K2) -
+* min(xv, K1)) + R2 * max(xv - K2, 0)), xv = x capped at KW: the knees of
+* benches/threshold_circuit.inc, so the main channel's sweeps run here unchanged (KW = 100, VRET
+* parked at R0). A retention sweep walks VDD from 1.32 V to its level over KW, then VRET from R0
+* in direction RDIR with knees RK1, RK2 and RR2. With FULL = 0 and KA > 0, VDD first rises from
+* 0 V over KA in DC continuation, where a first point solved at 1.32 V fails (design notes).
 * Every level comes from an independent source and nothing divides by one, so that source
 * stepping scales them all together.
 Vx x 0 0
-Vtop top 0 1.32
-Vvs vs 0 {vdd}
-Vfull full 0 1
-Vka ka 0 0
-Vkb kb 0 0.12
-Vga ga 0 {1 / 0.33}
-Vgb gb 0 {1 / 0.12}
-Vr0 r0 0 0.95
+Vv0 v0 0 1.32
 Vdir dir 0 -1
 Vk1 k1 0 1
 Vk2 k2 0 1
 Vr2 r2 0 0.05
-Bsup vdd 0 V = V(top) * min(V(x) * V(ga) + V(full), 1)
-+ + (V(vs) - V(top)) * min(max(V(x) - V(ka), 0), V(kb)) * V(gb)
-Bxr xr 0 V = max(V(x) - V(ka) - V(kb), 0)
-Bret vret 0 V = V(r0) + V(dir) * (min(V(xr), V(k1)) + 0.05 * (min(V(xr), V(k2)) - min(V(xr), V(k1)))
-+ + V(r2) * max(V(xr) - V(k2), 0))
+Vkw kw 0 100
+Vfull full 0 1
+Vka ka 0 0
+Vga ga 0 {1 / 0.33}
+Vr0 r0 0 0.95
+Vrdir rdir 0 0
+Vrk1 rk1 0 1
+Vrk2 rk2 0 1
+Vrr2 rr2 0 0.05
+Bxv xv 0 V = min(max(V(x) - V(ka), 0), V(kw))
+Bsup vdd 0 V = min(V(x) * V(ga) + V(full), 1) * (V(v0) + V(dir) * (min(V(xv), V(k1))
++ + 0.05 * (min(V(xv), V(k2)) - min(V(xv), V(k1))) + V(r2) * max(V(xv) - V(k2), 0)))
+Bxr xr 0 V = max(V(x) - V(ka) - V(kw), 0)
+Bret vret 0 V = V(r0) + V(rdir) * (min(V(xr), V(rk1)) + 0.05 * (min(V(xr), V(rk2))
++ - min(V(xr), V(rk1))) + V(rr2) * max(V(xr) - V(rk2), 0))
 
 * PINS
 * EN, RET_EN and each code pin are tied to VDD or VSS through 1 kohm; an open side is 1 Tohm.
@@ -55,6 +59,6 @@ Rr1l rtrim1 0 {rtrim1 > 0 ? 1T : 1k}
 Rr0h vdd rtrim0 {rtrim0 > 0 ? 1k : 1T}
 Rr0l rtrim0 0 {rtrim0 > 0 ? 1T : 1k}
 Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n vret ret_en rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
-+ ret_n assurebor_ret
++ ret_n assurebor
 Xload load reset_n vdd 0 sg13g2_buf_4
 Xloadr loadr ret_n vdd 0 sg13g2_buf_4

@@ -1,4 +1,4 @@
-* Pins and loads of the retention function decks (ret_rail, ret_enable, ret_ramp). EN and each
+* Pins and loads of the retention function deck (ret_function). EN and each
 * code pin are tied to VDD or VSS through 1 kohm; an open side is 1 Tohm.
 Ren vdd en 1k
 Rreten ren_src ret_en 1k
@@ -23,7 +23,7 @@ Rr1l rtrim1 0 {rtrim1 > 0 ? 1T : 1k}
 Rr0h vdd rtrim0 {rtrim0 > 0 ? 1k : 1T}
 Rr0l rtrim0 0 {rtrim0 > 0 ? 1T : 1k}
 Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n vret ret_en rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
-+ ret_n assurebor_ret
++ ret_n assurebor
 Xload load reset_n vdd 0 sg13g2_buf_4
 Xloadr loadr ret_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p

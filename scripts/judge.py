@@ -210,20 +210,59 @@ def ret_dip_delay(data, after):
     return asserts[0] - falls[0]
 
 
-def crosstalk(data, start):
-    """(RESET_N edges after start, RET_N edges after start, largest VREF excursion after start
-    from its value at start, in volts). RESET_N must be released at start."""
+def crosstalk(data, start, end=None):
+    """(RESET_N edges, RET_N edges, largest VREF excursion from its value at start, in volts)
+    from start to end (the run's end if None). RESET_N must be released at start."""
     time = data["time"]
-    after = time >= start
-    if np.count_nonzero(after) < 10:
-        raise JudgeError(f"the run has too few samples after {start * 1e6:.2f} us")
+    end = time[-1] if end is None else end
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 10:
+        raise JudgeError(f"the run has too few samples from {start * 1e6:.2f} to {end * 1e6:.2f} us")
     if np.interp(start, time, data["v(reset_n)"]) < 0.5 * np.interp(start, time, data["v(vdd)"]):
         raise JudgeError(f"RESET_N is not released at {start * 1e6:.2f} us")
-    reset = len([t for t, _, _ in reset_edges(data) if t >= start])
-    ret = len([t for t, _, _ in ret_edges(data) if t >= start])
+    reset = len([t for t, _, _ in reset_edges(data) if start <= t <= end])
+    ret = len([t for t, _, _ in ret_edges(data) if start <= t <= end])
     vref = data["v(xdut.vref)"]
-    excursion = float(np.max(np.abs(vref[after] - np.interp(start, time, vref))))
+    excursion = float(np.max(np.abs(vref[inside] - np.interp(start, time, vref))))
     return reset, ret, excursion
+
+
+def enable_hold(data, windows):
+    """Highest RET_N over the supply inside the windows [(begin, end), ...] in seconds."""
+    time = data["time"]
+    ratios = []
+    for begin, end in windows:
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 10:
+            raise JudgeError(f"the run has too few samples from {begin * 1e6:.2f} to {end * 1e6:.2f} us")
+        ratios.append(float(np.max(data["v(ret_n)"][inside] / data["v(vdd)"][inside])))
+    if not ratios:
+        raise JudgeError("no enable window to judge")
+    return max(ratios)
+
+
+def enable_release(data, after):
+    """Time from RET_EN rising through half the supply, at or after 'after' seconds, to RET_N's
+    next release."""
+    time, vdd = data["time"], data["v(vdd)"]
+    rises = [t for t in crossings(time, data["v(ret_en)"] - 0.5 * vdd, 0.0, +1) if t >= after]
+    if not rises:
+        raise JudgeError(f"RET_EN never rises after {after * 1e6:.2f} us")
+    releases = [t for t, kind, _ in ret_edges(data) if kind == "release" and t >= rises[0]]
+    if not releases:
+        raise JudgeError(f"RET_N is not released after RET_EN rose at {rises[0] * 1e6:.2f} us")
+    return releases[0] - rises[0]
+
+
+def _windows(text, option):
+    """'A:B,C:D' in microseconds as [(A, B), (C, D)] in seconds."""
+    try:
+        pairs = [[float(one) * 1e-6 for one in part.split(":")] for part in text.split(",")]
+    except ValueError:
+        raise JudgeError(f"{option} needs BEGIN:END pairs in microseconds, not {text!r}") from None
+    if not pairs or any(len(pair) != 2 or pair[1] <= pair[0] for pair in pairs):
+        raise JudgeError(f"{option} needs BEGIN:END pairs in microseconds, not {text!r}")
+    return [tuple(pair) for pair in pairs]
 
 
 # LOW SUPPLY
@@ -272,21 +311,42 @@ def _take_seconds(args, option, default):
 
 
 def main(argv):
-    modes = ("function", "dip", "lv", "ret", "crosstalk")
+    modes = ("function", "dip", "lv", "ret")
     if len(argv) < 2 or argv[1] not in modes:
-        raise SystemExit("usage: judge.py function|dip|lv|ret|crosstalk [WAVES[:END_US] ...] [--settle-us N] "
-                         "[--end-us N] [--dip-us N] [--start-us N]")
+        raise SystemExit("usage: judge.py function|dip|lv|ret [WAVES[:END_US] ...] [--settle-us N] "
+                         "[--end-us N] [--dip-us N] [--hold-us A:B,...] [--release-us N] "
+                         "[--crosstalk-us A:B:C]")
     mode = argv[1]
     args = argv[2:]
     end = _take_seconds(args, "--end-us", None)
     settle = _take_seconds(args, "--settle-us", 400e-6)
     dip = _take_seconds(args, "--dip-us", None)
-    start = _take_seconds(args, "--start-us", None)
-    if mode == "crosstalk" and start is None:
-        raise SystemExit("judge.py: crosstalk needs --start-us")
+    texts = {}
+    for option in ("--hold-us", "--release-us", "--crosstalk-us"):
+        if option in args:
+            k = args.index(option)
+            if k + 1 >= len(args):
+                raise SystemExit(f"judge.py: {option} needs a value")
+            texts[option] = args[k + 1]
+            del args[k:k + 2]
+    if texts and mode != "ret":
+        raise SystemExit("judge.py: --hold-us, --release-us and --crosstalk-us are for ret")
+    holds = _windows(texts["--hold-us"], "--hold-us") if "--hold-us" in texts else None
+    release = float(texts["--release-us"]) * 1e-6 if "--release-us" in texts else None
+    talk = None
+    if "--crosstalk-us" in texts:
+        try:
+            talk = [float(one) * 1e-6 for one in texts["--crosstalk-us"].split(":")]
+        except ValueError:
+            talk = []
+        if len(talk) != 3 or not talk[0] < talk[1] < talk[2]:
+            raise JudgeError(f"--crosstalk-us needs TOGGLES:ENABLE:END in microseconds, "
+                             f"not {texts['--crosstalk-us']!r}")
     paths = args or [str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt")]
     if mode not in ("function", "ret") and len(paths) != 1:
-        raise SystemExit("judge.py: dip, lv and crosstalk judge one run")
+        raise SystemExit("judge.py: dip and lv judge one run")
+    if (holds or release is not None or talk) and len(paths) != 1:
+        raise SystemExit("judge.py: --hold-us, --release-us and --crosstalk-us judge one run")
     total = 0
     delays = []
     for item in paths:
@@ -299,9 +359,7 @@ def main(argv):
                 raise SystemExit("judge.py: only ret takes a dip time in a run's name")
             dip = float(dip_us) * 1e-6
         if mode == "ret":
-            data = load(path, RET_NAMES)
-        elif mode == "crosstalk":
-            data = load(path, ("v(vdd)", "v(reset_n)", "v(vret)", "v(ret_n)", "v(xdut.vref)"))
+            data = load(path, RET_NAMES + (("v(xdut.vref)",) if talk else ()))
         else:
             data = load(path)
         check_end(data, float(end_us) * 1e-6 if end_us else end)
@@ -312,13 +370,19 @@ def main(argv):
             total += errors
             if dip_us:
                 delays.append(ret_dip_delay(data, dip))
-        elif mode == "crosstalk":
-            reset, ret, excursion = crosstalk(data, start)
-            if ret < 10:
-                raise JudgeError(f"RET_N switched {ret} times, fewer than the 10 that VRET's toggles ask")
-            print(f"* RET_N edges while VRET toggles: {ret}")
-            print(f"reset_edges = {reset}")
-            print(f"vref_excursion_mv = {excursion * 1e3:.4f}")
+            if holds:
+                print(f"enable_ratio = {enable_hold(data, holds):.5f}")
+            if release is not None:
+                print(f"enable_release_us = {enable_release(data, release) * 1e6:.4f}")
+            if talk:
+                reset, ret, excursion = crosstalk(data, talk[0], talk[1])
+                if ret < 20:
+                    raise JudgeError(f"RET_N switched {ret} times, fewer than the 20 that VRET's ten toggles ask")
+                reset_en, _, excursion_en = crosstalk(data, talk[1], talk[2])
+                print(f"* RET_N edges while VRET toggles: {ret}")
+                print(f"reset_edges = {reset + reset_en}")
+                print(f"vref_toggle_mv = {excursion * 1e3:.4f}")
+                print(f"vref_enable_mv = {excursion_en * 1e3:.4f}")
         elif mode == "function":
             errors, lines = function_errors(data, settle)
             print(f"* run {Path(path).name}")

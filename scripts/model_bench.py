@@ -275,8 +275,9 @@ def main_ret(header, netlist, folder):
     """The retention channel: programming, the transistors' retention thresholds at VDD = 1.2 V,
     the block runs and the model's VRET sweep at the programmed code."""
     nominal = trim.nominal_header(header)
-    code, _ = trim.search_ret_code(nominal, netlist, folder, target=RET_TARGET_V)
-    fall_transistors, rise_transistors = trim.ret_thresholds(header, netlist, folder, code, vdd=RET_VDD_V)
+    main_code, code, _ = trim.search_ret_code(nominal, netlist, folder, target=RET_TARGET_V)
+    fall_transistors, rise_transistors = trim.ret_thresholds(header, netlist, folder, main_code, code,
+                                                             vdd=RET_VDD_V)
 
     figures = block_figures(RET_BLOCKS, header, netlist, code, folder)
     low, high = divider_table(figures, "retention divider")

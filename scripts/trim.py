@@ -237,12 +237,17 @@ def simulate(template, header, netlist, code, folder, stem, ret_code=None):
 # (slow, one thread). A search therefore keeps one ngspice in pipe mode: each code
 # is set by altering the pin resistors, the bisection asks only whether RESET_N is still released
 # at the target, and only the two codes beside the target are measured with the deck's own sweeps.
+# On a retention deck (benches/ret_circuit.inc) the same ngspice runs the main channel's search
+# and then the retention channel's, both with the one search().
 
 RET_TOP = 0.95       # VRET where every retention sweep down starts
-RET_WALK = 0.12      # x over which VDD walks from 1.32 V to the header's vdd
 RET_POWER_UP = 0.33  # x over which VDD rises from 0 V, where that path is taken
 RET_ATTEMPTS = ((1e12, False), (1.1e12, False), (0.9e12, False), (1e12, True))
 RET_FAILED = ("could not be simulated", "simulation(s) aborted", "Timestep too small")
+# the lowest supply of a retention threshold lies this far over the main falling threshold
+RET_LOW_MARGIN = 0.005
+# the main channel's sweeps with the retention leg parked (VRET at R0, VDD never walked)
+PARK = "alter vkw dc = 100\nalter vrdir dc = 0\nalter vka dc = 0\nalter vfull dc = 1\noption rshunt=1e12"
 
 
 def crossing(level, margin, direction):
@@ -281,30 +286,37 @@ CONTROL = re.compile(r"(?ms)^\.control\s*\n(.*?)^\.endc\s*\n")
 MARK = "@@done@@"
 
 
+def walk(vdd, top=1.32):
+    """(start, span): VDD's walk down to vdd in 10 mV steps of x, the span a whole number of steps,
+    the start within 10 mV under top."""
+    if not 0.5 <= vdd <= top:
+        raise TrimError(f"a retention sweep's supply {vdd} V lies outside 0.5 to {top} V")
+    span = math.floor((top - vdd) / 0.01 + 1e-9) * 0.01
+    return vdd + span, span
+
+
 class Session:
     """One ngspice process in pipe mode holding a threshold deck without its .control block.
 
-    On the main channel the codes are TRIM's (pin resistors Rt<bit><h|l>); on the retention
-    channel ("ret") they are RTRIM's (Rr<bit><h|l>) with TRIM held at main_code.
+    Main channel: TRIM's codes (pin resistors Rt<bit><h|l>), fall() and below() on VDD with the
+    deck's own falling sweeps, or those of SEARCH_DECK where the deck's block is empty. Retention
+    channel, on a deck with benches/ret_circuit.inc: RTRIM's codes (Rr<bit><h|l>) with TRIM at the
+    last code that set_code() gave, ret_fall(), ret_below() and ret_threshold() on VRET at a supply.
     """
 
-    def __init__(self, template, header, netlist, folder, stem="search", channel="main", main_code=None):
+    def __init__(self, template, header, netlist, folder, stem="search"):
         blocks = CONTROL.findall(template)
         if len(blocks) != 1:
             raise TrimError(f"the threshold deck has {len(blocks)} .control blocks, expected one")
-        if channel not in ("main", "ret"):
-            raise TrimError(f"unknown channel {channel!r}")
-        if (channel == "ret") != (main_code is not None):
-            raise TrimError("the retention channel, and only it, needs the main channel's code")
         self.sweeps = blocks[0]
-        self.channel = channel
+        if not self.sweeps.strip():
+            self.sweeps = CONTROL.findall(SEARCH_DECK.read_text())[0]
+        self.retention = re.search(r"(?mi)^vkw\s", template) is not None or "ret_circuit.inc" in template
+        self.code = None
         # a pin resistor that the deck lacks fails at its first alter
         self.folder = Path(folder)
         deck = self.folder / f"{stem}.sp"
-        if channel == "main":
-            text = deck_text(template, header, netlist, 0)
-        else:
-            text = deck_text(template, header, netlist, main_code, 0)
+        text = deck_text(template, header, netlist, 0, 0 if self.retention else None)
         deck.write_text(CONTROL.sub("", text))
         self.log_path = deck.with_suffix(".log")
         self.log = []
@@ -339,8 +351,7 @@ class Session:
             raise TrimError(f"ngspice reported {errors[0].strip()!r} during a search; see {self.log_path}")
         return text
 
-    def set_code(self, code):
-        prefix = "rt" if self.channel == "main" else "rr"
+    def _pins(self, prefix, code):
         lines = []
         for bit in range(BITS):
             high = code >> bit & 1
@@ -348,20 +359,33 @@ class Session:
             lines.append(f"alter {prefix}{bit}l = {'1e12' if high else '1e3'}")
         self.send("\n".join(lines))
 
+    def set_code(self, code):
+        """TRIM's code."""
+        self._pins("rt", code)
+        self.code = code
+
+    def set_ret_code(self, code):
+        """RTRIM's code."""
+        if not self.retention:
+            raise TrimError("the deck has no retention channel")
+        self._pins("rr", code)
+
+    def _park(self):
+        if self.retention:
+            self.send(PARK)
+
     def fall(self, code):
-        """The falling threshold of the code, from the deck's own sweeps."""
-        if self.channel == "ret":
-            return self.ret_threshold(code, rising=False)[0]
+        """The main channel's falling threshold at the code, from the deck's own sweeps."""
         self.set_code(code)
+        self._park()
         self.send(f"echo * code {code}: the deck's sweeps")
         return parse_fall(self.send(self.sweeps))
 
     def below(self, code, target=TARGET_V, top=1.32, step=0.01):
         """Whether RESET_N, released at top, is still released at target: the code's falling
         threshold lies under the target."""
-        if self.channel == "ret":
-            return self.ret_below(code, target)
         self.set_code(code)
+        self._park()
         count = max(1, round((top - target) / step))
         text = self.send(f"""echo * code {code}: sweep from {top} V to {target} V
 alter vv0 dc = {top}
@@ -382,45 +406,35 @@ print first_margin last_margin last_vdd""")
             raise TrimError(f"code {code}: RESET_N is not released at {top} V")
         return last > 0
 
-    def ret_below(self, code, target, top=RET_TOP):
-        """Whether RET_N, released at VRET = top after the supply's walk to the header's vdd, is
-        still released at VRET = target, with RESET_N released throughout."""
-        self.set_code(code)
-        span = top - target
-        # 10 mV steps to 12 to 22 mV above the target, 0.5 mV steps to it, then one step of the
-        # rest: a 10 mV step that lands close to the edge can flip RET_N early in DC (4 mV seen)
-        coarse = math.floor((span - 0.012) / 0.01 + 1e-9) * 0.01
-        count = math.floor((span - coarse) / 0.0005 + 1e-9)
-        rest = span - coarse - count * 0.0005
-        vret, main, ret = self.ret_sweep(top, -1, coarse, coarse + count * 0.01, rest / 0.01,
-                                         coarse + count * 0.01 + 0.01)
-        if abs(vret[-1] - target) > 1e-6:
-            raise TrimError(f"code {code}: the sweep ended at VRET = {vret[-1]} V, not at {target} V")
-        if ret[0] < 0:
-            raise TrimError(f"code {code}: RET_N is not released at VRET = {top} V")
-        return ret[-1] > 0
-
     # RETENTION SWEEPS
     # A first point at 1.32 V solved from nothing fails to converge now and then, and which codes
     # fail moves with any change of the circuit or the options (design notes). A failed sweep is run
     # again with the node shunt 10 % up, then 10 % down (about 0.004 mV on a threshold), then with
     # the supply raised from 0 V in DC continuation, which converges but costs several seconds more.
 
-    def ret_sweep(self, r0, direction, k1, k2, r2, span):
+    def ret_sweep(self, vdd, r0, direction, k1, k2, r2, span):
         """(VRET, RESET_N margin, RET_N margin) over the VRET leg of one sweep: VDD from 1.32 V to
-        the header's vdd, then VRET from r0 with the knees of benches/ret_circuit.inc, for span of x.
-        The margins are each output less half the supply."""
+        vdd, then VRET from r0 with the knees of benches/ret_circuit.inc, for span of x. The
+        margins are each output less half the supply; RESET_N must stay released throughout."""
+        if self.code is None:
+            raise TrimError("a retention sweep needs TRIM's code first")
+        start, walked = walk(vdd)
         for rshunt, rise_from_zero in RET_ATTEMPTS:
             lead = RET_POWER_UP if rise_from_zero else 0.0
-            leg = lead + RET_WALK
+            leg = lead + walked
             text = self.send(f"""option rshunt={rshunt:g}
 alter vfull dc = {0 if rise_from_zero else 1}
 alter vka dc = {lead}
+alter vv0 dc = {start:.9g}
+alter vdir dc = -1
+alter vk1 dc = 100
+alter vk2 dc = 100
+alter vkw dc = {walked:.9g}
 alter vr0 dc = {r0:.9g}
-alter vdir dc = {direction}
-alter vk1 dc = {k1:.9g}
-alter vk2 dc = {k2:.9g}
-alter vr2 dc = {r2:.9g}
+alter vrdir dc = {direction}
+alter vrk1 dc = {k1:.9g}
+alter vrk2 dc = {k2:.9g}
+alter vrr2 dc = {r2:.9g}
 dc vx 0 {leg + span + 1e-6:.9g} 10m""", check=False)
             if any(sign in text for sign in RET_FAILED):
                 self.send(f"echo * the sweep did not converge with rshunt {rshunt:g}"
@@ -432,16 +446,19 @@ dc vx 0 {leg + span + 1e-6:.9g} 10m""", check=False)
             keep = table["v(x)"] >= leg - 1e-6
             if keep.sum() < 2:
                 raise TrimError("a retention sweep has fewer than two points on VRET")
-            vdd = table["v(vdd)"][keep]
-            main = table["v(reset_n)"][keep] - 0.5 * vdd
-            if main.min() < 0:
-                raise TrimError("RESET_N is not released at the supply during a retention sweep")
-            return table["v(vret)"][keep], main, table["v(ret_n)"][keep] - 0.5 * vdd
+            supply = table["v(vdd)"][keep]
+            if abs(supply[0] - vdd) > 1e-6:
+                raise TrimError(f"a retention sweep's supply is {supply[0]} V, not {vdd} V")
+            main = table["v(reset_n)"] - 0.5 * table["v(vdd)"]
+            # RESET_N released from the walk's first point on
+            if main[table["v(x)"] >= lead - 1e-6].min() < 0:
+                raise TrimError(f"RESET_N is not released at VDD = {vdd:.5f} V during a retention sweep")
+            return table["v(vret)"][keep], main[keep], table["v(ret_n)"][keep] - 0.5 * supply
         raise TrimError(f"a retention sweep failed to converge in every way tried; see {self.log_path}")
 
-    def ret_edge(self, r0, direction, k1, k2, r2, span):
+    def ret_edge(self, vdd, r0, direction, k1, k2, r2, span):
         """VRET where RET_N switches in one sweep: falls (direction -1) or rises (+1)."""
-        vret, _, ret = self.ret_sweep(r0, direction, k1, k2, r2, span)
+        vret, _, ret = self.ret_sweep(vdd, r0, direction, k1, k2, r2, span)
         if (ret[0] > 0) != (direction < 0):
             raise TrimError(f"RET_N is not {'released' if direction < 0 else 'low'} at VRET = {r0:.4f} V")
         edge = crossing(vret, ret, direction)
@@ -449,28 +466,50 @@ dc vx 0 {leg + span + 1e-6:.9g} 10m""", check=False)
             raise TrimError(f"RET_N does not switch between VRET = {r0:.4f} and {vret[-1]:.4f} V")
         return edge
 
-    def ret_threshold(self, code, rising=True, top=RET_TOP):
-        """(falling, rising or None) retention threshold of the code: the sweeps of
-        benches/threshold.sp, on VRET."""
-        self.set_code(code)
-        self.send(f"echo * retention code {code}: sweeps")
-        coarse_fall = self.ret_edge(top, -1, 1, 1, 0.05, 0.35)
+    def ret_threshold(self, code, vdd=RET_VDD, rising=True, top=RET_TOP):
+        """(falling, rising or None) retention threshold of RTRIM code at supply vdd: the sweeps
+        of benches/threshold.sp, on VRET."""
+        self.set_ret_code(code)
+        self.send(f"echo * retention code {code} at VDD {vdd:.5f} V: sweeps")
+        coarse_fall = self.ret_edge(vdd, top, -1, 1, 1, 0.05, 0.35)
         coarse_rise = None
         start = top
         if rising:
             low = coarse_fall - 0.02
-            coarse_rise = self.ret_edge(low, 1, 1, 1, 0.05, top - low)
+            coarse_rise = self.ret_edge(vdd, low, 1, 1, 1, 0.05, top - low)
             start = coarse_rise + 0.02
         k1 = start - coarse_fall - 0.012
-        medium = self.ret_edge(start, -1, k1, 100, 0.05, k1 + 0.024 / 0.05)
+        medium = self.ret_edge(vdd, start, -1, k1, 100, 0.05, k1 + 0.024 / 0.05)
         k2 = k1 + (coarse_fall + 0.012 - medium - 0.001) / 0.05
-        fall = self.ret_edge(start, -1, k1, k2, 0.005, k2 + 0.002 / 0.005)
+        fall = self.ret_edge(vdd, start, -1, k1, k2, 0.005, k2 + 0.002 / 0.005)
         if not rising:
             return fall, None
         low = fall - 0.005
         k1 = coarse_rise - low - 0.012
-        rise = self.ret_edge(low, 1, k1, 100, 0.05, k1 + 0.024 / 0.05)
+        rise = self.ret_edge(vdd, low, 1, k1, 100, 0.05, k1 + 0.024 / 0.05)
         return fall, rise
+
+    def ret_fall(self, code, vdd=RET_VDD):
+        """The retention falling threshold of RTRIM code at supply vdd."""
+        return self.ret_threshold(code, vdd, rising=False)[0]
+
+    def ret_below(self, code, target=RET_TARGET_V, vdd=RET_VDD, top=RET_TOP):
+        """Whether RET_N, released at VRET = top after the supply's walk to vdd, is still released
+        at VRET = target, with RESET_N released throughout."""
+        self.set_ret_code(code)
+        span = top - target
+        # 10 mV steps to 12 to 22 mV above the target, 0.5 mV steps to it, then one step of the
+        # rest: a 10 mV step that lands close to the edge can flip RET_N early in DC (4 mV seen)
+        coarse = math.floor((span - 0.012) / 0.01 + 1e-9) * 0.01
+        count = math.floor((span - coarse) / 0.0005 + 1e-9)
+        rest = span - coarse - count * 0.0005
+        vret, _, ret = self.ret_sweep(vdd, top, -1, coarse, coarse + count * 0.01, rest / 0.01,
+                                      coarse + count * 0.01 + 0.01)
+        if abs(vret[-1] - target) > 1e-6:
+            raise TrimError(f"code {code}: the sweep ended at VRET = {vret[-1]} V, not at {target} V")
+        if ret[0] < 0:
+            raise TrimError(f"code {code}: RET_N is not released at VRET = {top} V")
+        return ret[-1] > 0
 
     def close(self):
         if self.process.poll() is None:
@@ -497,49 +536,66 @@ def search_code(header, netlist, folder):
         session.close()
 
 
-def search_ret(header, netlist, folder, main_code, target=RET_TARGET_V):
-    """(retention code, thresholds seen) of the programming search on RET_SEARCH_DECK under header
-    (its supply is the header's vdd), with TRIM at main_code, in one ngspice."""
-    session = Session(RET_SEARCH_DECK.read_text(), header, netlist, folder, "ret_search", "ret", main_code)
-    try:
-        return search(session.fall, target, below=lambda code: session.below(code, target))
-    finally:
-        session.close()
+def program(session, target=RET_TARGET_V, main_code=None):
+    """(main code, its thresholds seen, retention code, its thresholds seen) in one session on a
+    retention deck whose header is the programming one (27 C, nominal models): the main channel's
+    search (or main_code), then with TRIM there the RTRIM search on VRET at VDD = RET_VDD."""
+    if main_code is None:
+        main_code, seen = search(session.fall, below=session.below)
+    else:
+        seen = {}
+    session.set_code(main_code)
+    ret_code, ret_seen = search(lambda code: session.ret_fall(code, RET_VDD), target,
+                                below=lambda code: session.ret_below(code, target, RET_VDD))
+    return main_code, seen, ret_code, ret_seen
 
 
 def search_ret_code(nominal_header, netlist, folder, target=RET_TARGET_V, main_code=None):
-    """(retention code, its falling threshold): programming at 27 C and VDD = RET_VDD on the
-    header's models, the main channel at main_code or at its own trimmed code."""
-    header = header_vdd(header_at(nominal_header, 27), RET_VDD)
-    if main_code is None:
-        main_code, _ = search_code(header, netlist, folder)
-    code, seen = search_ret(header, netlist, folder, main_code, target)
-    return code, seen[code]
+    """(main code, retention code, its falling threshold): programming at 27 C on the header's
+    models, in one ngspice on RET_SEARCH_DECK."""
+    header = header_at(nominal_header, 27)
+    session = Session(RET_SEARCH_DECK.read_text(), header, netlist, folder, "ret_search")
+    try:
+        main_code, _, code, seen = program(session, target, main_code)
+    finally:
+        session.close()
+    return main_code, code, seen[code]
 
 
-def ret_thresholds(header, netlist, folder, code, vdd=RET_VDD, main_code=None):
-    """(falling, rising) retention thresholds at the code under header at supply vdd; a run whose
-    RESET_N is not released fails. The main channel is at main_code or at its own trimmed code."""
-    if main_code is None:
-        main_code, _ = search_code(nominal_header(header), netlist, folder)
-    template = RET_DECK.read_text()
-    return ret_run(template, header_vdd(header, vdd), netlist, folder, "ret_threshold", main_code, code, True)
+def ret_thresholds(header, netlist, folder, main_code, code, vdd=RET_VDD):
+    """(falling, rising) retention thresholds at RTRIM code under header at supply vdd, TRIM at
+    main_code; a run whose RESET_N is not released fails."""
+    session = Session(RET_DECK.read_text(), header, netlist, folder, "ret_threshold")
+    try:
+        session.set_code(main_code)
+        fall, rise = session.ret_threshold(code, vdd)
+    finally:
+        session.close()
+    check_ret(fall, rise)
+    return fall, rise
+
+
+def check_ret(fall, rise):
+    for name, value in (("ret_fall_v", fall), ("ret_rise_v", rise)):
+        if value is not None and not 0.4 < value < 1.5:
+            raise TrimError(f"{name} = {value} V lies outside any threshold of this supervisor")
 
 
 RET_FIGURES = {"ret_fall_v", "ret_rise_v", "ret_hyst_mv"}
 
 
-def ret_run(template, header, netlist, folder, stem, main_code, code, rising):
-    """(falling, rising or None) retention thresholds at the code, swept in one ngspice."""
-    session = Session(template, header, netlist, folder, stem, "ret", main_code)
-    try:
-        fall, rise = session.ret_threshold(code, rising)
-    finally:
-        session.close()
-    for name, value in (("ret_fall_v", fall), ("ret_rise_v", rise)):
-        if value is not None and not 0.4 < value < 1.5:
-            raise TrimError(f"{name} = {value} V lies outside any threshold of this supervisor")
-    return fall, rise
+def parse_vdds(text):
+    """The supplies of --vdds: volts, or 'low' for the main falling threshold plus RET_LOW_MARGIN."""
+    parts = text.split(",")
+    values = []
+    for one in parts:
+        if one.strip() == "low":
+            values.append("low")
+        else:
+            values.extend(parse_list(one, "--vdds", 0.5, 1.32))
+    if not values:
+        raise TrimError(f"--vdds {text!r} names no supply")
+    return values
 
 
 def sweep_figures(table):
@@ -567,8 +623,7 @@ def events_text(template, values):
 
 def main(argv):
     """trim.py THRESHOLD_DECK [--code N | --sweep] [--own-models] [--temps T1,T2,...]
-    [--vdds V1,V2,...] [--events DECK] [--bench DECK ...]
-    [--channel ret [--ret-code N | --target V]]
+    [--events DECK] [--bench DECK ...] [--channel ret [--ret-code N | --target V] [--vdds V1,...]]
 
     Finds the corner's code (or takes N), then runs each DECK (default: the threshold deck) at that
     code on the corner's own header and prints the figures that it declares. --sweep runs the
@@ -576,14 +631,15 @@ def main(argv):
     the trim range and step.
     The search itself runs the falling-only deck, SEARCH_DECK.
     --own-models trims each mismatch sample on its own models (at 27 C) instead of the corner's
-    nominal ones; --temps and --vdds run the benches at each of those temperatures and supplies in
-    turn. --events runs a DC deck at the code on the same header first and sets the levels it
-    declares, as .param lines, in place of each bench deck's @EVENTS@ (where its fine-step windows
-    go).
-    --main-offset N (retention channel) runs the benches with TRIM N codes from the trimmed code.
-    --channel ret also programs the retention channel: at 27 C and VDD = RET_VDD on the corner's
-    nominal models, the RTRIM code whose falling threshold on VRET lies nearest the target
-    (RET_TARGET_V unless --target), or takes --ret-code; --sweep then runs the retention codes.
+    nominal ones; --temps runs the benches at each of those temperatures in turn. --events runs a
+    DC deck at the code on the same header first and sets the levels it declares, as .param lines,
+    in place of each bench deck's @EVENTS@ (where its fine-step windows go).
+    --channel ret also programs the retention channel, in the same ngspice as the main search (on
+    THRESHOLD_DECK, a retention deck): at 27 C and VDD = RET_VDD on the corner's nominal models,
+    the RTRIM code whose falling threshold on VRET lies nearest the target (RET_TARGET_V unless
+    --target), or takes --ret-code. --sweep then runs the retention codes. A retention threshold
+    deck runs at each supply of --vdds (default the header's vdd), where 'low' is the main channel's
+    falling threshold at that temperature plus RET_LOW_MARGIN, measured in the same ngspice.
     """
     args = argv[1:]
     options = {}
@@ -592,8 +648,7 @@ def main(argv):
             options[flag] = True
             args.remove(flag)
     benches = []
-    pairs = ("--code", "--bench", "--temps", "--vdds", "--events", "--channel", "--ret-code", "--target",
-             "--main-offset")
+    pairs = ("--code", "--bench", "--temps", "--vdds", "--events", "--channel", "--ret-code", "--target")
     while len(args) > 1 and args[-2] in pairs:
         if args[-2] == "--bench":
             benches.insert(0, args[-1])
@@ -604,13 +659,12 @@ def main(argv):
         options["--bench"] = benches
     channel = options.get("--channel", "main")
     usage = ("usage: trim.py THRESHOLD_DECK [--code N | --sweep] [--own-models] [--temps T1,T2,...] "
-             "[--vdds V1,V2,...] [--events DECK] [--bench DECK ...] [--channel ret [--ret-code N | --target V]]")
+             "[--events DECK] [--bench DECK ...] [--channel ret [--ret-code N | --target V] [--vdds V1,...]]")
     sweep_mixes = set(options) - {"--sweep", "--code", "--channel"} if channel == "ret" else set(options) - {"--sweep"}
     if len(args) != 1 or channel not in ("main", "ret") or \
             ("--sweep" in options and sweep_mixes) or \
             ("--own-models" in options and "--code" in options) or \
-            (channel == "main" and ("--ret-code" in options or "--target" in options
-                                    or "--main-offset" in options)) or \
+            (channel == "main" and ("--ret-code" in options or "--target" in options or "--vdds" in options)) or \
             ("--ret-code" in options and "--target" in options):
         raise SystemExit(usage)
     header_path, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -620,17 +674,29 @@ def main(argv):
     corner_header = Path(header_path).read_text()
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="trim")
     temps = parse_temps(options["--temps"]) if "--temps" in options else None
-    vdds = parse_list(options["--vdds"], "--vdds", 0.5, 1.5) if "--vdds" in options else None
+    vdds = parse_vdds(options["--vdds"]) if "--vdds" in options else None
     target = parse_list(options["--target"], "--target", 0.6, 0.9)[0] if "--target" in options else RET_TARGET_V
+    own = "--own-models" in options
+    code = parse_code(options["--code"]) if "--code" in options else None
 
-    if "--sweep" in options and channel == "main":
-        # all 32 codes in one ngspice, each with the deck's own sweeps
+    if "--sweep" in options:
+        # all 32 codes in one ngspice, each with the deck's own sweeps; on the retention channel
+        # the main search runs first in the same ngspice
         session = Session(template, corner_header, netlist, folder, "sweep")
         try:
-            table = {code: session.fall(code) for code in range(CODES)}
+            if channel == "main":
+                table = {one: session.fall(one) for one in range(CODES)}
+            else:
+                if code is None:
+                    code, _ = search(session.fall, below=session.below)
+                session.set_code(code)
+                vdd = parse_value(corner_header, r"\.param\s+vdd")
+                table = {one: session.ret_fall(one, vdd) for one in range(CODES)}
         finally:
             session.close()
         print_sweep(table)
+        if channel == "ret":
+            print(f"code = {code}")
         return 0
 
     bench_paths = options.get("--bench", [args[0]])
@@ -647,67 +713,49 @@ def main(argv):
             raise TrimError("the events deck declares no figures")
     for stem, text, _ in benches:
         events_text(text, {} if events else None)
-    own = "--own-models" in options
-    if "--code" in options:
-        code = parse_code(options["--code"])
-    else:
-        header = header_at(corner_header, 27) if own else nominal_header(corner_header)
-        code, seen = search_code(header, netlist, folder)
-        models = "the sample's own models" if own else "nominal models"
-        for one, volts in seen.items():
-            print(f"* code {one:2d}: {volts:.5f} V at 27 C, {models}")
+    models = "the sample's own models" if own else "nominal models"
+    program_header = header_at(corner_header, 27) if own else nominal_header(corner_header)
 
     ret_code = None
-    if channel == "ret" and "--sweep" in options:
-        session = Session(template, corner_header, netlist, folder, "ret_sweep", "ret", code)
-        try:
-            table = {one: session.fall(one) for one in range(CODES)}
-        finally:
-            session.close()
-        print_sweep(table)
-        print(f"code = {code}")
-        return 0
     if channel == "ret":
         if "--ret-code" in options:
             ret_code = parse_code(options["--ret-code"])
-        else:
-            header = header_at(corner_header, 27) if own else nominal_header(corner_header)
-            header = header_vdd(header, RET_VDD)
-            ret_code, seen = search_ret(header, netlist, folder, code, target)
+        if code is None or ret_code is None:
+            session = Session(RET_SEARCH_DECK.read_text(), program_header, netlist, folder, "program")
+            try:
+                if ret_code is None:
+                    code, seen, ret_code, ret_seen = program(session, target, code)
+                else:
+                    code, seen = search(session.fall, below=session.below)
+                    ret_seen = {}
+            finally:
+                session.close()
             for one, volts in seen.items():
-                print(f"* retention code {one:2d}: {volts:.5f} V at 27 C, VDD {RET_VDD} V")
+                print(f"* code {one:2d}: {volts:.5f} V at 27 C, {models}")
+            for one, volts in ret_seen.items():
+                print(f"* retention code {one:2d}: {volts:.5f} V at 27 C, VDD {RET_VDD} V, {models}")
+    elif code is None:
+        code, seen = search_code(program_header, netlist, folder)
+        for one, volts in seen.items():
+            print(f"* code {one:2d}: {volts:.5f} V at 27 C, {models}")
 
-    if "--main-offset" in options:
-        # the benches run with TRIM this many codes from the trimmed one (see RET_MAIN_OFFSET)
-        offset = parse_list(options["--main-offset"], "--main-offset", -CODES, CODES, int)[0]
-        code = min(max(code + offset, 0), CODES - 1)
-        print(f"* the benches run with TRIM at code {code}")
-
-    runs = []
     for temp in (temps or [None]):
-        for vdd in (vdds or [None]):
-            header = corner_header if temp is None else header_at(corner_header, temp)
-            header = header if vdd is None else header_vdd(header, vdd)
-            suffix = "" if temp is None else f"_{temp}c".replace("-", "m")
-            suffix += "" if vdd is None else f"_{vdd:g}v".replace(".", "p")
-            runs.append((temp, vdd, header, suffix))
-    for temp, vdd, header, suffix in runs:
-        if temp is not None or vdd is not None:
-            where = [f"{temp} C" if temp is not None else "", f"VDD {vdd:g} V" if vdd is not None else ""]
-            print("* at " + ", ".join(one for one in where if one))
+        header = corner_header if temp is None else header_at(corner_header, temp)
+        suffix = "" if temp is None else f"_{temp}c".replace("-", "m")
+        if temp is not None:
+            print(f"* at {temp} C")
         values = None
-        if events:
+        if events and ret_code is not None and set(events[2]) <= RET_FIGURES | {"fall_v"}:
+            values = ret_levels(events[1], header, netlist, folder, events[0] + suffix, code, ret_code,
+                                events[2])
+            print("* levels for the windows: " + ", ".join(f"{name} {value:.5f}" for name, value in values.items()))
+        elif events:
             log = simulate(events[1], header, netlist, code, folder, events[0] + suffix, ret_code)
             values = {name: parse_value(log, name) for name in events[2]}
             print("* levels for the windows: " + ", ".join(f"{name} {value:.4f}" for name, value in values.items()))
         for stem, text, names in benches:
             if ret_code is not None and names and set(names) <= RET_FIGURES:
-                fall, rise = ret_run(text, header, netlist, folder, stem + suffix, code, ret_code,
-                                     names != ["ret_fall_v"])
-                found = {"ret_fall_v": fall, "ret_rise_v": rise,
-                         "ret_hyst_mv": None if rise is None else (rise - fall) * 1000}
-                for name in names:
-                    print(f"{name} = {found[name]:.6g}")
+                ret_figures(text, header, netlist, folder, stem + suffix, code, ret_code, names, vdds)
                 continue
             log = simulate(events_text(text, values), header, netlist, code, folder, stem + suffix, ret_code)
             for name in names:
@@ -716,6 +764,51 @@ def main(argv):
     if ret_code is not None:
         print(f"ret_code = {ret_code}")
     return 0
+
+
+def ret_levels(template, header, netlist, folder, stem, code, ret_code, names):
+    """{name: value} of a retention events deck at the header's supply, in one ngspice: the main
+    channel's falling threshold (fall_v) and the retention thresholds (ret_fall_v, ret_rise_v)."""
+    session = Session(template, header, netlist, folder, stem)
+    try:
+        values = {}
+        if "fall_v" in names:
+            values["fall_v"] = session.fall(code)
+        session.set_code(code)
+        ret = [name for name in names if name != "fall_v"]
+        if ret:
+            fall, rise = session.ret_threshold(ret_code, parse_value(header, r"\.param\s+vdd"),
+                                               ret != ["ret_fall_v"])
+            check_ret(fall, rise)
+            found = {"ret_fall_v": fall, "ret_rise_v": rise,
+                     "ret_hyst_mv": None if rise is None else (rise - fall) * 1000}
+            values.update((name, found[name]) for name in ret)
+    finally:
+        session.close()
+    return {name: values[name] for name in names}
+
+
+def ret_figures(template, header, netlist, folder, stem, code, ret_code, names, vdds):
+    """Prints the retention thresholds that a deck declares at each supply, in one ngspice:
+    'low' first measures the main channel's falling threshold at the code."""
+    rising = names != ["ret_fall_v"]
+    session = Session(template, header, netlist, folder, stem)
+    try:
+        session.set_code(code)
+        for vdd in (vdds or [parse_value(header, r"\.param\s+vdd")]):
+            if vdd == "low":
+                main_fall = session.fall(code)
+                vdd = round(main_fall + RET_LOW_MARGIN, 5)
+                print(f"* main falling threshold {main_fall:.5f} V at code {code}")
+            fall, rise = session.ret_threshold(ret_code, vdd, rising)
+            check_ret(fall, rise)
+            found = {"ret_fall_v": fall, "ret_rise_v": rise,
+                     "ret_hyst_mv": None if rise is None else (rise - fall) * 1000}
+            print(f"* VDD {vdd:.5f} V")
+            for name in names:
+                print(f"{name} = {found[name]:.6g}")
+    finally:
+        session.close()
 
 
 def parse_code(text):

@@ -263,15 +263,85 @@ def test_crosstalk_counts():
     reset_edges, ret_edges, excursion = judge.crosstalk(data, 5e-6)
     assert reset_edges == 2
     assert ret_edges == 9
-    # edges before the toggles start are not counted; RESET_N low at the start fails
+    # edges before the start or after the end are not counted; RESET_N low at the start fails
     assert judge.crosstalk(data, 69e-6)[0] == 2
     assert judge.crosstalk(data, 73e-6)[0] == 0
+    assert judge.crosstalk(data, 5e-6, 60e-6)[:2] == (0, 5)
     with pytest.raises(judge.JudgeError, match="not released"):
         judge.crosstalk(data, 71e-6)
     assert excursion == pytest.approx(0.003, abs=1e-6)
+    # the window's own excursion: 2 mV up to 40 us
+    assert judge.crosstalk(data, 5e-6, 40e-6)[2] == pytest.approx(0.002, abs=1e-6)
     # the larger excursion wins whichever sign it has
     data["v(xdut.vref)"] = 0.414 - (vref - 0.414)
     assert judge.crosstalk(data, 5e-6)[2] == pytest.approx(0.003, abs=1e-6)
+
+
+def test_enable_hold_and_release_known_answer():
+    # RET_EN low until 20 us and from 40 to 60 us; RET_N released 1 us after each rise
+    data = ret_data([(0, 0.9), (100e-6, 0.9)], ret_en_low=[(0, 20e-6), (40e-6, 60e-6)])
+    data["v(ret_n)"] = np.where((data["time"] >= 20e-6) & (data["time"] < 21e-6), 0.0, data["v(ret_n)"])
+    data["v(ret_n)"] = np.where((data["time"] >= 60e-6) & (data["time"] < 61.5e-6), 0.0, data["v(ret_n)"])
+    assert judge.enable_hold(data, [(1e-6, 19e-6), (41e-6, 59e-6)]) == 0.0
+    assert judge.enable_hold(data, [(1e-6, 19e-6), (41e-6, 62e-6)]) == pytest.approx(1.0)
+    assert judge.enable_release(data, 10e-6) == pytest.approx(1.0e-6, abs=0.11e-6)
+    assert judge.enable_release(data, 30e-6) == pytest.approx(1.5e-6, abs=0.11e-6)
+    with pytest.raises(judge.JudgeError, match="never rises"):
+        judge.enable_release(data, 70e-6)
+    with pytest.raises(judge.JudgeError, match="too few samples"):
+        judge.enable_hold(data, [(200e-6, 300e-6)])
+
+
+def test_enable_release_missing_fails():
+    data = ret_data([(0, 0.9), (100e-6, 0.9)], ret_en_low=[(0, 20e-6)])
+    data["v(ret_n)"] = np.zeros_like(data["time"])
+    with pytest.raises(judge.JudgeError, match="not released after RET_EN"):
+        judge.enable_release(data, 10e-6)
+
+
+def test_windows_garbled_fails():
+    windows = judge._windows("110:130,140:155", "--hold-us")
+    assert np.allclose(windows, [(110e-6, 130e-6), (140e-6, 155e-6)], rtol=0, atol=1e-12)
+    for bad in ("110-130", "130:110", "110:x", ""):
+        with pytest.raises(judge.JudgeError, match="--hold-us"):
+            judge._windows(bad, "--hold-us")
+
+
+def write_ret(path, data):
+    names = ["time"] + [name for name in judge.RET_NAMES + ("v(xdut.vref)",) if name in data]
+    rows = np.column_stack([data[name] for name in names])
+    path.write_text(" " + " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows) + "\n")
+    return path
+
+
+def test_ret_main_enable_and_crosstalk(tmp_path, capsys):
+    # RET_EN low to 20 us; VRET dips at 30 us; VRET toggles ten times from 50 us; RET_EN low 160 to 170 us
+    points = [(0, 0.9), (30e-6, 0.9), (30.1e-6, 0.70), (40e-6, 0.70), (40.1e-6, 0.9)]
+    for k in range(10):
+        d = 50e-6 + 10e-6 * k
+        points += [(d, 0.9), (d + 0.1e-6, 0.70), (d + 5e-6, 0.70), (d + 5.1e-6, 0.9)]
+    points += [(200e-6, 0.9)]
+    data = ret_data(points, ret_en_low=[(0, 20e-6), (160e-6, 170e-6)])
+    data["v(xdut.vref)"] = 0.414 + np.where((data["time"] > 165e-6) & (data["time"] < 166e-6), 0.0012, 0.0)
+    path = write_ret(tmp_path / "ret.txt", data)
+    args = ["judge.py", "ret", f"{path}:200:25", "--settle-us", "5", "--hold-us", "2:19",
+            "--release-us", "10", "--crosstalk-us", "48:155:200"]
+    assert judge.main(args) == 0
+    out = capsys.readouterr().out
+    assert "enable_ratio = 0.00000" in out
+    assert "enable_release_us = 0." in out or "enable_release_us = 1." in out
+    assert "reset_edges = 0" in out
+    assert "vref_toggle_mv = 0.0000" in out and "vref_enable_mv = 1.2000" in out
+    # a run without VREF, a garbled window and too few toggles fail
+    with pytest.raises(judge.JudgeError, match="lacks"):
+        judge.main(args[:2] + [str(write_ret(tmp_path / "novref.txt", {k: v for k, v in data.items()
+                                                                         if k != "v(xdut.vref)"}))] + args[3:])
+    with pytest.raises(judge.JudgeError, match="TOGGLES:ENABLE:END"):
+        judge.main(args[:-1] + ["48:155"])
+    with pytest.raises(judge.JudgeError, match="fewer than the 20"):
+        judge.main(args[:-1] + ["100:155:200"])
+    with pytest.raises(SystemExit):
+        judge.main(["judge.py", "function", str(path), "--hold-us", "2:19"])
 
 
 def test_ret_garbled_file_fails(tmp_path):

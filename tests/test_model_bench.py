@@ -285,8 +285,9 @@ def fake_ret_corner(monkeypatch, tmp_path, fall_transistors, not_released=False)
 
     def search_ret_code(nominal_header, netlist, folder, target=0.790):
         calls["search"] = (nominal_header, target)
-        return 16, 0.80
-    def ret_thresholds(header_text, netlist, folder, code, vdd=1.2):
+        return 15, 16, 0.80
+    def ret_thresholds(header_text, netlist, folder, main_code, code, vdd=1.2):
+        assert main_code == 15
         calls["thresholds"] = (header_text, code, vdd)
         if not_released:
             raise TrimError("RESET_N is not released at 1.2 V")

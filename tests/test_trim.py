@@ -314,19 +314,22 @@ def test_session_garbled_deck_fails(tmp_path):
 
 def toy_ret_deck(deck=None):
     deck = deck or trim.RET_SEARCH_DECK.read_text()
-    assert ".include @ROOT@/top/assurebor_ret.spice\n" in deck
-    return deck.replace(".include @ROOT@/top/assurebor_ret.spice\n", "")
+    assert ".include @ROOT@/top/assurebor.spice\n" in deck
+    return deck.replace(".include @ROOT@/top/assurebor.spice\n", "")
 
 
 def toy_ret_session(tmp_path, main_code=16, header=TOY_HEADER, deck=None):
-    return trim.Session(toy_ret_deck(deck), header, TOY, tmp_path, "ret_search", "ret", main_code)
+    session = trim.Session(toy_ret_deck(deck), header, TOY, tmp_path, "ret_search")
+    if main_code is not None:
+        session.set_code(main_code)
+    return session
 
 
 def test_ret_session_fall_known_answer(tmp_path):
     session = toy_ret_session(tmp_path)
     try:
-        assert session.fall(16) == pytest.approx(0.70 + 16 * 0.0053, abs=1e-4)
-        assert session.fall(2) == pytest.approx(0.70 + 2 * 0.0053, abs=1e-4)
+        assert session.ret_fall(16) == pytest.approx(0.70 + 16 * 0.0053, abs=1e-4)
+        assert session.ret_fall(2, 1.08) == pytest.approx(0.70 + 2 * 0.0053, abs=1e-4)
     finally:
         session.close()
 
@@ -334,44 +337,97 @@ def test_ret_session_fall_known_answer(tmp_path):
 def test_ret_session_below_either_side(tmp_path):
     session = toy_ret_session(tmp_path)
     try:
-        assert session.below(16, 0.790)  # 0.7848 V under 0.790 V
-        assert not session.below(17, 0.790)  # 0.7901 V over it
-        assert session.below(0, 0.790)
-        assert not session.below(31, 0.790)
+        assert session.ret_below(16, 0.790)  # 0.7848 V under 0.790 V
+        assert not session.ret_below(17, 0.790)  # 0.7901 V over it
+        assert session.ret_below(0, 0.790, 1.1)
+        assert not session.ret_below(31, 0.790)
     finally:
         session.close()
 
 
-def test_ret_search_nearest_code(tmp_path):
-    # 0.7901 V at code 17 lies 0.1 mV from the target, 0.7848 V at code 16 lies 5.2 mV under it
-    code, seen = trim.search_ret(TOY_HEADER, TOY, tmp_path, 16)
-    assert code == 17
-    assert sorted(seen) == [16, 17]
-    code, _ = trim.search_ret(TOY_HEADER, TOY, tmp_path, 16, target=0.7555)
-    assert code == 10  # 0.7530 V against 0.7583 V at code 11
+def test_ret_session_main_channel_known_answer(tmp_path):
+    # the retention deck runs the main channel's sweeps too, VRET parked
+    session = toy_ret_session(tmp_path, main_code=None)
+    try:
+        assert session.fall(16) == pytest.approx(0.93 + 16 * 0.0079, abs=1e-4)
+        assert session.below(15) and not session.below(16)
+        # a retention sweep between two main sweeps leaves them unchanged
+        assert session.ret_fall(16) == pytest.approx(0.7848, abs=1e-4)
+        assert session.fall(3) == pytest.approx(0.93 + 3 * 0.0079, abs=1e-4)
+    finally:
+        session.close()
+
+
+def test_ret_sweep_needs_main_code(tmp_path):
+    session = toy_ret_session(tmp_path, main_code=None)
+    try:
+        with pytest.raises(trim.TrimError, match="TRIM's code first"):
+            session.ret_fall(16)
+    finally:
+        session.close()
+
+
+def test_program_one_session(tmp_path):
+    # main code 15 (1.0485 V), then 0.7901 V at code 17 lies 0.1 mV from the target, 0.7848 V at
+    # code 16 5.2 mV under it; all in the one ngspice
+    session = toy_ret_session(tmp_path, main_code=None)
+    try:
+        main_code, seen, code, ret_seen = trim.program(session)
+        assert (main_code, sorted(seen), code, sorted(ret_seen)) == (15, [15, 16], 17, [16, 17])
+        _, seen, code, _ = trim.program(session, target=0.7555, main_code=20)
+        assert (seen, code) == ({}, 10)  # 0.7530 V against 0.7583 V at code 11
+    finally:
+        session.close()
+    assert (tmp_path / "ret_search.log").read_text().count("ngspice-45 done") == 1
+    assert len(list(tmp_path.glob("*.sp"))) == 1
 
 
 def test_ret_reset_low_fails(tmp_path):
     # main code 31 puts RESET_N's threshold at 1.175 V, over a supply of 1.08 V
-    header = trim.header_vdd(TOY_HEADER, 1.08)
-    session = toy_ret_session(tmp_path, main_code=31, header=header)
+    session = toy_ret_session(tmp_path, main_code=31)
     with pytest.raises(trim.TrimError, match="RESET_N is not released"):
-        session.below(16, 0.790)
-    session = toy_ret_session(tmp_path, main_code=31, header=header)
-    with pytest.raises(trim.TrimError, match="stopped|not released"):
-        session.fall(16)
+        session.ret_below(16, 0.790, 1.08)
+    session = toy_ret_session(tmp_path, main_code=31)
+    with pytest.raises(trim.TrimError, match="RESET_N is not released"):
+        session.ret_fall(16, 1.08)
 
 
 def test_ret_thresholds_known_answer(tmp_path, monkeypatch):
     deck = tmp_path / "toy_ret_threshold.sp"
     deck.write_text(toy_ret_deck(trim.RET_DECK.read_text()))
     monkeypatch.setattr(trim, "RET_DECK", deck)
-    fall, rise = trim.ret_thresholds(TOY_HEADER, TOY, tmp_path, 10, vdd=1.08, main_code=16)
+    fall, rise = trim.ret_thresholds(TOY_HEADER, TOY, tmp_path, 16, 10, vdd=1.08)
     # the toy has no hysteresis: both edges at 0.753 V, the rising one within its sweep's 0.5 mV
     assert fall == pytest.approx(0.753, abs=1e-4)
     assert rise == pytest.approx(0.753, abs=6e-4)
     with pytest.raises(trim.TrimError, match="RESET_N is not released"):
-        trim.ret_thresholds(TOY_HEADER, TOY, tmp_path, 10, vdd=1.08, main_code=31)
+        trim.ret_thresholds(TOY_HEADER, TOY, tmp_path, 31, 10, vdd=1.08)
+
+
+def test_ret_figures_low_supply(tmp_path, capsys):
+    # 'low' is the main falling threshold plus 5 mV: 0.93 + 15 * 7.9 mV + 5 mV = 1.0535 V
+    trim.ret_figures(toy_ret_deck(trim.RET_DECK.read_text()), TOY_HEADER, TOY, tmp_path, "t", 15, 10,
+                     ["ret_fall_v", "ret_rise_v", "ret_hyst_mv"], ["low", 1.32])
+    out = capsys.readouterr().out
+    assert "* main falling threshold 1.0485" in out  # 0.05 mV steps
+    assert "* VDD 1.0535" in out and "* VDD 1.32000 V" in out
+    assert out.count("ret_fall_v = 0.753") == 2
+
+
+def test_walk():
+    assert trim.walk(1.32) == (1.32, 0)
+    start, span = trim.walk(1.0535)
+    assert span == pytest.approx(0.26) and start == pytest.approx(1.3135)
+    for bad in (0.4, 1.33):
+        with pytest.raises(trim.TrimError, match="outside"):
+            trim.walk(bad)
+
+
+def test_parse_vdds():
+    assert trim.parse_vdds("low,1.32") == ["low", 1.32]
+    for bad in ("lowest,1.32", "1.4", ""):
+        with pytest.raises(trim.TrimError, match="--vdds"):
+            trim.parse_vdds(bad)
 
 
 def test_crossing_both_ways():
@@ -405,13 +461,6 @@ def test_parse_list():
     for bad in ("1.08;1.32", "", "1.08,9"):
         with pytest.raises(trim.TrimError, match="--vdds"):
             trim.parse_list(bad, "--vdds", 0.5, 1.5)
-
-
-def test_ret_session_needs_main_code(tmp_path):
-    with pytest.raises(trim.TrimError, match="main channel's code"):
-        trim.Session(toy_ret_deck(), TOY_HEADER, TOY, tmp_path, "x", "ret")
-    with pytest.raises(trim.TrimError, match="unknown channel"):
-        trim.Session(toy_ret_deck(), TOY_HEADER, TOY, tmp_path, "x", "retention", 16)
 
 
 # SEARCH BY SIGNS

@@ -24,7 +24,19 @@ Rt1h vdd trim1 {trim1 > 0 ? 1k : 1T}
 Rt1l trim1 0 {trim1 > 0 ? 1T : 1k}
 Rt0h vdd trim0 {trim0 > 0 ? 1k : 1T}
 Rt0l trim0 0 {trim0 > 0 ? 1T : 1k}
-Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n assurebor
+* RETENTION CHANNEL RUNNING
+* RET_EN high, VRET at the corner's rail through 10 ohm, RTRIM 16 (10000).
+Vret vret_src 0 {vret}
+Rret vret_src vret 10
+Rreten vdd ret_en 1k
+Rr4 vdd rtrim4 1k
+Rr3 rtrim3 0 1k
+Rr2 rtrim2 0 1k
+Rr1 rtrim1 0 1k
+Rr0 rtrim0 0 1k
+Xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 reset_n vret ret_en rtrim4 rtrim3 rtrim2 rtrim1 rtrim0
++ ret_n assurebor
+Cwirer ret_n 0 0.5p
 Xload load reset_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p
 

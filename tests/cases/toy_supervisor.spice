@@ -2,14 +2,7 @@
 * RET_N, while RESET_N is high, where VRET passes 0.70 V + 5.3 mV * retention code.
 * Written for these tests; no kit models.
 .param thr0=0.93 rthr0=0.70
-.subckt assurebor vdd vss en trim4 trim3 trim2 trim1 trim0 reset_n
-Bcode code vss V = 16 * u(V(trim4) - 0.5 * V(vdd)) + 8 * u(V(trim3) - 0.5 * V(vdd))
-+ + 4 * u(V(trim2) - 0.5 * V(vdd)) + 2 * u(V(trim1) - 0.5 * V(vdd)) + u(V(trim0) - 0.5 * V(vdd))
-Brst reset_n vss V = V(vdd) * u(V(vdd) - thr0 - 0.0079 * V(code))
-Rhold vdd hold_n 1k
-Xhold vdd t toy_holder
-.ends
-.subckt assurebor_ret vdd vss en trim4 trim3 trim2 trim1 trim0 reset_n vret ret_en rtrim4 rtrim3
+.subckt assurebor vdd vss en trim4 trim3 trim2 trim1 trim0 reset_n vret ret_en rtrim4 rtrim3
 + rtrim2 rtrim1 rtrim0 ret_n
 Bcode code vss V = 16 * u(V(trim4) - 0.5 * V(vdd)) + 8 * u(V(trim3) - 0.5 * V(vdd))
 + + 4 * u(V(trim2) - 0.5 * V(vdd)) + 2 * u(V(trim1) - 0.5 * V(vdd)) + u(V(trim0) - 0.5 * V(vdd))
