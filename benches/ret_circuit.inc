@@ -1,7 +1,10 @@
 * A 1e12 ohm shunt on every node (1 pA at 1 V) lets the operating point converge at ss, -40 C.
 .options method=gear reltol=1e-4 rshunt=1e12
-* HOLD_N high with the timer node charged is the state after power-up (benches/threshold_circuit.inc).
+* HOLD_N high with the timer node charged and the main output stage released are the state after
+* power-up (benches/threshold_circuit.inc); the node set also picks that state where a sweep point
+* falls back to an operating point from scratch, as at the retention flip inside the main band.
 .nodeset v(xdut.hold_n)=1.32 v(xdut.xhold.t)=1.32
+.nodeset v(xdut.xout.vc)=1.32 v(xdut.xout.sb)=0 v(xdut.hys)=0 v(reset_n)=1.32
 
 * SUPPLY AND RETENTION RAIL
 * One swept variable x (steps of 10 m). VDD = V0 + DIR * (min(xv, K1) + 0.05 * (min(xv, K2) -

@@ -4,8 +4,11 @@
 * The holder's timer is open in DC, so an operating point found from scratch can hold HOLD_N
 * low at 1.32 V (Monte Carlo samples stopped so). HOLD_N high with the timer node t charged is
 * the state after power-up; the node set only starts Newton there, and the released check below
-* still judges.
+* still judges. The output stage's latch (deglitch node vc, Schmitt node sb, HYS) is bistable in
+* the hysteresis band and gets the released state too: without it the first point at 1.32 V failed
+* or landed in reset at some codes once the disabled second comparator was in the top (design notes).
 .nodeset v(xdut.hold_n)=1.32 v(xdut.xhold.t)=1.32
+.nodeset v(xdut.xout.vc)=1.32 v(xdut.xout.sb)=0 v(xdut.hys)=0 v(reset_n)=1.32
 
 * SUPPLY AND PINS
 * EN and each TRIM pin are tied to VDD or VSS through 1 kohm; an open side is 1 Tohm.

@@ -246,8 +246,6 @@ RET_ATTEMPTS = ((1e12, False), (1.1e12, False), (0.9e12, False), (1e12, True))
 RET_FAILED = ("could not be simulated", "simulation(s) aborted", "Timestep too small")
 # the lowest supply of a retention threshold lies this far over the main falling threshold
 RET_LOW_MARGIN = 0.005
-# the main channel's sweeps with the retention leg parked (VRET at R0, VDD never walked)
-PARK = "alter vkw dc = 100\nalter vrdir dc = 0\nalter vka dc = 0\nalter vfull dc = 1\noption rshunt=1e12"
 
 
 def crossing(level, margin, direction):
@@ -309,8 +307,6 @@ class Session:
         if len(blocks) != 1:
             raise TrimError(f"the threshold deck has {len(blocks)} .control blocks, expected one")
         self.sweeps = blocks[0]
-        if not self.sweeps.strip():
-            self.sweeps = CONTROL.findall(SEARCH_DECK.read_text())[0]
         self.retention = re.search(r"(?mi)^vkw\s", template) is not None or "ret_circuit.inc" in template
         self.code = None
         # a pin resistor that the deck lacks fails at its first alter
@@ -319,6 +315,7 @@ class Session:
         text = deck_text(template, header, netlist, 0, 0 if self.retention else None)
         deck.write_text(CONTROL.sub("", text))
         self.log_path = deck.with_suffix(".log")
+        self.log_path.write_text("")
         self.log = []
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -344,6 +341,8 @@ class Session:
                             f"see {self.log_path}")
         self.log.extend(lines)
         text = "".join(lines)
+        with self.log_path.open("a") as log:
+            log.write(text)
         errors = [line for line in lines if re.match(r"\s*(Error|ERROR|Fatal|FATAL)\b", line)
                   or "failed!" in line or "aborted" in line]
         if errors and check:
@@ -370,14 +369,15 @@ class Session:
             raise TrimError("the deck has no retention channel")
         self._pins("rr", code)
 
-    def _park(self):
-        if self.retention:
-            self.send(PARK)
-
     def fall(self, code):
-        """The main channel's falling threshold at the code, from the deck's own sweeps."""
+        """The main channel's falling threshold at the code: the deck's own sweeps, or on a
+        retention deck the same sweeps driven from here with their retries."""
         self.set_code(code)
-        self._park()
+        if self.retention:
+            value = self.threshold("vdd", rising=False)[0]
+            if not 0.4 < value < 1.5:
+                raise TrimError(f"fall_v = {value} V lies outside any threshold of this supervisor")
+            return value
         self.send(f"echo * code {code}: the deck's sweeps")
         return parse_fall(self.send(self.sweeps))
 
@@ -385,7 +385,8 @@ class Session:
         """Whether RESET_N, released at top, is still released at target: the code's falling
         threshold lies under the target."""
         self.set_code(code)
-        self._park()
+        if self.retention:
+            return self.sign("vdd", target, top)
         count = max(1, round((top - target) / step))
         text = self.send(f"""echo * code {code}: sweep from {top} V to {target} V
 alter vv0 dc = {top}
@@ -406,88 +407,138 @@ print first_margin last_margin last_vdd""")
             raise TrimError(f"code {code}: RESET_N is not released at {top} V")
         return last > 0
 
-    # RETENTION SWEEPS
-    # A first point at 1.32 V solved from nothing fails to converge now and then, and which codes
-    # fail moves with any change of the circuit or the options (design notes). A failed sweep is run
+    # SWEEPS ON A RETENTION DECK
+    # Both channels' sweeps run from here on benches/ret_circuit.inc. A first point at 1.32 V solved
+    # from nothing fails to converge now and then, or lands with RESET_N low, and which codes do
+    # so moves with any change of the circuit or the options (design notes). Such a sweep is run
     # again with the node shunt 10 % up, then 10 % down (about 0.004 mV on a threshold), then with
     # the supply raised from 0 V in DC continuation, which converges but costs several seconds more.
 
-    def ret_sweep(self, vdd, r0, direction, k1, k2, r2, span):
-        """(VRET, RESET_N margin, RET_N margin) over the VRET leg of one sweep: VDD from 1.32 V to
-        vdd, then VRET from r0 with the knees of benches/ret_circuit.inc, for span of x. The
-        margins are each output less half the supply; RESET_N must stay released throughout."""
+    def sweep(self, leg, vdd, r0, direction, k1, k2, r2, span):
+        """(level, RESET_N margin, RET_N margin) over one sweep's leg, each output less half the
+        supply. leg 'vdd': VDD from r0 in direction with the knees of benches/ret_circuit.inc for
+        span of x, VRET at RET_TOP. leg 'vret': VDD from 1.32 V to vdd, then VRET from r0 likewise;
+        RESET_N must stay released throughout."""
+        if leg not in ("vdd", "vret"):
+            raise TrimError(f"unknown sweep leg {leg!r}")
         if self.code is None:
-            raise TrimError("a retention sweep needs TRIM's code first")
-        start, walked = walk(vdd)
+            raise TrimError("a sweep on a retention deck needs TRIM's code first")
+        if leg == "vret":
+            start, walked = walk(vdd)
+            levels = (f"alter vv0 dc = {start:.9g}\nalter vdir dc = -1\nalter vk1 dc = 100\n"
+                      f"alter vk2 dc = 100\nalter vkw dc = {walked:.9g}\nalter vr0 dc = {r0:.9g}\n"
+                      f"alter vrdir dc = {direction}\nalter vrk1 dc = {k1:.9g}\nalter vrk2 dc = {k2:.9g}\n"
+                      f"alter vrr2 dc = {r2:.9g}")
+        else:
+            walked = 0.0
+            levels = (f"alter vv0 dc = {r0:.9g}\nalter vdir dc = {direction}\nalter vk1 dc = {k1:.9g}\n"
+                      f"alter vk2 dc = {k2:.9g}\nalter vr2 dc = {r2:.9g}\nalter vkw dc = 100\n"
+                      f"alter vr0 dc = {RET_TOP}\nalter vrdir dc = 0")
+        names = ("v(x)", "v(vret)", "v(vdd)", "v(reset_n)", "v(ret_n)")
+        lost = False
         for rshunt, rise_from_zero in RET_ATTEMPTS:
             lead = RET_POWER_UP if rise_from_zero else 0.0
-            leg = lead + walked
-            text = self.send(f"""option rshunt={rshunt:g}
-alter vfull dc = {0 if rise_from_zero else 1}
-alter vka dc = {lead}
-alter vv0 dc = {start:.9g}
-alter vdir dc = -1
-alter vk1 dc = 100
-alter vk2 dc = 100
-alter vkw dc = {walked:.9g}
-alter vr0 dc = {r0:.9g}
-alter vrdir dc = {direction}
-alter vrk1 dc = {k1:.9g}
-alter vrk2 dc = {k2:.9g}
-alter vrr2 dc = {r2:.9g}
-dc vx 0 {leg + span + 1e-6:.9g} 10m""", check=False)
+            begin = lead + walked
+            text = self.send(f"option rshunt={rshunt:g}\nalter vfull dc = {0 if rise_from_zero else 1}\n"
+                             f"alter vka dc = {lead}\n{levels}\n"
+                             f"dc vx 0 {begin + span + 1e-6:.9g} 10m", check=False)
+            how = f"rshunt {rshunt:g}{', from 0 V' if rise_from_zero else ''}"
             if any(sign in text for sign in RET_FAILED):
-                self.send(f"echo * the sweep did not converge with rshunt {rshunt:g}"
-                          f"{', from 0 V' if rise_from_zero else ''}")
+                self.send(f"echo * the sweep did not converge with {how}")
                 continue
-            self.send("set wr_singlescale\nset wr_vecnames\n"
-                      "wrdata ret_sweep.txt v(x) v(vret) v(vdd) v(reset_n) v(ret_n)")
-            table = read_table(self.folder / "ret_sweep.txt", ("v(x)", "v(vret)", "v(vdd)", "v(reset_n)", "v(ret_n)"))
-            keep = table["v(x)"] >= leg - 1e-6
+            # a point solved by the transient fallback starts from nothing, without the node set,
+            # and can land in the other state of a latch (signoff's note on the same symptom)
+            if "Transient op" in text:
+                self.send(f"echo * a point of the sweep needed the transient fallback with {how}")
+                continue
+            self.send("set wr_singlescale\nset wr_vecnames\nwrdata sweep.txt " + " ".join(names))
+            table = read_table(self.folder / "sweep.txt", names)
+            x, supply = table["v(x)"], table["v(vdd)"]
+            main = table["v(reset_n)"] - 0.5 * supply
+            # RESET_N released from the sweep's first point at 1.32 V (after the rise from 0 V),
+            # except where a rising sweep of VDD starts in reset
+            if (leg == "vret" or direction < 0) and main[x >= lead - 1e-6][0] < 0:
+                if rise_from_zero:
+                    raise TrimError(f"RESET_N is not released at VDD = {supply[x >= lead - 1e-6][0]:.4f} V "
+                                    f"even after a rise from 0 V; see {self.log_path}")
+                self.send(f"echo * RESET_N low at the first point with {how}")
+                continue
+            keep = x >= begin - 1e-6
             if keep.sum() < 2:
-                raise TrimError("a retention sweep has fewer than two points on VRET")
-            supply = table["v(vdd)"][keep]
-            if abs(supply[0] - vdd) > 1e-6:
-                raise TrimError(f"a retention sweep's supply is {supply[0]} V, not {vdd} V")
-            main = table["v(reset_n)"] - 0.5 * table["v(vdd)"]
-            # RESET_N released from the walk's first point on
-            if main[table["v(x)"] >= lead - 1e-6].min() < 0:
-                raise TrimError(f"RESET_N is not released at VDD = {vdd:.5f} V during a retention sweep")
-            return table["v(vret)"][keep], main[keep], table["v(ret_n)"][keep] - 0.5 * supply
-        raise TrimError(f"a retention sweep failed to converge in every way tried; see {self.log_path}")
+                raise TrimError("a sweep has fewer than two points on its leg")
+            if leg == "vret":
+                if abs(supply[keep][0] - vdd) > 1e-6:
+                    raise TrimError(f"a retention sweep's supply is {supply[keep][0]} V, not {vdd} V")
+                if main[x >= lead - 1e-6].min() < 0:
+                    self.send(f"echo * RESET_N fell during the sweep with {how}")
+                    lost = True
+                    continue
+            level = table["v(vdd)" if leg == "vdd" else "v(vret)"][keep]
+            return level, main[keep], table["v(ret_n)"][keep] - 0.5 * supply[keep]
+        if lost:
+            raise TrimError(f"RESET_N is not released at VDD = {vdd:.5f} V during a retention sweep, "
+                            f"in every way tried; see {self.log_path}")
+        raise TrimError(f"a sweep failed to converge in every way tried; see {self.log_path}")
 
-    def ret_edge(self, vdd, r0, direction, k1, k2, r2, span):
-        """VRET where RET_N switches in one sweep: falls (direction -1) or rises (+1)."""
-        vret, _, ret = self.ret_sweep(vdd, r0, direction, k1, k2, r2, span)
-        if (ret[0] > 0) != (direction < 0):
-            raise TrimError(f"RET_N is not {'released' if direction < 0 else 'low'} at VRET = {r0:.4f} V")
-        edge = crossing(vret, ret, direction)
-        if edge is None:
-            raise TrimError(f"RET_N does not switch between VRET = {r0:.4f} and {vret[-1]:.4f} V")
-        return edge
+    def edge(self, leg, vdd, r0, direction, k1, k2, r2, span):
+        """The level where RESET_N (leg 'vdd') or RET_N (leg 'vret') switches in one sweep: falls
+        (direction -1) or rises (+1)."""
+        level, main, ret = self.sweep(leg, vdd, r0, direction, k1, k2, r2, span)
+        margin, name = (main, "RESET_N") if leg == "vdd" else (ret, "RET_N")
+        if (margin[0] > 0) != (direction < 0):
+            raise TrimError(f"{name} is not {'released' if direction < 0 else 'low'} at {r0:.4f} V")
+        found = crossing(level, margin, direction)
+        if found is None:
+            raise TrimError(f"{name} does not switch between {r0:.4f} and {level[-1]:.4f} V")
+        return found
 
-    def ret_threshold(self, code, vdd=RET_VDD, rising=True, top=RET_TOP):
-        """(falling, rising or None) retention threshold of RTRIM code at supply vdd: the sweeps
-        of benches/threshold.sp, on VRET."""
-        self.set_ret_code(code)
-        self.send(f"echo * retention code {code} at VDD {vdd:.5f} V: sweeps")
-        coarse_fall = self.ret_edge(vdd, top, -1, 1, 1, 0.05, 0.35)
+    def threshold(self, leg, vdd=RET_VDD, rising=True):
+        """(falling, rising or None) threshold on VDD (leg 'vdd', RESET_N) or on VRET at supply
+        vdd (leg 'vret', RET_N): the sweeps of benches/threshold.sp."""
+        top, reach = (1.32, 0.52) if leg == "vdd" else (RET_TOP, 0.35)
+        self.send(f"echo * sweeps on {leg}" + (f" at VDD {vdd:.5f} V" if leg == "vret" else ""))
+        coarse_fall = self.edge(leg, vdd, top, -1, 1, 1, 0.05, reach)
         coarse_rise = None
         start = top
         if rising:
             low = coarse_fall - 0.02
-            coarse_rise = self.ret_edge(vdd, low, 1, 1, 1, 0.05, top - low)
+            coarse_rise = self.edge(leg, vdd, low, 1, 1, 1, 0.05, top - low)
             start = coarse_rise + 0.02
         k1 = start - coarse_fall - 0.012
-        medium = self.ret_edge(vdd, start, -1, k1, 100, 0.05, k1 + 0.024 / 0.05)
+        medium = self.edge(leg, vdd, start, -1, k1, 100, 0.05, k1 + 0.024 / 0.05)
         k2 = k1 + (coarse_fall + 0.012 - medium - 0.001) / 0.05
-        fall = self.ret_edge(vdd, start, -1, k1, k2, 0.005, k2 + 0.002 / 0.005)
+        fall = self.edge(leg, vdd, start, -1, k1, k2, 0.005, k2 + 0.002 / 0.005)
         if not rising:
             return fall, None
         low = fall - 0.005
         k1 = coarse_rise - low - 0.012
-        rise = self.ret_edge(vdd, low, 1, k1, 100, 0.05, k1 + 0.024 / 0.05)
+        rise = self.edge(leg, vdd, low, 1, k1, 100, 0.05, k1 + 0.024 / 0.05)
         return fall, rise
+
+    def sign(self, leg, target, top, vdd=RET_VDD):
+        """Whether RESET_N (leg 'vdd', released at 1.32 V) or RET_N (leg 'vret', released at
+        VRET = top at supply vdd) is still released at target."""
+        span = top - target
+        # 10 mV steps to 12 to 22 mV above the target, 0.5 mV steps to it, then one step of the
+        # rest: a 10 mV step that lands close to the edge can flip RET_N early in DC (4 mV seen)
+        coarse = math.floor((span - 0.012) / 0.01 + 1e-9) * 0.01
+        count = math.floor((span - coarse) / 0.0005 + 1e-9)
+        rest = span - coarse - count * 0.0005
+        self.send(f"echo * sweep on {leg} from {top} V to {target} V")
+        level, main, ret = self.sweep(leg, vdd, top, -1, coarse, coarse + count * 0.01, rest / 0.01,
+                                      coarse + count * 0.01 + 0.01)
+        margin = main if leg == "vdd" else ret
+        if abs(level[-1] - target) > 1e-6:
+            raise TrimError(f"the sweep ended at {level[-1]} V, not at {target} V")
+        if margin[0] < 0:
+            raise TrimError(f"{'RESET_N' if leg == 'vdd' else 'RET_N'} is not released at {top} V")
+        return margin[-1] > 0
+
+    def ret_threshold(self, code, vdd=RET_VDD, rising=True):
+        """(falling, rising or None) retention threshold of RTRIM code at supply vdd."""
+        self.set_ret_code(code)
+        self.send(f"echo * retention code {code}")
+        return self.threshold("vret", vdd, rising)
 
     def ret_fall(self, code, vdd=RET_VDD):
         """The retention falling threshold of RTRIM code at supply vdd."""
@@ -497,19 +548,8 @@ dc vx 0 {leg + span + 1e-6:.9g} 10m""", check=False)
         """Whether RET_N, released at VRET = top after the supply's walk to vdd, is still released
         at VRET = target, with RESET_N released throughout."""
         self.set_ret_code(code)
-        span = top - target
-        # 10 mV steps to 12 to 22 mV above the target, 0.5 mV steps to it, then one step of the
-        # rest: a 10 mV step that lands close to the edge can flip RET_N early in DC (4 mV seen)
-        coarse = math.floor((span - 0.012) / 0.01 + 1e-9) * 0.01
-        count = math.floor((span - coarse) / 0.0005 + 1e-9)
-        rest = span - coarse - count * 0.0005
-        vret, _, ret = self.ret_sweep(vdd, top, -1, coarse, coarse + count * 0.01, rest / 0.01,
-                                      coarse + count * 0.01 + 0.01)
-        if abs(vret[-1] - target) > 1e-6:
-            raise TrimError(f"code {code}: the sweep ended at VRET = {vret[-1]} V, not at {target} V")
-        if ret[0] < 0:
-            raise TrimError(f"code {code}: RET_N is not released at VRET = {top} V")
-        return ret[-1] > 0
+        self.send(f"echo * retention code {code}")
+        return self.sign("vret", target, top, vdd)
 
     def close(self):
         if self.process.poll() is None:

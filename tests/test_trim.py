@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -409,9 +410,25 @@ def test_ret_figures_low_supply(tmp_path, capsys):
     trim.ret_figures(toy_ret_deck(trim.RET_DECK.read_text()), TOY_HEADER, TOY, tmp_path, "t", 15, 10,
                      ["ret_fall_v", "ret_rise_v", "ret_hyst_mv"], ["low", 1.32])
     out = capsys.readouterr().out
-    assert "* main falling threshold 1.0485" in out  # 0.05 mV steps
-    assert "* VDD 1.0535" in out and "* VDD 1.32000 V" in out
+    main = float(re.search(r"\* main falling threshold (\S+) V at code 15", out).group(1))
+    assert main == pytest.approx(1.0485, abs=1e-4)  # a step in the toy, 0.05 mV sweep steps
+    assert f"* VDD {main + 0.005:.5f} V" in out and "* VDD 1.32000 V" in out
     assert out.count("ret_fall_v = 0.753") == 2
+
+
+def test_ret_deck_main_not_released_tries_every_way_then_fails(tmp_path):
+    # RESET_N's threshold over 1.32 V: each retry (node shunt up, down, rise from 0 V) is logged
+    netlist = tmp_path / "toy_high.spice"
+    netlist.write_text(TOY.read_text().replace(".param thr0=0.93", ".param thr0=1.4"))
+    session = trim.Session(toy_ret_deck(), TOY_HEADER, netlist, tmp_path, "ret_search")
+    session.set_code(5)
+    with pytest.raises(trim.TrimError, match="even after a rise from 0 V"):
+        session.fall(5)
+    session.close()
+    log = (tmp_path / "ret_search.log").read_text()
+    assert sum(line.startswith("* RESET_N low at the first point") for line in log.splitlines()) == 3
+    with pytest.raises(trim.TrimError, match="unknown sweep leg"):
+        session.sweep("vss", 1.2, 1.32, -1, 1, 1, 0.05, 0.1)
 
 
 def test_walk():
