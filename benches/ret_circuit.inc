@@ -37,6 +37,20 @@ Bxr xr 0 V = max(V(x) - V(ka) - V(kw), 0)
 Bret vret 0 V = V(r0) + V(rdir) * (min(V(xr), V(rk1)) + 0.05 * (min(V(xr), V(rk2))
 + - min(V(xr), V(rk1))) + V(rr2) * max(V(xr) - V(rk2), 0))
 
+* MAIN LATCH HOLD
+* At the lowest supply of a retention threshold the main channel sits in its hysteresis band, and
+* a sweep point that ngspice solves again from nothing at the retention flip can land in its
+* reset state (design notes). There the script ties the main output's HYS to 0 V, its released
+* level, through 1 ohm from the start of the VRET leg (x over XON, HON = 1); the tie's current
+* must stay under 10 nA, so the released state is a solution of the free circuit and the tie only
+* keeps the fallback from the other one.
+Vhon hon 0 0
+Vxon xon 0 100
+Bhc hc 0 V = V(hon) * min(max((V(x) - V(xon)) * 100, 0), 1)
+Shold xdut.hys hz hc 0 swhold
+.model swhold sw vt=0.5 vh=0 ron=1 roff=1e12
+Vhold hz 0 0
+
 * PINS
 * EN, RET_EN and each code pin are tied to VDD or VSS through 1 kohm; an open side is 1 Tohm.
 Ren vdd en 1k

@@ -1124,3 +1124,41 @@ low, code 16, VRET 0.9 V, schematic divider and output, extracted bias, referenc
 with the earlier divider and without the three comparator clamps VTAP_RET rests at 0.82 V, above
 its threshold. At ss it still needs ngspice's transient fallback, so the clamps alone do not
 settle ret_in_main_top; it stays open.
+
+One top cell with both channels
+-------------------------------
+
+top/assurebor.spice now holds both channels (the README's full port list) and every bench
+instantiates it: the main transients (supervisor, power_cycle, dip, lv_yield) with RET_EN high,
+VRET at the corner's vret through 10 ohm and RTRIM 16; iq and the main DC decks (threshold,
+threshold_fall, lv_events, the trim search) with RET_EN low. The retention rows run in
+signoff/assurebor.toml; benches/retention/retention.toml and ``make retention`` are gone.
+
+**Main DC decks with the disabled channel.** Seen: ``signoff sim ... trim_sweep --corner slow``
+stopped at code 4's first point (1.32 V): gmin and source stepping failed, then the transient
+fallback ("trouble with node en"); at tt codes 10 and 11 gave the same 1.0146 V. The same deck at
+slow, code 4, converged in 5 s with 1 Gohm from the disabled second comparator's tail to VSS and
+with nothing else (its ft, f6 and VTAP_RET loads not needed), so the floating node is that tail
+(bor_comparator, the retention instance). On branch clamps (MCT joins ft to the tail, the input
+pair sets it as two followers into off devices) trim_sweep at slow still stopped, at code 13's
+first point; 1 Gohm on the tail again made it converge in 5 s. Open: the tail needs a DC path in
+bor_comparator. In the benches we added a node set on the main output stage's released state
+(vc, sb, HYS, RESET_N), beside the holder's: it let code 4 converge, not code 13.
+
+**Main latch at the retention flip.** Seen: the retention sweeps at VDD = 1.05868 V (tt, 27 C,
+main falling threshold 1.05368 V plus 5 mV): where RET_N flips (VRET 0.78607 to 0.78602 V),
+Newton failed, ngspice solved the point again from nothing and landed with RESET_N low, in each
+of the four ways tried (node shunt 1e12, 1.1e12, 0.9e12 ohm and the rise from 0 V). At -40 C the
+same sweeps kept RESET_N. Cause: at that supply the main channel is bistable (inside its
+hysteresis band), and a point solved from nothing does not know the history. Fix: below 1.2 V,
+from the start of the VRET leg, the script ties the main output's HYS to 0 V, its released level,
+through a 1 ohm switch and requires the tie's current under 10 nA at every point, so the
+released state is a solution of the free circuit; the tie only keeps the fallback from the other
+one. A first version tied HYS from the sweep's first point at every supply: the sweeps at
+1.32 V and -40 C then failed to converge in every way tried. Sweeps that needed the transient
+fallback, or lost RESET_N anyway, are run again the next way.
+
+**Cost of the retention rows.** Programming (main search and RTRIM search in one ngspice) took
+about 4 min of CPU at tt; ret_threshold's six thresholds several minutes more; ret_function, one
+590 us transient from power-up, about 5 min at tt, and it stopped twice on the restart fault
+(186.6 us at RET_N's flip after the 1 us VRET ramp, 541.6 us in the toggles).

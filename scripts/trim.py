@@ -246,6 +246,8 @@ RET_ATTEMPTS = ((1e12, False), (1.1e12, False), (0.9e12, False), (1e12, True))
 RET_FAILED = ("could not be simulated", "simulation(s) aborted", "Timestep too small")
 # the lowest supply of a retention threshold lies this far over the main falling threshold
 RET_LOW_MARGIN = 0.005
+# largest current of the main latch's tie during a VRET leg (benches/ret_circuit.inc)
+HOLD_LIMIT = 10e-9
 
 
 def crossing(level, margin, direction):
@@ -434,13 +436,16 @@ print first_margin last_margin last_vdd""")
             levels = (f"alter vv0 dc = {r0:.9g}\nalter vdir dc = {direction}\nalter vk1 dc = {k1:.9g}\n"
                       f"alter vk2 dc = {k2:.9g}\nalter vr2 dc = {r2:.9g}\nalter vkw dc = 100\n"
                       f"alter vr0 dc = {RET_TOP}\nalter vrdir dc = 0")
-        names = ("v(x)", "v(vret)", "v(vdd)", "v(reset_n)", "v(ret_n)")
+        names = ("v(x)", "v(vret)", "v(vdd)", "v(reset_n)", "v(ret_n)", "i(vhold)")
         lost = False
         for rshunt, rise_from_zero in RET_ATTEMPTS:
             lead = RET_POWER_UP if rise_from_zero else 0.0
             begin = lead + walked
+            # the main latch's tie only where the main channel lies in its band, from the VRET leg on
+            tie = leg == "vret" and vdd < RET_VDD
             text = self.send(f"option rshunt={rshunt:g}\nalter vfull dc = {0 if rise_from_zero else 1}\n"
-                             f"alter vka dc = {lead}\n{levels}\n"
+                             f"alter vka dc = {lead}\n{levels}\nalter vhon dc = {1 if tie else 0}\n"
+                             f"alter vxon dc = {begin - 0.005:.9g}\n"
                              f"dc vx 0 {begin + span + 1e-6:.9g} 10m", check=False)
             how = f"rshunt {rshunt:g}{', from 0 V' if rise_from_zero else ''}"
             if any(sign in text for sign in RET_FAILED):
@@ -473,6 +478,10 @@ print first_margin last_margin last_vdd""")
                     self.send(f"echo * RESET_N fell during the sweep with {how}")
                     lost = True
                     continue
+                held = np.abs(table["i(vhold)"][x >= lead - 1e-6]).max()
+                if held > HOLD_LIMIT:
+                    raise TrimError(f"the main output's HYS needs {held * 1e9:.3g} nA from its tie at "
+                                    f"VDD = {vdd:.5f} V: RESET_N would not stay released")
             level = table["v(vdd)" if leg == "vdd" else "v(vret)"][keep]
             return level, main[keep], table["v(ret_n)"][keep] - 0.5 * supply[keep]
         if lost:

@@ -431,6 +431,25 @@ def test_ret_deck_main_not_released_tries_every_way_then_fails(tmp_path):
         session.sweep("vss", 1.2, 1.32, -1, 1, 1, 0.05, 0.1)
 
 
+def test_ret_sweep_main_latch_tie_current_fails(tmp_path):
+    # a toy whose HYS is driven to VDD through 1 kohm: the tie to 0 V carries about 1 mA
+    netlist = tmp_path / "toy_hys.spice"
+    netlist.write_text(TOY.read_text().replace("Rhold vdd hold_n 1k\n", "Rhold vdd hold_n 1k\nRhy vdd hys 1k\n", 1))
+    session = toy_ret_session(tmp_path, main_code=16)
+    session.close()
+    session = trim.Session(toy_ret_deck(), TOY_HEADER, netlist, tmp_path, "ret_search")
+    session.set_code(16)
+    try:
+        with pytest.raises(trim.TrimError, match="HYS needs .* nA from its tie"):
+            session.ret_fall(16, 1.1)
+        # at RET_VDD and over it the main channel is out of its band and the tie stays open
+        assert session.ret_fall(16) == pytest.approx(0.7848, abs=1e-4)
+        # the main channel's own sweeps leave the tie open
+        assert session.fall(16) == pytest.approx(0.93 + 16 * 0.0079, abs=1e-4)
+    finally:
+        session.close()
+
+
 def test_walk():
     assert trim.walk(1.32) == (1.32, 0)
     start, span = trim.walk(1.0535)
