@@ -60,21 +60,22 @@ neighbours measured). The threshold is VTH_RET = (VREF + offset) / k(code), k th
 | VRET current at 0.9 V, RET_EN high / low | 0.719 uA / 0.02 nA | | | iq; ret_divider_dc |
 | IB_RET branch, RET_EN high / low | 252.5 nA / 0.0006 nA | 207.0 / 0.00003 nA | 294.1 / 0.223 nA | iq (tt), ib_ret, bias extracted |
 
-The retention channel's top level is top/assurebor_ret.spice (subckt assurebor_ret, every port
-of the table above); the main channel's benches use top/assurebor.spice, the same blocks without
-the second channel, because with it their DC decks stopped converging (design notes, pending
-ret_in_main_top). The whole-supervisor rows come from `signoff sim` runs of this session with the retention
-divider, holder, dividers and outputs on schematics and bias, reference and comparators
-extracted; the ret_threshold figures are from a run whose every sweep raised the supply from 0 V
-(commit 0c9b2ab), the same circuit and sweeps as the present bench. The slow and fast ret_threshold,
-ret_trim_sweep, ret_sigma and slow ret_crosstalk and ret_model runs were not reached: their runs (make retention) take several CPU-minutes
-each, because a DC sweep of the full supervisor whose first point at 1.32 V fails to converge is
-run again, last from 0 V, and that costs over 30 s per sweep at slow, -40 C (design notes). They
-stay open in signoff/pending. The rows that run in CI are the divider's block rows
-(ret_divider_*), back-powering of the whole supervisor (ret_backpower, VDD unpowered through
-100 kohm, VRET at 0.99 V, at slow and fast), the currents (ret_quiescent_vdd, ret_quiescent_vret,
-ib_ret_on, ib_ret_off) and the planted fault tests/faults/ret_tree_transmission_gate.patch (a
-transmission gate in the retention tap tree), which ret_backpower_vdd must catch.
+The top cell top/assurebor.spice (subckt assurebor, every port of the table above) holds both
+channels, and every whole-supervisor bench instantiates it: the main channel's transients
+(supervisor, power_cycle, dip, lv_yield) run with the retention channel on (RET_EN high, VRET at
+the corner's rail through 10 ohm, RTRIM 16), iq and the main DC decks with RET_EN low. The
+retention rows are in signoff/assurebor.toml at tt, slow and fast, each bench programming its own
+corner (main search and RTRIM search in one ngspice): ret_threshold at -40, 27 and 125 C, each at
+1.32 V and at the lowest supply where RESET_N is released (the main trimmed falling threshold at
+that temperature plus 5 mV, measured by the same command), each reached from 1.32 V with RESET_N
+released; ret_trim_sweep and ret_untrimmed (ret_sigma, 30 samples) at tt; ret_function, one run
+from power-up (benches/ret_function.sp) with the enable cases of R35, the VRET ramps and dip, a
+VDD dip and, with VDD parked 5 mV over the main falling edge, ten VRET toggles and RET_EN both
+ways (R34); ret_model. The figures in the table above are from the earlier separate retention top
+(benches/retention, now removed) and are being rerun on the one top cell; the first tt run on it
+(bias and clamps merged, schematic divider and output, extracted bias, reference and comparator)
+gave at -40 C falling thresholds of 0.7837 V at 1.0556 V and 0.7861 V at 1.32 V, hysteresis 26.1
+and 26.3 mV. The rest stays open in signoff/pending (ret_rows_corners, ret_in_main_top).
 
 Retention error budget after programming, -40 to 125 C, VDD 1.08 to 1.32 V, limit +-20 mV around
 0.790 V, with G_RET = 1 / k = 1.91 at code 16: ZTC drift of VREF at 1.05 V (-5.8 / +4.9 mV from
@@ -220,8 +221,7 @@ Run the tests, as CI does:
 `make test` runs the model's self-checking testbench in Icarus (`make model-test`) and the unit
 tests, then `signoff run` on every configuration in signoff/
 (assurebor, bor_bias, bor_comparator, bor_reference), each with its CPU time. The locked rows in
-signoff/assurebor.limits.toml are a copy of the lock and are never edited here. `make retention` runs the
-retention channel's whole-supervisor benches (benches/retention/retention.toml) outside CI; `make crossings`
+signoff/assurebor.limits.toml are a copy of the lock and are never edited here. `make crossings`
 prints the multiplier table of the design notes; `signoff sim benches/crossings/blocks.toml BENCH
 --corner C` runs a block bench at the crossings outside the sign-off.
 
