@@ -1162,3 +1162,15 @@ fallback, or lost RESET_N anyway, are run again the next way.
 about 4 min of CPU at tt; ret_threshold's six thresholds several minutes more; ret_function, one
 590 us transient from power-up, about 5 min at tt, and it stopped twice on the restart fault
 (186.6 us at RET_N's flip after the 1 us VRET ramp, 541.6 us in the toggles).
+
+**First tt runs on the one top** (``signoff sim signoff/assurebor.toml BENCH --corner tt``,
+branches bias and clamps merged; divider, holder and output schematic, bias, reference and
+comparator extracted; main code 16, RTRIM 15). ret_threshold: falling 0.7837 / 0.7860 / 0.7830 V
+at the low supply (1.0556 / 1.0587 / 1.0538 V) and 0.7861 / 0.7883 / 0.7863 V at 1.32 V
+(-40 / 27 / 125 C), rising at most 0.8150 V, hysteresis 26.1 to 26.7 mV; 16.6 CPU-min.
+ret_function: errors 0, delay 1.585 us, enable_ratio 3e-5, RET_N released 0.991 us after RET_EN
+at the rail, RESET_N edges 0, VREF 3.73 mV on the VRET toggles; 40.9 CPU-min, four reruns on the
+restart fault (stops at 186.6, 541.6 and 265.4 us; it ran through at 0.25 of the step).
+Seen: VREF falls 29.5 mV for under 0.5 us at RET_EN's fall and rises 8.0 mV at its rise (1 us
+over 2 mV in all), so ret_crosstalk_enable_vref misses its 2 mV; RESET_N held. Open: the kick
+comes with the disabled channel's switching (bias or comparator clamps); not yet located.
