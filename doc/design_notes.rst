@@ -1174,3 +1174,28 @@ restart fault (stops at 186.6, 541.6 and 265.4 us; it ran through at 0.25 of the
 Seen: VREF falls 29.5 mV for under 0.5 us at RET_EN's fall and rises 8.0 mV at its rise (1 us
 over 2 mV in all), so ret_crosstalk_enable_vref misses its 2 mV; RESET_N held. Open: the kick
 comes with the disabled channel's switching (bias or comparator clamps); not yet located.
+
+Second comparator enabled with EN
+---------------------------------
+
+**Floating tail and VREF kicks on RET_EN.** Seen: with the second comparator and bor_bias's
+IB_RET branch enabled by EN_RET, trim_sweep at slow on the one top stopped at code 13's first
+point (a 1 Gohm tie from the disabled comparator's tail to VSS made it converge), and
+ret_function at tt gave VREF -29.5 / +8.0 mV on RET_EN's fall and rise. Cause: with EN_RET low
+the tail is set only by the input pair as followers into off devices, which DC does not resolve
+at ss, -40 C; and on each RET_EN edge the pair's tail moves by tenths of a volt and couples into
+VREF through M1's gate (16u/8u). Fix: the second comparator's EN and bor_bias's RET_EN input
+take EN, so the comparator runs whenever the supervisor does and RET_EN gates only the retention
+divider (foot, tap select, VTAP_RET clamp) and the second output. trim_sweep at slow then gives
+all 32 codes (0.98283 to 1.23958 V, step 8.35 mV) and trimmed at slow and fast repeats the figures
+before (``signoff sim`` at this commit). Cost: the branch's 250 nA and the comparator's second
+stage flow with RET_EN low too; the steering in bor_bias stays, driven by EN, and now only
+switches with the supervisor's enable.
+
+**VREF on RET_EN edges, second attempt.** A scratch deck at tt (whole top, VDD 1.2 V, VRET 0.9 V,
+code 16, RTRIM 15, RET_EN toggled with 100 ns edges) gave VREF +6.2 mV on RET_EN's rise and
+-27.2 mV for about 50 ns on its fall (-9.8 / -30.3 mV with the comparator on EN_RET). The
+remaining kick comes from VTAP_RET itself: the clamp pulls it from about 0.47 V to 0 V in
+nanoseconds and the enable lets it rise within about 0.5 us, and the pair couples that swing into
+VREF. A slew-limited clamp and select drive (VTAP_RET crossing VREF's +-50 mV in 5 us or more)
+would be the next attempt; ret_crosstalk_enable_vref stays open with these figures.

@@ -1,7 +1,9 @@
 * assurebor top cell: main channel on VDD, retention channel on VRET
 .subckt assurebor VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RESET_N VRET RET_EN RTRIM4 RTRIM3
 + RTRIM2 RTRIM1 RTRIM0 RET_N
-Xbias VDD VSS EN EN_RET IB_REF IB_COMP IB_HOLD IB_RET bor_bias
+* The second comparator and its bias branch run whenever EN is high: disabling them on RET_EN
+* left the tail floating in DC and kicked VREF through the input pair.
+Xbias VDD VSS EN EN IB_REF IB_COMP IB_HOLD IB_RET bor_bias
 Xref VDD VSS IB_REF VREF bor_reference
 Xdiv VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYS VTAP bor_divider
 Xcomp VDD VSS EN IB_COMP VREF VTAP OUT bor_comparator
@@ -12,7 +14,7 @@ Xout VDD VSS EN OUT HOLD_N RESET_N HYS bor_output
 * RET_N follows RESET_N through the second output's HOLD_N input.
 Xenret EN_RET EN RET_EN VDD VSS sg13g2_and2_1
 Xdivr VDD VSS VRET EN_RET RTRIM4 RTRIM3 RTRIM2 RTRIM1 RTRIM0 HYS_RET VTAP_RET bor_divider_ret
-Xcompr VDD VSS EN_RET IB_RET VREF VTAP_RET OUT_RET bor_comparator
+Xcompr VDD VSS EN IB_RET VREF VTAP_RET OUT_RET bor_comparator
 Xoutr VDD VSS EN_RET OUT_RET RESET_N RET_N HYS_RET bor_output
 
 * ESTIMATED WIRING
