@@ -42,7 +42,8 @@ Bret vret 0 V = V(r0) + V(rdir) * (min(V(xr), V(rk1)) + 0.05 * (min(V(xr), V(rk2
 * a sweep point that ngspice solves again from nothing at the retention flip can land in its
 * reset state (design notes). There the script ties the main output's HYS to 0 V, its released
 * level, through 1 ohm from the start of the VRET leg (x over XON, HON = 1); the tie's current
-* must stay under 10 nA, so the released state is a solution of the free circuit and the tie only
+* must stay under 1 uA (the off pull-ups leak tens of nA into HYS at ff, 125 C; a flipping latch
+* would need tens of uA), so the released state is a solution of the free circuit and the tie only
 * keeps the fallback from the other one.
 Vhon hon 0 0
 Vxon xon 0 100

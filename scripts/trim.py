@@ -246,8 +246,10 @@ RET_ATTEMPTS = ((1e12, False), (1.1e12, False), (0.9e12, False), (1e12, True))
 RET_FAILED = ("could not be simulated", "simulation(s) aborted", "Timestep too small")
 # the lowest supply of a retention threshold lies this far over the main falling threshold
 RET_LOW_MARGIN = 0.005
-# largest current of the main latch's tie during a VRET leg (benches/ret_circuit.inc)
-HOLD_LIMIT = 10e-9
+# largest current of the main latch's tie during a VRET leg (benches/ret_circuit.inc): far over the
+# off pull-ups' leakage into HYS (tens of nA at ff, 125 C), far under what a flipping latch needs
+# (its on pull-up, tens of uA)
+HOLD_LIMIT = 1e-6
 
 
 def crossing(level, margin, direction):
