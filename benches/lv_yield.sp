@@ -7,11 +7,23 @@ lv_yield: whole supervisor at the corner's trimmed code on a slow ramp up to 1.3
 .options method=gear reltol=1e-4
 
 * SUPPLY, through 10 ohm
-* The 1 ms ramp's slope (1.2 mV/us) through the range the rows read: 0.55 to 1.15 V up and 1.13 to
-* 0.58 V down. Below 0.55 V nothing is read, so the supply gets there in 20 us; a sample whose rising
-* threshold lies above 1.15 V still releases on the 10 mV/us rise to 1.32 V.
-.param tup=20u tdown=566u rate=1.2e3
-Vsup sup 0 pwl(0 0 {tup} 0.55 520u 1.15 537u 1.32 547u 1.32 {tdown} 1.13 1024u 0.58)
+* The 1 ms ramp's slope (1.2 mV/us, rate) wherever something switches: up from 0.55 V through the
+* holder's timer to 90 mV over hold_v, 23 mV past the latest timer end seen; 25 mV under rise_v to
+* 20 mV over it; down 20 mV either side of fall_v and of hold_v. The supply crosses the stretches
+* between at 10 mV/us (fast), where RESET_N is held low or released and nothing switches. Below
+* 0.55 V nothing is read, so the supply gets there in 20 us.
+@EVENTS@
+.param tup=20u rate=1.2e3 fast=10e3
+.param tu1={tup + (hold_v + 0.09 - 0.55) / rate} tu2={tu1 + (rise_v - 0.025 - hold_v - 0.09) / fast}
+.param tu3={tu2 + 0.045 / rate} tu4={tu3 + (1.32 - rise_v - 0.02) / fast}
+* the top lasts to 410 us for hold_v up to 0.857 V, so the run's end is fixed
+.param tdown={max(tu4 + 10u, 410u)}
+.param td1={tdown + (1.32 - fall_v - 0.02) / fast} td2={td1 + 0.04 / rate}
+.param td3={td2 + (fall_v - hold_v - 0.04) / fast} td4={td3 + 0.04 / rate}
+.param tend={td4 + (hold_v - 0.02 - 0.58) / fast}
+Vsup sup 0 pwl(0 0 {tup} 0.55 {tu1} {hold_v + 0.09} {tu2} {rise_v - 0.025} {tu3} {rise_v + 0.02}
++ {tu4} 1.32 {tdown} 1.32 {td1} {fall_v + 0.02} {td2} {fall_v - 0.02} {td3} {hold_v + 0.02}
++ {td4} {hold_v - 0.02} {tend} 0.58)
 Rsup sup vdd 10
 Ren vdd en 1k
 * PINS
@@ -50,18 +62,17 @@ Cwire reset_n 0 0.5p
 * +75 mV); RESET_N's edges, rise_v up (-8 to +12 mV) and fall_v down (+6 to -14 mV). On 30 slow
 * samples the transient's edges lay -2 to +6 mV from rise_v, -7 to -2 mV from fall_v and -7 to
 * -3 mV from hold_v. The pulses drive only their own 1 ohm load. Elsewhere the step is 0.2 us,
-* 0.24 mV of the ramp.
-@EVENTS@
+* 0.24 mV of the slow ramp and 2 mV of the fast one.
 .param fine=50n
 Ib0 0 bk pulse(0 1 {tup + (hold_v - 0.006 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
 Ib1 0 bk pulse(0 1 {tup + (hold_v + 0.045 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.030 / rate / (4 * fine)})
-Ib2 0 bk pulse(0 1 {tup + (rise_v - 0.008 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
-Ib3 0 bk pulse(0 1 {tdown + (1.13 - fall_v - 0.006) / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
-Ib4 0 bk pulse(0 1 {tdown + (1.13 - hold_v - 0.005) / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
+Ib2 0 bk pulse(0 1 {tu2 + 0.017 / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
+Ib3 0 bk pulse(0 1 {td1 + 0.014 / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
+Ib4 0 bk pulse(0 1 {td3 + 0.015 / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
 Rbk bk 0 1
 
 * The SG13G2 models stop with a too small time step on larger steps (design notes).
-.tran 0.2u 1024u
+.tran 0.2u {tend}
 .save v(vdd) v(reset_n) v(en)
 .control
 run
