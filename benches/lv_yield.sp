@@ -57,18 +57,20 @@ Cwire reset_n 0 0.5p
 * FINE WINDOWS
 * Breakpoints every 50 ns (fine) hold the step near 12 ns where the holder and RESET_N switch. The
 * levels come from this sample's own DC sweeps (benches/lv_events.sp, 5 mV steps): HOLD_N's DC
-* point hold_v, where the holder's timer starts on the way up (-6 to +14 mV) and HOLD_N falls on
-* the way down (+5 to -15 mV); the timer's end, 52 to 67 mV above hold_v on this ramp (+45 to
-* +75 mV); RESET_N's edges, rise_v up (-8 to +12 mV) and fall_v down (+6 to -14 mV). On 30 slow
-* samples the transient's edges lay -2 to +6 mV from rise_v, -7 to -2 mV from fall_v and -7 to
-* -3 mV from hold_v. The pulses drive only their own 1 ohm load. Elsewhere the step is 0.2 us,
-* 0.24 mV of the slow ramp and 2 mV of the fast one.
+* point hold_v, where the holder's timer starts on the way up and HOLD_N falls on the way down;
+* RESET_N's edges rise_v up and fall_v down. On 30 slow samples the transient's events lay -2 to
+* +6 mV from rise_v, -7 to -2 mV from fall_v and -7 to -3 mV from hold_v on the way down, and the
+* timer ended 52 to 67 mV above hold_v on this ramp. Each window adds 4 mV either side of its
+* spread: rise_v -6 to +10 mV, fall_v +2 to -11 mV, hold_v down +1 to -11 mV, timer end +48 to
+* +71 mV. The timer's start keeps -6 to +14 mV about hold_v, where runs stopped 2 to 6 mV above it.
+* The pulses drive only their own 1 ohm load. Elsewhere the step is 0.2 us, 0.24 mV of the slow
+* ramp and 2 mV of the fast one.
 .param fine=50n
 Ib0 0 bk pulse(0 1 {tup + (hold_v - 0.006 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
-Ib1 0 bk pulse(0 1 {tup + (hold_v + 0.045 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.030 / rate / (4 * fine)})
-Ib2 0 bk pulse(0 1 {tu2 + 0.017 / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
-Ib3 0 bk pulse(0 1 {td1 + 0.014 / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
-Ib4 0 bk pulse(0 1 {td3 + 0.015 / rate} {fine} {fine} {fine} {4 * fine} {0.020 / rate / (4 * fine)})
+Ib1 0 bk pulse(0 1 {tup + (hold_v + 0.048 - 0.55) / rate} {fine} {fine} {fine} {4 * fine} {0.023 / rate / (4 * fine)})
+Ib2 0 bk pulse(0 1 {tu2 + 0.019 / rate} {fine} {fine} {fine} {4 * fine} {0.016 / rate / (4 * fine)})
+Ib3 0 bk pulse(0 1 {td1 + 0.018 / rate} {fine} {fine} {fine} {4 * fine} {0.013 / rate / (4 * fine)})
+Ib4 0 bk pulse(0 1 {td3 + 0.019 / rate} {fine} {fine} {fine} {4 * fine} {0.012 / rate / (4 * fine)})
 Rbk bk 0 1
 
 * The SG13G2 models stop with a too small time step on larger steps (design notes).
