@@ -53,10 +53,10 @@ Xload load reset_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p
 
 * FINE WINDOWS
-* Breakpoints every 50 ns (fine) keep the step near 12 ns for 8 us after each supply or EN edge and
+* Breakpoints every 12.5 ns (fine) keep the step near 3 ns for 8 us after each supply or EN edge and
 * while a timer can end: 20 to 100 us after the first start, 20 to 60 us after a start at 1.00 V
 * (its timer runs 27 to 49 us). They drive only their own 1 ohm load.
-.param fine=50n
+.param fine=12.5n
 Ib1 0 bk pulse(0 1 0 {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
 Ib2 0 bk pulse(0 1 20u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
 Ib3 0 bk pulse(0 1 150u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
@@ -76,8 +76,11 @@ Ib16 0 bk pulse(0 1 1057u {fine} {fine} {fine} {4 * fine} {40u / (4 * fine)})
 Ib17 0 bk pulse(0 1 1482u {fine} {fine} {fine} {4 * fine} {40u / (4 * fine)})
 Rbk bk 0 1
 
-* The SG13G2 models stop with a too small time step on larger steps (design notes).
-.tran 0.2u 1640u
+* The SG13G2 models stop with a too small time step on larger steps (design notes). With the
+* retention channel running, every corner stopped at a largest step of 0.2 us with 50 ns windows
+* and at 0.7 and 0.5 of both (tt also at 0.35), and ran through at a quarter of both at the first
+* try, so the deck starts there.
+.tran 0.05u 1640u
 .save v(vdd) v(reset_n) v(en)
 .control
 run
