@@ -798,6 +798,52 @@ power_cycle at slow, dip at tt). Every figure of the results table repeated: thr
 0.01 mV, lv_release's lowest 1.0503 V, detection delays 1.4717 / 2.0755 / 1.0729 us, model
 agreement 0.01 / 0.12 / 0.03 mV.
 
+CI time, third round: the main transients with the retention channel running
+-----------------------------------------------------------------------------
+
+Seen: with both channels in one top cell (about 480 MOS in place of 312) the main channel's
+transients run with RET_EN high and VRET at the corner's vret, and cost far more, mostly in reruns
+after the restart fault. ``signoff sim signoff/assurebor.toml BENCH --corner C`` at fdf4952
+(2026-12-24, this machine shared with other runs), user CPU of the whole command:
+
+- power_cycle tt: 1741 s, stopped at a largest step of 0.2 us (1030.6 us), 0.7, 0.5 and 0.35 of
+  it (51.2 us both), through at 0.25, 0 errors. Slow stopped at 1, 0.7 (85.0 us) and 0.5
+  (680.06 us), fast at 1 (881.4 us), 0.7 and 0.5 (320.4 us); we ended both in their fourth try
+  after 1250 s each. Before the retention channel the three corners took 29 min together.
+- dip tt: 375 s, through at 0.5 after two stops, delay 1.4871 us.
+- lv_yield slow samples 1 and 2: 339.5 s, both through at the first try; 41 s of each sample is
+  the corner's trim search and 12 s lv_events.
+
+Changes:
+
+- lv_yield ramps at the 1 ms ramp's 1.2 mV/us only where something switches (0.55 V to 90 mV over
+  hold_v on the way up, 23 mV past the latest timer end seen; rise_v -25 to +20 mV; 20 mV either
+  side of fall_v and of hold_v on the way down) and at 10 mV/us between, where RESET_N is held or
+  released and nothing switches. The judge still sees every supply level from 0.6 V to the
+  falling threshold both ways. The run ends at 542.7 us in place of 1024 us.
+- lv_yield's windows now add 4 mV either side of the spreads seen on 30 slow samples (70 us of
+  windows in place of 92 us); the timer's start keeps its -6 to +14 mV, where runs stopped.
+- power_cycle starts at a quarter of the step (0.05 us, windows every 12.5 ns), the scale at
+  which every corner ran through; the retries scale down from there.
+
+Measured after (same command, with the decks of a3bad6c and 0b23a93):
+
+- lv_yield, first try of slow sample 1: 13172 time points and 116 s with the old deck, 8982 and
+  88 s with both changes; the ramps alone gave 10771 points and 91 s (sample 2, levels rounded to
+  four decimals, by hand). release_v 1.07701 / 1.07657 V (samples 1 / 2) before, 1.07702 /
+  1.07659 V after; hold_ratio 0 in all. Sample 2 stopped three times with both new decks (at
+  hold_v - 1.3 mV on the way down, inside its window, at the first try) and ran through at 0.35;
+  samples 1 and 2 took 456.8 s together.
+- power_cycle: slow 1108 s and fast 1047 s, each through at the first try, 0 errors.
+
+Not kept: starting dip, power_cycle (split into five decks) and two supervisor decks at the
+operating point at the supply, which would skip the power-up and its 80 us timer window. The
+operating point with RET_EN high failed at tt and slow (gmin and source stepping; the transient
+fallback left RESET_N low at tt, which the decks' own check caught), also with a 1e12 ohm node
+shunt and node sets on the holder and both output stages. With RET_EN low, the shunt and the
+holder's node set it converged at tt and slow, but RET_EN's rise then stopped the run at tt
+(2.03 us, at 1 and 0.35 of the step), and a 5 us RET_EN ramp stopped at slow (5.22 us).
+
 Retention divider (bor_divider_ret)
 -----------------------------------
 
