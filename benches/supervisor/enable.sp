@@ -45,16 +45,18 @@ Xload load reset_n vdd 0 sg13g2_buf_4
 Cwire reset_n 0 0.5p
 
 * FINE WINDOWS
-* Breakpoints every 50 ns (fine) keep the step near 12 ns where the holder or RESET_N can switch. They
-* drive only their own 1 ohm load.
+* Breakpoints every 50 ns (fine) keep the step near 12 ns where the holder or RESET_N can switch,
+* among them RESET_N's fall on the way to 0.9 V (1.08 to 1.02 V, 190 to 210 us), where the run
+* stopped without a window (201.5 us, tt). They drive only their own 1 ohm load.
 .param fine=50n
 Ib1 0 bk pulse(0 1 0 {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
 Ib2 0 bk pulse(0 1 20u {fine} {fine} {fine} {4 * fine} {80u / (4 * fine)})
-Ib3 0 bk pulse(0 1 280u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
-Ib4 0 bk pulse(0 1 300u {fine} {fine} {fine} {4 * fine} {60u / (4 * fine)})
-Ib5 0 bk pulse(0 1 400u {fine} {fine} {fine} {4 * fine} {30u / (4 * fine)})
-Ib6 0 bk pulse(0 1 600u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
-Ib7 0 bk pulse(0 1 650u {fine} {fine} {fine} {4 * fine} {60u / (4 * fine)})
+Ib3 0 bk pulse(0 1 190u {fine} {fine} {fine} {4 * fine} {20u / (4 * fine)})
+Ib4 0 bk pulse(0 1 280u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib5 0 bk pulse(0 1 300u {fine} {fine} {fine} {4 * fine} {60u / (4 * fine)})
+Ib6 0 bk pulse(0 1 400u {fine} {fine} {fine} {4 * fine} {30u / (4 * fine)})
+Ib7 0 bk pulse(0 1 600u {fine} {fine} {fine} {4 * fine} {8u / (4 * fine)})
+Ib8 0 bk pulse(0 1 650u {fine} {fine} {fine} {4 * fine} {60u / (4 * fine)})
 Rbk bk 0 1
 
 * The SG13G2 models stop with a too small time step on larger steps (design notes).
