@@ -811,6 +811,9 @@ after the restart fault. ``signoff sim signoff/assurebor.toml BENCH --corner C``
   (680.06 us), fast at 1 (881.4 us), 0.7 and 0.5 (320.4 us); we ended both in their fourth try
   after 1250 s each. Before the retention channel the three corners took 29 min together.
 - dip tt: 375 s, through at 0.5 after two stops, delay 1.4871 us.
+- supervisor tt: 2094 s, 0 errors; ramp_1ms_up stopped once, enable five times (the last at
+  201.5 us, RESET_N's fall on the 3 mV/us ramp to 0.9 V, which had no window) and ran through at
+  0.18 of the step.
 - lv_yield slow samples 1 and 2: 339.5 s, both through at the first try; 41 s of each sample is
   the corner's trim search and 12 s lv_events.
 
@@ -825,6 +828,8 @@ Changes:
   windows in place of 92 us); the timer's start keeps its -6 to +14 mV, where runs stopped.
 - power_cycle starts at a quarter of the step (0.05 us, windows every 12.5 ns), the scale at
   which every corner ran through; the retries scale down from there.
+- The supervisor's enable deck gets a window from 190 to 210 us (1.08 to 1.02 V) at RESET_N's
+  fall on the way to 0.9 V.
 
 Measured after (same command, with the decks of a3bad6c and 0b23a93):
 
@@ -834,7 +839,13 @@ Measured after (same command, with the decks of a3bad6c and 0b23a93):
   1.07659 V after; hold_ratio 0 in all. Sample 2 stopped three times with both new decks (at
   hold_v - 1.3 mV on the way down, inside its window, at the first try) and ran through at 0.35;
   samples 1 and 2 took 456.8 s together.
-- power_cycle: slow 1108 s and fast 1047 s, each through at the first try, 0 errors.
+- power_cycle: tt 1014 s, slow 1108 s and fast 1047 s, each through at the first try, 0 errors.
+- supervisor tt: 790 s, 0 errors; enable through at the first try, ramp_1ms_up stopped once as
+  before.
+- lv_yield, three further slow samples (``--seed 11``): 435.6 s together; samples 1 and 3
+  stopped once each and ran through at 0.7, sample 2 at the first try; release_v 1.05969 to
+  1.07484 V, hold_ratio 0. Over the five samples with the new decks, 5 reruns; whether the rerun
+  rate differs from the old deck's needs a 30-sample run of both.
 
 Not kept: starting dip, power_cycle (split into five decks) and two supervisor decks at the
 operating point at the supply, which would skip the power-up and its 80 us timer window. The
