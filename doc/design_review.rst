@@ -195,26 +195,65 @@ blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --c
      - A 0.850 V retention target leaves no room to release on a 0.855 V rail.
      - serious
      - Target 0.790 V, hysteresis 15 to 40 mV, rising threshold at most 0.850 V.
-     - ret_threshold (rows ret_rise, ret_hysteresis), ret_function at slow (make retention)
-     - tt: rising at most 0.8172 V, hysteresis 25.3 to 25.7 mV; slow and fast not reached.
+     - ret_threshold (rows ret_rise, ret_hysteresis), ret_function at slow, in CI
+     - rising at most 0.8150 V at tt and 0.8353 V at fast; slow open (R36).
    * - R31
      - At VDD = 1.05 V RESET_N is often low and the retention rows find no edge.
      - serious
-     - Rows at 1.08 and 1.32 V reached from 1.32 V with RESET_N released; programming at 1.2 V;
-       a sweep where RESET_N falls fails. The 1.08 V sweeps run with TRIM six codes under the
-       trimmed one (design notes).
+     - Rows reached from 1.32 V with RESET_N released, programming at 1.2 V, a sweep where
+       RESET_N falls fails; the low supply is now the main trimmed falling threshold plus 5 mV
+       (R36) at the trimmed code, the main latch's released state kept by a tie whose current
+       must stay under 1 uA.
      - ret_threshold, every sweep checks RESET_N
-     - tt: 0.7875 to 0.7915 V over -40 to 125 C at both supplies.
+     - tt 0.7830 to 0.7883 V, fast 0.78925 to 0.80385 V over -40 to 125 C at both supplies.
    * - R32
      - The retention budget carried too little ZTC drift.
      - serious (budget)
      - Target 0.790 V, G_RET 1.91, steps of at most 5.5 mV; the linear sum stated at the limit.
      - README retention budget; ret_divider_dc; retention trimmed Monte Carlo not built
-     - step 5.37 mV at tt (divider table); budget -20.9 mV linear, 12.4 mV root sum of squares.
+     - step 5.38 mV at tt (divider table); budget -22.3 mV linear with R36's supply term, 12.6 mV
+       root sum of squares.
    * - R33
      - IB_RET flows with RET_EN low and costs the quiescent stretch.
      - moderate
-     - Series PMOS switch MR1 (0.3u/2u) on RET_EN in bor_bias.
+     - First a series switch on RET_EN; that switch caused R34, so the branch is now steered to a
+       dummy diode and, since R34's second attempt, runs with the second comparator whenever EN
+       is high. The stretch is given up for a defined, kick-free bias.
      - iq (RET_EN both ways), ib_ret (ib_ret_off at fast)
-     - IB_RET 252.5 nA on, 0.0006 nA off at tt, 0.223 nA off at fast; quiescent 3.748 uA with
-       RET_EN low (stretch 4 uA), 4.750 uA with RET_EN high (limit 5.0 uA).
+     - IB_RET 252.5 nA on at tt, 0.042 nA off at fast (bias extracted, ib_ret); quiescent 4.002 uA
+       with RET_EN low before the comparator moved to EN (limit 8 uA, stretch 4 uA missed),
+       4.750 uA with RET_EN high (our line 5.0 uA).
+   * - R34
+     - RET_EN's edges moved VREF by 5.5 mV and dropped RESET_N with VDD 5 mV over the main
+       falling threshold: the series switch on IB_RET let the mirror units lose their drain
+       voltage and dump channel charge on vp.
+     - serious
+     - IB_RET steered between the pin and a dummy 5u/4u diode by two alike switches from
+       cross-coupled NORs (never both off); the second comparator and the branch enabled by EN,
+       so RET_EN no longer switches a bias. Still open: VTAP_RET's fast clamp and release couple
+       through the second input pair into VREF.
+     - ret_en_kick (bor_bias and reference, row at most 1 mV); ret_function with RET_EN both ways,
+       rows ret_crosstalk (no RESET_N edge) and ret_crosstalk_enable_vref (at most 2 mV)
+     - ret_en_kick at most 0.12 mV at every corner (extracted, 6.32 mV before at tt); whole
+       supervisor -27.2 / +6.2 mV at tt (scratch deck), 42.8 mV and one RESET_N edge at fast
+       (ret_function): open.
+   * - R35
+     - RET_EN rising with VRET under its threshold released RET_N for 0.76 to 2.1 us: the
+       disabled tap, VTAP_RET and the second comparator's inner nodes floated.
+     - serious
+     - VTAP_RET clamped to VSS by two stacked NMOS while EN_RET is low; the comparator's d1 to VDD,
+       f6 to VSS and ft joined to the tail while its EN is low (no static current); the second
+       comparator now runs with EN, so only the tap moves on RET_EN.
+     - ret_divider_enable_under and ret_divider_enable_070 (block deck, every corner);
+       ret_enable in ret_function (whole supervisor)
+     - RET_N at most 1.5e-5 of VDD (block deck, fast); ret_enable 3e-5 at tt and 4e-5 at fast
+       (line 0.1); release 0.91 / 1.66 / 0.52 us after RET_EN with VRET at the rail (block deck).
+   * - R36
+     - The retention rows were judged at 1.08 V, above the lowest supply where RET_N is defined.
+     - moderate (estimate)
+     - ret_threshold, ret_rise and ret_hysteresis at the main trimmed falling threshold plus 5 mV
+       (found by the same command) and at 1.32 V; the budget carries the 4.5 mV supply term.
+     - ret_threshold at -40, 27 and 125 C, both supplies
+     - tt 0.7830 to 0.7883 V; fast 0.78925 to 0.80385 V (rising at most 0.8353 V, hysteresis 30.8
+       to 31.4 mV); slow open (a sweep does not converge at -40 C). Budget -22.3 mV linear at slow,
+       125 C, 12.6 mV root sum of squares.
