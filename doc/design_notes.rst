@@ -1256,3 +1256,96 @@ remaining kick comes from VTAP_RET itself: the clamp pulls it from about 0.47 V 
 nanoseconds and the enable lets it rise within about 0.5 us, and the pair couples that swing into
 VREF. A slew-limited clamp and select drive (VTAP_RET crossing VREF's +-50 mV in 5 us or more)
 would be the next attempt; ret_crosstalk_enable_vref stays open with these figures.
+
+Run history of the earlier README
+---------------------------------
+
+Moved here from the README when the top cell took both channels; the figures are those runs'.
+
+
+The rows below were run again by `signoff run signoff/assurebor.toml` at b8d7019 with the
+shorter stimuli of the section CI time, and again at 8b48f5b, which repeated every figure; the
+two figures that moved at b8d7019 are named there. Figures come from the release sign-off run `signoff run signoff/assurebor.toml --release` of
+2026-12-23 at commit 3d87bcb (61 min wall and 27967 s CPU on 8 cores, shared for its last few minutes with the CI run), with bor_bias, bor_reference and bor_comparator simulated from
+their extracted layouts (wiring capacitance) and bor_divider, bor_holder and bor_output from
+schematics, unless a cell names another run. Corners: tt 1.2 V 27 C; slow ss, wcs, 1.14 V,
+-40 C; fast ff, bcs, 1.32 V, 125 C. The trim search picked code 16 at tt, 7 at slow and 25 at
+fast. Only SIGNOFF PASS is signed off; the release run ended SIGNOFF FAIL, as a release must while rows are open: lock and faults passed, and the spec check failed on the open rows bias_loop_sigma, holder_rise_v and holder_fall_v and on threshold_sigma, whose untrimmed sample 28 stopped (mended since, below). The normal run of the configuration
+ends SIGNOFF OPEN at best while the rows in signoff/pending stay open. The commits after 3d87bcb
+add the holder's timer node to the threshold deck's node set (rerun by hand, it gave a figure for
+the one untrimmed sample that stopped in that run; the tt trim is unchanged) and move trimmed_mc
+out of CI.
+
+The clean-clone CI run (`bash .ci/run` at f3b2f54, 8 cores, empty HOME) exited 0 in 52.5 min:
+assurebor SIGNOFF OPEN (open only on the rows in signoff/pending), 21041 s user and 3118 s wall;
+bor_bias, bor_comparator and bor_reference SIGNOFF PASS with 14, 23 and 13 s user. It repeated
+every figure below within 0.05 mV on thresholds and 0.01 mV on the step (slow 125 C 1.03379 V,
+step 7.86 mV; the node set); threshold_sigma is its own, with all 30 samples.
+
+
+
+The clean-clone CI run `bash .ci/run` at e504dd2 (empty HOME, this 8-core machine, 2026-12-24,
+with the bias clamps and IB_RET, the retention divider's block rows, back-powering and currents,
+the trim at slow and fast and default_code at three temperatures) exited 0 in 26.7 min wall with
+7512 s user, 125.2 CPU-minutes: assurebor 7448 s (SIGNOFF OPEN, open only on the rows in
+signoff/pending; 43 of 47 spec items passed, faults 3 of 3), bor_comparator 23.2 s, bor_bias 14.9 s
+and bor_reference 12.4 s (SIGNOFF PASS each), the installs, builds, model testbench and 150 unit
+tests the rest. Costliest benches, minutes summed over their run folders: lv_yield 43.8,
+power_cycle 28.6, trim_sweep 9.4 (now at three corners), supervisor 7.3, model 6.6. Reruns after a
+too small time step: 11 (lv_yield 4, power_cycle 6, supervisor 1). Figures that moved against the
+run at 8b48f5b, with the new bor_bias (its enable clamps and IB_RET units): threshold_sigma 10.12
+to 7.53 mV, bias_loop_sigma 7.86 to 6.18 nA, lv_release's lowest sample 1.0503 to 1.0598 V,
+detection delay 1.4717 / 2.0755 / 1.0729 to 1.4785 / 2.0838 / 1.0923 us, bias_startup 9.34 /
+10.32 / 10.74 to 11.18 / 12.30 / 8.91 us (now the worst of five starts); the trimmed thresholds
+moved by at most 0.8 mV (1.0336 to 1.0602 V over the corners and temperatures). The retention
+channel's whole-supervisor benches are not in this run (section Retention channel). After this
+run only README, design review and signoff/pending text changed; CI was not rerun on that commit.
+
+CI must finish within 120 minutes on a machine that may have only 2 cores, so `.ci/run` has a
+budget of 150 CPU-minutes of user time. The clean-clone CI run `bash .ci/run` at fe19238 (empty
+HOME, this 8-core machine, 2026-12-23) exited 0 in 13.9 min wall with
+5622 s user, 93.7 CPU-minutes: assurebor 5552 s (SIGNOFF OPEN, open only on the rows in
+signoff/pending; 98.8 % of CI), bor_comparator 27.4 s, bor_reference 14.8 s and bor_bias 14.7 s
+(SIGNOFF PASS each, 1.0 % together), the installs, builds and 116 unit tests the remaining 13 s.
+A second clean-clone run at 3b7c21f (after an unused function was removed from scripts/trim.py)
+exited 0 in 15.4 min wall with 6423 s user, 107.0 CPU-minutes (assurebor 6347 s, bor_comparator
+31.4 s, bor_reference 16.8 s, bor_bias 15.3 s), with the same figures and the same 7 reruns, so
+the user time of the same CI varied by 14 % between the two runs.
+Its figures equal, value for value, those of the sign-off run `signoff run
+signoff/assurebor.toml` at 8b48f5b (6146 s user, 14.6 min wall), and its reruns are the same 7.
+Before, at fd286f6, the same CI took 10279 s user (171.3 CPU-minutes), and the sign-off run took
+8987 s at b8d7019 and 20478 s at 143ec8e; the same command's user time has varied by up to 17 %
+between runs on this machine. The five costliest benches are lv_yield, power_cycle, model,
+holder_ramp and supervisor (table; the CI run's spans were within 1 minute of these except
+lv_yield, 40.9 min).
+
+| Bench, minutes (sum of its run folders' spans; each run is one thread) | 143ec8e | b8d7019 | 8b48f5b |
+|---|---|---|---|
+| lv_yield (30 samples) | 253.1 | 85.8 | 48.7 |
+| power_cycle (3 corners) | 38.7 | 12.1 | 10.3 |
+| model | 9.6 | 9.7 | 6.6 |
+| holder_ramp | 14.8 | 6.5 | 6.1 |
+| supervisor | 14.9 | 6.6 | 5.9 |
+| trimmed (3 corners, 3 temperatures) | 8.4 | 7.6 | 4.8 |
+| dip | 5.6 | 5.8 | 4.7 |
+| untrimmed (30 samples) | 4.3 | 4.1 | 4.3 |
+| trim_sweep | 5.5 | 4.0 | 4.2 |
+| the rest | 7.2 | 7.1 | 5.0 |
+
+What brought the last column: the trim search runs in one ngspice, with the bisection's steps
+as plain sweeps to 1.050 V (section Trim); lv_yield places its fine-step windows on each sample's
+own DC levels (benches/lv_events.sp), 92 us of windows in place of 367 us; holder_timer runs
+750 us in place of 1.2 ms; trim_sweep's 32 codes share one ngspice. Every figure of the results
+table repeated at 8b48f5b: thresholds to 0.01 mV, lv_release's lowest 1.0503 V, detection delays
+1.4717 / 2.0755 / 1.0729 us. A sample's release repeats to about 2 mV between runs whose step
+sequences differ (design notes, "CI time, second round").
+
+The longest single run was 5.9 min (the supervisor bench at tt), under a third of its 60-minute
+limit. Reruns after a stop at a too small time step, the last resort: 7 in the run at 8b48f5b
+(lv_yield samples 3, 8, 15, 23 and 26 once each, power_cycle at slow, dip at tt), 5 at b8d7019,
+96 at 143ec8e. The design notes ("CI time and whole-circuit transients that run through" and
+"CI time, second round") give what was tried. When the stimuli were shortened at b8d7019 two
+figures moved: lv_release's lowest sample from 1.0497 to 1.0503 V (1.2 mV/us ramps in place of
+1 mV/us), and detection_delay at fast from 0.963 to 1.073 us; the new deck gives 1.067 to
+1.074 us at fast whatever its step, so the old figure came from the coarser step.
+

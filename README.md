@@ -1,16 +1,27 @@
 # assurebor
 
-assurebor is a brown-out and power-on reset supervisor for a 1.2 V PMIC core rail on IHP SG13G2 (sg13_lv devices). It is powered from the rail it watches. RESET_N is held low while VDD is below a falling threshold of 1.050 V, which is set without a bandgap: the reference is a diode-connected NMOS biased near its zero-temperature-coefficient point by a beta multiplier, and a 5-bit trim switches the taps of an rppd divider.
+assurebor is a brown-out and power-on reset supervisor for a 1.2 V PMIC core rail on IHP SG13G2
+(sg13_lv devices), powered from the rail it watches. RESET_N is held low while VDD is below a
+falling threshold of 1.050 V, set without a bandgap: the reference is a diode-connected NMOS
+biased near its zero-temperature-coefficient point by a beta multiplier that tracks it across
+process, and a 5-bit trim switches the taps of an rppd divider. A second channel, still powered
+from VDD, watches a 0.9 V retention rail at VRET against a programmable falling threshold of
+0.790 V and drives RET_N.
 
 ```
  VDD (the monitored rail, which is also the supply) feeds every block
 
- bor_bias ──IB_REF──► bor_reference ──VREF──► bor_comparator ──OUT──► bor_output ──► RESET_N
-  beta mult.,                                   ▲ VTAP                  RC deglitch,
-  start-up  ──IB_COMP──────────────────────────►│                       Schmitt, driver
-            ──IB_HOLD──► bor_holder ──HOLD_N────┼─────────────────────►
-                          bor_divider ──────────┘ ◄──── HYS
-       TRIM4..TRIM0, EN ─►(rppd ladder, tap tree)
+ bor_bias ──IB_REF──► bor_reference ──VREF──┬──► bor_comparator ──OUT──► bor_output ──┬──► RESET_N
+  beta mult.,                                │     ▲ VTAP                 RC deglitch, │
+  start-up ──IB_COMP───────────────────────────────┘│                     Schmitt,     │
+           ──IB_HOLD──► bor_holder ──HOLD_N──────────┼──────────────────► driver       │
+                         bor_divider ────────────────┘ ◄── HYS                         │
+          TRIM4..TRIM0, EN ─► (rppd ladder, tap tree)                                  │
+                                             │                                         │
+           ──IB_RET (steered by RET_EN)──────┼──► bor_comparator ──OUT_RET──► bor_output ──► RET_N
+                                             └──►  (2nd)  ▲ VTAP_RET           (2nd) ▲ HOLD_N = RESET_N
+ VRET ──► bor_divider_ret (rppd ladder, decoded tap select) ┘ ◄── HYS_RET            │
+          RTRIM4..RTRIM0, EN_RET = EN and RET_EN ─────────────────────────────────────┘ EN input
 ```
 
 | Port | Direction | Description |
@@ -18,162 +29,182 @@ assurebor is a brown-out and power-on reset supervisor for a 1.2 V PMIC core rai
 | VDD | supply | Monitored rail, 0 to 1.32 V |
 | VSS | ground | |
 | EN | input | Enable, active high |
-| TRIM4 … TRIM0 | input | Threshold trim, binary, the threshold rises with the code |
+| TRIM4 … TRIM0 | input | Threshold trim, binary, the threshold rises with the code; power-up default 8 (01000) |
 | RESET_N | output | Push-pull, low while VDD is below the threshold or EN is low |
 | VRET | input | Retention rail sensed, 0 to 0.99 V, in any order against VDD |
 | RET_EN | input | Retention channel enable, active high, referred to VDD |
 | RTRIM4 … RTRIM0 | input | Retention threshold code, binary, the threshold rises with the code |
 | RET_N | output | Push-pull, low while VRET is below its threshold, while RESET_N is low, or while RET_EN or EN is low |
 
-## Retention channel
-
-A second channel watches a 0.9 V retention rail at VRET, still powered from VDD. It shares the
-bias and VREF and adds an IB_RET output of bor_bias (250 nA, behind a PMOS switch on RET_EN),
-the retention divider bor_divider_ret (1.25 Mohm rppd ladder from VRET, 32 taps, an NMOS-only tap
-tree with its gates in VDD's domain, a hysteresis segment and a foot switch), a second
-bor_comparator and a second bor_output. EN_RET = EN and RET_EN (sg13g2_and2_1) enables all of it;
-the second output's HOLD_N input is RESET_N, so RET_N is low whenever RESET_N is. The falling
-target is 0.790 V (87.8 % of 0.9 V, where the main channel's 1.050 V sits on its rail), judged
-within 0.770 to 0.810 V, with 15 to 40 mV of hysteresis and a rising threshold of at most 0.850 V,
-under the slow corner's 0.855 V rail.
-
-Programming: at 27 C and VDD = 1.2 V on the corner's nominal models, with TRIM at the main
-channel's own code, the RTRIM code whose falling threshold on VRET lies nearest 0.790 V
-(`python3 scripts/trim.py benches/ret_threshold_fall.sp --channel ret [--target V]` under a
-signoff header; a bisection on whether RET_N is still released at the target, then the two
-neighbours measured). The threshold is VTH_RET = (VREF + offset) / k(code), k the tap ratio.
-
-| Figure | tt | slow | fast | Run, netlists |
-|---|---|---|---|---|
-| Code range, divider table (VREF from bias and reference, offset left out) | 0.7055 to 0.8720 V, step 5.37 mV, codes 15 / 16 at 0.7860 / 0.7914 V | | | ret_divider_dc (signoff sim at tt), retention divider schematic, bias extracted |
-| Hysteresis over the codes, divider table | 18.4 to 36.4 mV | 19.5 to 38.5 mV | 17.2 to 34.0 mV | ret_divider_dc |
-| Programmed code, threshold at 27 C, 1.2 V | 16, 0.7914 V | 7, 0.7913 V | | ret search, whole supervisor |
-| Falling threshold, -40 / 27 / 125 C at 1.08 V | 0.7887 / 0.7907 / 0.7875 V | | | ret_threshold, whole supervisor |
-| Falling threshold, -40 / 27 / 125 C at 1.32 V | 0.7900 / 0.7915 / 0.7878 V | | | ret_threshold |
-| Rising threshold, highest | 0.8172 V | | | ret_threshold |
-| Hysteresis | 25.3 to 25.7 mV | | | ret_threshold |
-| Model against transistors, falling threshold | 0.24 mV | | 0.13 mV | ret_model |
-| Function errors (1 us and 1 ms VRET ramps, VRET dip, RET_EN, VDD dip) | 0 | 0 (VRET 0.855 V releases) | 0 | ret_function |
-| Detection delay, VRET dip to 0.70 V | 1.573 us | 2.045 us | 1.270 us | ret_function (limit 3 us) |
-| RESET_N edges while VRET toggles, VDD 5 mV over the main edge; VREF's largest excursion | 0, 3.49 mV | | 0, 5.87 mV | ret_crosstalk (our stretch line 5 mV) |
-| VDD current, RET_EN high / low (1.2 V, 27 C) | 4.750 / 3.748 uA | | | iq, bias extracted |
-| VRET current at 0.9 V, RET_EN high / low | 0.719 uA / 0.02 nA | | | iq; ret_divider_dc |
-| IB_RET branch, RET_EN high / low | 252.5 nA / 0.0006 nA | 207.0 / 0.00003 nA | 294.1 / 0.223 nA | iq (tt), ib_ret, bias extracted |
-
-The top cell top/assurebor.spice (subckt assurebor, every port of the table above) holds both
-channels, and every whole-supervisor bench instantiates it: the main channel's transients
-(supervisor, power_cycle, dip, lv_yield) run with the retention channel on (RET_EN high, VRET at
-the corner's rail through 10 ohm, RTRIM 16), iq and the main DC decks with RET_EN low. The
-retention rows are in signoff/assurebor.toml at tt, slow and fast, each bench programming its own
-corner (main search and RTRIM search in one ngspice): ret_threshold at -40, 27 and 125 C, each at
-1.32 V and at the lowest supply where RESET_N is released (the main trimmed falling threshold at
-that temperature plus 5 mV, measured by the same command), each reached from 1.32 V with RESET_N
-released; ret_trim_sweep and ret_untrimmed (ret_sigma, 30 samples) at tt; ret_function, one run
-from power-up (benches/ret_function.sp) with the enable cases of R35, the VRET ramps and dip, a
-VDD dip and, with VDD parked 5 mV over the main falling edge, ten VRET toggles and RET_EN both
-ways (R34); ret_model. The figures in the table above are from the earlier separate retention top
-(benches/retention, now removed) and are being rerun on the one top cell; the first tt run on it
-(bias and clamps merged, schematic divider and output, extracted bias, reference and comparator)
-gave at -40 C falling thresholds of 0.7837 V at 1.0556 V and 0.7861 V at 1.32 V, hysteresis 26.1
-and 26.3 mV. The rest stays open in signoff/pending (ret_rows_corners, ret_in_main_top).
-
-Retention error budget after programming, -40 to 125 C, VDD 1.08 to 1.32 V, limit +-20 mV around
-0.790 V, with G_RET = 1 / k = 1.91 at code 16: ZTC drift of VREF at 1.05 V (-5.8 / +4.9 mV from
-make crossings) times 1.91, -11.1 / +9.4 mV; VDD dependence, s x 0.12 V x 1.91, up to +-3.2 mV at
-slow (s = 0.0142 V/V); comparator offset drift, +-2.3 mV; quantisation, half of a 5.37 mV step at
-tt, +-2.7 mV (about 5.7 mV steps at slow, where VREF is 6 % higher, +-2.9 mV); divider and tap
-leakage, +-1.5 mV (tap drift at most 0.62 mV as a threshold, ret_divider_dc at fast). The linear
-sum at slow, 125 C is -20.9 mV, at the limit; the root sum of squares is 12.4 mV. Measured at tt
-(whole supervisor, programmed code 16): -3.9 to +0.1 mV from 0.790 V over both supplies and
-three temperatures.
+The top cell is top/assurebor.spice (subckt assurebor, the ports above). bor_bias, bor_reference
+and bor_comparator are drawn in Magic and simulated from their extracted layouts; the dividers,
+the holder and the output stages are still simulated from their schematics.
 
 ## Results
 
-The rows below were run again by `signoff run signoff/assurebor.toml` at b8d7019 with the
-shorter stimuli of the section CI time, and again at 8b48f5b, which repeated every figure; the
-two figures that moved at b8d7019 are named there. Figures come from the release sign-off run `signoff run signoff/assurebor.toml --release` of
-2026-12-23 at commit 3d87bcb (61 min wall and 27967 s CPU on 8 cores, shared for its last few minutes with the CI run), with bor_bias, bor_reference and bor_comparator simulated from
-their extracted layouts (wiring capacitance) and bor_divider, bor_holder and bor_output from
-schematics, unless a cell names another run. Corners: tt 1.2 V 27 C; slow ss, wcs, 1.14 V,
--40 C; fast ff, bcs, 1.32 V, 125 C. The trim search picked code 16 at tt, 7 at slow and 25 at
-fast. Only SIGNOFF PASS is signed off; the release run ended SIGNOFF FAIL, as a release must while rows are open: lock and faults passed, and the spec check failed on the open rows bias_loop_sigma, holder_rise_v and holder_fall_v and on threshold_sigma, whose untrimmed sample 28 stopped (mended since, below). The normal run of the configuration
-ends SIGNOFF OPEN at best while the rows in signoff/pending stay open. The commits after 3d87bcb
-add the holder's timer node to the threshold deck's node set (rerun by hand, it gave a figure for
-the one untrimmed sample that stopped in that run; the tt trim is unchanged) and move trimmed_mc
-out of CI.
+Every row below comes from one run: `signoff run signoff/assurebor.toml` on a clean clone of
+commit 012f0d7 (this 8-core machine, 2026-12-24, empty HOME, shared with other simulations),
+stopped after 56 minutes so that CI could start; a cell "not finished" is a bench that run had
+not finished, and those rows are judged by CI. bor_bias, bor_reference and both bor_comparator
+instances are simulated from their extracted layouts (wiring capacitance); bor_divider,
+bor_divider_ret, bor_holder and both bor_output instances from schematics. Corners: tt 1.2 V,
+27 C; slow ss, wcs, 1.14 V, -40 C, VRET 0.855 V; fast ff, bcs, 1.32 V, 125 C, VRET 0.99 V. The
+trim search picked TRIM 16 at tt, 7 at slow and 25 at fast; the retention programming RTRIM 15,
+7 and 26. The figures are the values the benches printed (a range over temperatures, supplies or
+samples). Only SIGNOFF PASS is signed off; the configuration ends SIGNOFF OPEN at best while rows
+stay in signoff/pending, which lists every open row with its figure.
 
-The clean-clone CI run (`bash .ci/run` at f3b2f54, 8 cores, empty HOME) exited 0 in 52.5 min:
-assurebor SIGNOFF OPEN (open only on the rows in signoff/pending), 21041 s user and 3118 s wall;
-bor_bias, bor_comparator and bor_reference SIGNOFF PASS with 14, 23 and 13 s user. It repeated
-every figure below within 0.05 mV on thresholds and 0.01 mV on the step (slow 125 C 1.03379 V,
-step 7.86 mV; the node set); threshold_sigma is its own, with all 30 samples.
+Locked rows of the specification first, then the project's own rows:
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| threshold_trimmed (-40 / 27 / 125 C) | 1.025 to 1.075 V | 1.0506 / 1.0537 / 1.0491 V | 1.0408 / 1.0474 / 1.0337 V | 1.0484 / 1.0481 / 1.0610 V | met, core extracted |
-| threshold_trimmed_stretch | 1.035 to 1.065 V | met | 1.0337 V at 125 C | met | missed at slow, 125 C (stretch) |
-| threshold_sigma | sigma at most 12 mV | 10.12 mV (30 samples, code 16; CI run, the release run's sample 28 stopped) | | | met |
-| trim_lowest / trim_highest / trim_step | 0.930 / 1.170 V / 8 mV | 0.92877 V / 1.17088 V / 7.852 mV | | | met |
-| hysteresis | 20 to 60 mV | 35.0 mV | 30.8 mV | 38.6 mV | met, core extracted |
-| lv_release / lv_hold | 0.98 V / 0.1 | | 1.0503 V lowest of 30 / 0 | | met |
-| detection_delay | at most 3 us | 1.472 us | 2.076 us | 1.073 us | met |
-| quiescent | at most 8 uA (stretch 4) | 3.748 uA | | | met, stretch met |
-| function_typical | 0 errors | 0 | | | met |
-| function_corners | 0 errors | 0 | 0 (at 0.125 of the largest step) | 0 | met |
-| bias_startup | at most 20 us | 9.34 us | 10.32 us | 10.74 us | met |
-| model_agreement | at most 5 mV | 0.01 mV | 0.12 mV | 0.03 mV | met |
 
-With EN low the supervisor draws 228 nA at tt (iq): the holder's supply-level detector (its
-8 Mohm divider and comparison devices) is not gated by EN, because it must hold RESET_N low at
-any supply.
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| threshold_trimmed | at least 1.025, at most 1.075 V | 1.0488 to 1.0537 | 1.0336 to 1.0474 | 1.0479 to 1.0601 |
+| threshold_trimmed_stretch (stretch) | at least 1.035, at most 1.065 V | 1.0488 to 1.0537 | 1.0336 to 1.0474 | 1.0479 to 1.0601 |
+| threshold_sigma | at most 0.012 V | sigma 0.007292 (30 samples) |  |  |
+| trim_lowest | at most 0.93 V | 0.92867 |  |  |
+| trim_highest | at least 1.17 V | 1.1708 |  |  |
+| trim_step | at most 8 mV | 7.855 |  |  |
+| hysteresis | at least 20, at most 60 mV | 34.514 | 30.816 | 38.434 |
+| lv_release | at least 0.98 V |  | 1.0519 to 1.0852 (30) |  |
+| lv_hold | at most 0.1 |  | 0 to 1e-05 (30) |  |
+| detection_delay | at most 3 us | 1.487 | 2.092 | 1.096 |
+| quiescent | at most 8 uA | 4.3464 |  |  |
+| quiescent_stretch (stretch) | at most 4 uA | 4.3464 |  |  |
+| function_typical | at most 0 | 0 |  |  |
+| function_corners | at most 0 | 0 | 0 | 0 |
+| bias_startup | at most 20 us | 10.987 | 12.119 | 8.7667 |
+| model_agreement | at most 5 mV | 0.09 | 0.12 | 0.04 |
+| holder_rise_v | at least 0.834, at most 0.85 V | not finished | 0.78053 | 0.82268 |
+| holder_fall_v | at least 0.834, at most 0.85 V | not finished | not finished | 0.82197 |
+| holder_discharge | at most 1 us |  | 0.6538 |  |
+| holder_leak | at most 0.1 |  |  | 0.00096325 |
+| holder_dip | at least 0.9 |  |  | 0.99618 |
+| vref_supply | at most 0.03 V/V | 0.0079818 | 0.014238 | 0.011045 |
+| bias_loop_sigma | at most 3 nA | sigma 6.495 (30 samples) |  |  |
+| bias_vref_sigma (stretch) | at most 10 mV | sigma 2.925 (30 samples) |  |  |
+| bias_offleak | at most 1 nA |  |  | 0.28255 |
+| ib_ret_on | at least 190, at most 318 nA | 252.51 | 206.98 | 294.17 |
+| ib_ret_off | at most 1 nA |  |  | 0.042237 |
+| ret_en_kick | at most 1 mV | 0.094626 | 0.12039 | 0.073122 |
+| default_code_rise | at most 1.097 V | 1.0159 to 1.0206 | 1.0727 to 1.0874 | 0.95124 to 0.96177 |
+| trim_corners_lowest | at most 1.02 V |  | 0.98283 | 0.87532 |
+| trim_corners_highest | at least 1.08 V |  | 1.2396 | 1.1044 |
+| trim_corners_step | at most 8.5 mV |  | 8.35 | 7.5 |
+| ret_threshold | at least 0.77, at most 0.81 V | 0.783 to 0.7883 (6) | not finished | 0.78925 to 0.80385 (6) |
+| ret_threshold_stretch (stretch) | at least 0.778, at most 0.802 V | 0.783 to 0.7883 (6) | not finished | 0.78925 to 0.80385 (6) |
+| ret_rise | at most 0.85 V | 0.80925 to 0.81502 (6) | not finished | 0.82006 to 0.83529 (6) |
+| ret_hysteresis | at least 15, at most 40 mV | 26.038 to 26.715 (6) | not finished | 30.765 to 31.442 (6) |
+| ret_trim_lowest | at most 0.71 V | 0.7066 |  |  |
+| ret_trim_highest | at least 0.87 V | 0.8735 |  |  |
+| ret_trim_step | at most 5.5 mV | 5.45 |  |  |
+| ret_sigma | at most 0.009 V | sigma 0.00545 (30 samples) |  |  |
+| ret_delay | at most 3 us | not finished | not finished | not finished |
+| ret_function | at most 0 | not finished | not finished | not finished |
+| ret_enable | at most 0.1 | not finished | not finished | not finished |
+| ret_crosstalk | at most 0 | not finished | not finished | not finished |
+| ret_crosstalk_enable_vref | at most 2 mV | not finished | not finished | not finished |
+| ret_crosstalk_vref (stretch) | at most 5 mV | not finished | not finished | not finished |
+| ret_model_agreement | at most 5 mV | 0.34 | 0.29 | 0.3601 |
+| ret_backpower_current | at most 1 uA |  | 3.3677e-06 | 0.0036846 |
+| ret_backpower_vdd | at most 50 mV |  | 0.00035702 | 0.0062263 |
+| ret_quiescent_vdd | at most 5 uA | 4.7501 |  |  |
+| ret_quiescent_vret | at most 1 uA | 0.7196 |  |  |
+| ret_divider_lowest | at most 0.71 V | 0.70563 |  |  |
+| ret_divider_highest | at least 0.87 V | 0.8722 |  |  |
+| ret_divider_step | at most 5.5 mV | 5.3779 |  |  |
+| ret_divider_code15 | at most 0.79 V | 0.78624 |  |  |
+| ret_divider_code16 | at least 0.79 V | 0.79161 |  |  |
+| ret_divider_hysteresis_min | at least 15 mV | 18.434 | 19.51 | 17.29 |
+| ret_divider_hysteresis_max | at most 40 mV | 36.406 | 38.499 | 34.28 |
+| ret_divider_current | at most 0.9 uA | 0.71967 | 0.66063 | 0.78443 |
+| ret_divider_off | at most 10 nA | 0.018665 | 0.00053765 | 4.2383 |
+| ret_divider_backpower_current | at most 1 uA | 1.9786e-05 | 0.00021049 | 0.0036281 |
+| ret_divider_backpower_vdd | at most 50 mV | 3.3493e-05 | 0.0010876 | 0.00021073 |
+| ret_divider_backpower_pin_current | at most 1 uA | 1.9786e-05 | 0.00020984 | 0.0036281 |
+| ret_divider_backpower_pin_vdd | at most 50 mV | 3.3493e-05 | 0.0010926 | 0.00021073 |
+| ret_divider_unpowered_off | at most 3 nA | 0.02969 | 0.0033957 | 0.33664 |
+| ret_divider_unpowered_on | at most 3 nA | 0.17481 | 0.019536 | 2.0424 |
+| ret_divider_enable_under | at most 0.1 | 1.8283e-06 | 1.659e-06 | 1.4619e-05 |
+| ret_divider_enable_070 | at most 0.1 | 4.7862e-07 | 6.0987e-07 | 1.4617e-05 |
 
-Project rows (signoff/assurebor.toml):
+Rows open (signoff/pending): bias_loop_sigma (6.5 nA against 3.0 nA, three attempts),
+holder_rise_v and holder_fall_v (the holder switches under the slow comparator's valid supply
+plus 50 mV), ret_crosstalk_enable_vref and ret_crosstalk (RET_EN's edges kick VREF; one RESET_N
+edge at fast), ret_threshold, ret_rise and ret_hysteresis at slow (a sweep does not converge at
+-40 C), and ret_function, ret_delay and ret_enable at slow (the run exceeds its 60 minutes on
+the simulator's restart fault). The stretch rows threshold_trimmed_stretch (1.0336 V at slow,
+125 C), quiescent_stretch (4.35 uA with RET_EN low), ret_threshold_stretch (0.80385 V at fast)
+and ret_crosstalk_vref (6.27 mV at fast) are missed.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| vref_supply, largest dVREF/dVDD over 0.9 to 1.32 V | at most 0.03 V/V | 0.0080 | 0.0142 | 0.0109 | met |
-| bias_loop_sigma | at most 3.0 nA (1.2 %) | 7.86 nA (30 samples) | | | missed, three attempts |
-| bias_vref_sigma (stretch) | at most 10 mV | 3.61 mV | | | met |
-| bias_offleak | at most 1 nA | | | 0.114 nA | met |
-| holder_rise_v / holder_fall_v | 0.834 to 0.85 V | 0.822 / 0.819 V | 0.781 / 0.774 V | 0.823 / 0.823 V | missed (design notes, "Comparator valid supply at slow") |
-| holder_discharge, after a fall to 0.55 V | at most 1 us | | 0.654 us | | met |
-| holder_dip, HOLD_N / VDD through the dip | at least 0.9 | | | 0.996 | met |
-| holder_leak, off discharge path / charge | at most 0.1 | | | 0.00096 | met |
-| default_code_rise, code 8 | at most 1.097 V | | 1.0805 V | | met |
+The drawn blocks' own configurations end SIGNOFF PASS (zero DRC errors, LVS match, extracted
+capacitance; `signoff run signoff/CELL.toml` at 012f0d7): bor_bias (loop current 253.2 / 207.8 /
+294.6 nA, 14931 um2), bor_comparator (offset 0.608 / 0.545 / 0.709 mV) and bor_reference. The
+planted faults are tests/faults/no_startup_injector.patch (bias_startup),
+hysteresis_segment_short.patch (hysteresis), comparator_centroid_swap.patch (LVS in
+bor_comparator's configuration) and ret_tree_transmission_gate.patch (a PMOS beside the first
+retention select switch, caught by ret_backpower_vdd at fast).
 
-trimmed_mc runs outside CI (`make trimmed-mc`, benches/trimmed_mc/trimmed_mc.toml, 30 samples at
-slow and 30 at fast, each trimmed at 27 C on its own models and judged at -40, 27 and 125 C
-within 1.025 to 1.075 V): in the release run (before the timer node set) 57 of 60 samples gave thresholds from 1.0315 to 1.0692 V, all inside; slow samples 8, 16 and 27 stopped in the threshold deck at code 16. Rerun by hand with the timer node set, the stopped decks of samples 8 and 27 give thresholds; sample 16's still stops (wrong state at the start of the 0.5 mV falling sweep). The row stays open.
-
-The drawn blocks' own configurations, each `signoff run signoff/CELL.toml`, end SIGNOFF PASS
-(zero DRC errors, LVS match, extracted capacitance):
-
-| Block | Row | tt | slow | fast | Area, wiring |
-|---|---|---|---|---|---|
-| bor_comparator | offset within +-5 mV | 0.608 mV | 0.547 mV | 0.837 mV | 4292 um2, 231 fF |
-| bor_reference | VREF at 250 nA at least 350 mV | 413.2 mV | 454.5 mV | 368.5 mV | 431 um2, 51 fF |
-| bor_bias | loop current 190 to 320 nA | 253.1 nA | 207.8 nA | 294.4 nA | 12425 um2, 831 fF |
-
-The planted faults are caught: tests/faults/no_startup_injector.patch (the start-up injector
-removed from schematic and layout) by bias_startup, tests/faults/hysteresis_segment_short.patch
-(the divider's hysteresis segment 17.93 um instead of 47.93 um, 12.3 mV at tt in `signoff sim`)
-by hysteresis, and tests/faults/comparator_centroid_swap.patch (the cross-quad's lower drains
-swapped) by LVS in bor_comparator's configuration.
-
-The power-up default code, the code that the TRIM pins should carry before the trim is loaded,
-is 8 (TRIM4..0 = 01000): its rising threshold at slow is 1.0805 V, which with three sigmas of
-the untrimmed mismatch stays under the slow rail of 1.14 V.
+The power-up default code is 8 (TRIM4..0 = 01000): its rising threshold stays at or under
+1.0874 V at every corner and temperature (default_code_rise, limit 1.097 V).
 
 ![bor_comparator layout](doc/bor_comparator_layout.png)
 ![bor_reference layout](doc/bor_reference_layout.png)
 ![bor_bias layout](doc/bor_bias_layout.png)
 
-Layouts drawn from build/gds by scripts/plot_layout.py.
 
-![VDD, HOLD_N and RESET_N over the supervisor bench at tt](doc/supervisor_tt.png)
+## Retention channel
 
-The supervisor bench at tt from the release run above (bias, reference and comparator extracted;
-scripts/plot_supervisor.py). The datasheet (doc/datasheet.rst) carries the curves.
+The second channel watches a 0.9 V retention rail at VRET and is powered from VDD. It shares the
+bias and VREF and adds the IB_RET output of bor_bias (250 nA, steered between the pin and a dummy
+diode by two alike switches, so its mirror units never lose their drain voltage), the retention
+divider bor_divider_ret (1.25 Mohm rppd ladder from VRET, 32 taps, an NMOS-only decoded tap select
+with its gates in VDD's domain, a hysteresis segment, a foot switch and a clamp that holds
+VTAP_RET at VSS while the channel is off), a second bor_comparator and a second bor_output.
+The second comparator and the IB_RET branch run whenever EN is high; EN_RET = EN and RET_EN
+(sg13g2_and2_1) switches the retention divider and the second output. The second output's HOLD_N
+input is RESET_N, so RET_N is low whenever RESET_N is. With VDD at 0 V and VRET at 0.99 V no
+junction joins VRET to VDD's well (ret_backpower).
+
+The falling target is 0.790 V (87.8 % of 0.9 V, where the main channel's 1.050 V sits on its
+rail), judged within 0.770 to 0.810 V from -40 to 125 C at two supplies: the lowest VDD where
+RESET_N is released (the main trimmed falling threshold at that corner and temperature plus
+5 mV) and 1.32 V. Hysteresis is 15 to 40 mV and the rising threshold at most 0.850 V, under the
+slow corner's 0.855 V rail.
+
+Programming: at 27 C and VDD = 1.2 V on the corner's nominal models, with TRIM at the main
+channel's own code, the RTRIM code whose falling threshold on VRET lies nearest 0.790 V
+(`python3 scripts/trim.py benches/ret_threshold_fall.sp --channel ret [--target V]` under a
+signoff header; one ngspice serves the main search and the RTRIM search). The threshold is
+VTH_RET = (VREF + offset) / k(code), k the tap ratio.
+
+Current: VDD draws 4.0 uA at tt with RET_EN low (iq; the IB_RET branch and the second
+comparator run), 4.75 uA with RET_EN high (ret_quiescent_vdd, our line 5.0 uA); VRET draws
+0.72 uA at 0.9 V with RET_EN high and 0.02 nA with it low.
+
+Retention error budget after programming, -40 to 125 C, VDD from the main falling threshold to
+1.32 V, limit +-20 mV around 0.790 V, with G_RET = 1 / k = 1.91 at code 16:
+
+| Term | Value | Source |
+|---|---|---|
+| ZTC drift of VREF at 1.05 V (-5.8 / +4.9 mV) times 1.91 | -11.1 / +9.4 mV | make crossings |
+| VDD dependence, s x 0.166 V x 1.91 (s = 0.0142 V/V at slow) | -4.5 / +3.2 mV | vref_supply |
+| Comparator offset drift | +-2.3 mV | bor_comparator_offset |
+| Quantisation, half a step (5.38 mV at tt, about 5.7 mV at slow) | +-2.9 mV | ret_divider_dc |
+| Divider and tap leakage (tap drift at most 1.12 mV as a threshold at fast) | +-1.5 mV | ret_divider_dc |
+| Linear sum at slow, 125 C | -22.3 mV | over the limit |
+| Root sum of squares | 12.6 mV | |
+
+The linear sum at slow, 125 C exceeds the limit. The levers are the multiplier's supply
+rejection (the VDD term, widened by judging at the lowest released supply) and its tracking over
+process (the ZTC term); the retention trimmed Monte Carlo at slow and fast is not built yet.
+
+Open on the retention channel (signoff/pending): on a RET_EN edge VTAP_RET is clamped to VSS or
+released within a microsecond, and the second input pair couples that swing into VREF (-27 mV
+for about 50 ns at tt, 43 mV at fast), enough for one RESET_N edge at fast with VDD parked 5 mV
+over the main falling threshold; a slew-limited clamp and select drive is the next attempt. At
+slow, -40 C a retention threshold sweep does not converge, and ret_function at slow stops on the
+simulator's restart fault down to an eighth of its step.
 
 ## Error budget
 
@@ -234,70 +265,22 @@ integrator who meets the stop should do the same.
 
 ## CI time
 
-The clean-clone CI run `bash .ci/run` at e504dd2 (empty HOME, this 8-core machine, 2026-12-24,
-with the bias clamps and IB_RET, the retention divider's block rows, back-powering and currents,
-the trim at slow and fast and default_code at three temperatures) exited 0 in 26.7 min wall with
-7512 s user, 125.2 CPU-minutes: assurebor 7448 s (SIGNOFF OPEN, open only on the rows in
-signoff/pending; 43 of 47 spec items passed, faults 3 of 3), bor_comparator 23.2 s, bor_bias 14.9 s
-and bor_reference 12.4 s (SIGNOFF PASS each), the installs, builds, model testbench and 150 unit
-tests the rest. Costliest benches, minutes summed over their run folders: lv_yield 43.8,
-power_cycle 28.6, trim_sweep 9.4 (now at three corners), supervisor 7.3, model 6.6. Reruns after a
-too small time step: 11 (lv_yield 4, power_cycle 6, supervisor 1). Figures that moved against the
-run at 8b48f5b, with the new bor_bias (its enable clamps and IB_RET units): threshold_sigma 10.12
-to 7.53 mV, bias_loop_sigma 7.86 to 6.18 nA, lv_release's lowest sample 1.0503 to 1.0598 V,
-detection delay 1.4717 / 2.0755 / 1.0729 to 1.4785 / 2.0838 / 1.0923 us, bias_startup 9.34 /
-10.32 / 10.74 to 11.18 / 12.30 / 8.91 us (now the worst of five starts); the trimmed thresholds
-moved by at most 0.8 mV (1.0336 to 1.0602 V over the corners and temperatures). The retention
-channel's whole-supervisor benches are not in this run (section Retention channel). After this
-run only README, design review and signoff/pending text changed; CI was not rerun on that commit.
-
 CI must finish within 120 minutes on a machine that may have only 2 cores, so `.ci/run` has a
-budget of 150 CPU-minutes of user time. The clean-clone CI run `bash .ci/run` at fe19238 (empty
-HOME, this 8-core machine, 2026-12-23) exited 0 in 13.9 min wall with
-5622 s user, 93.7 CPU-minutes: assurebor 5552 s (SIGNOFF OPEN, open only on the rows in
-signoff/pending; 98.8 % of CI), bor_comparator 27.4 s, bor_reference 14.8 s and bor_bias 14.7 s
-(SIGNOFF PASS each, 1.0 % together), the installs, builds and 116 unit tests the remaining 13 s.
-A second clean-clone run at 3b7c21f (after an unused function was removed from scripts/trim.py)
-exited 0 in 15.4 min wall with 6423 s user, 107.0 CPU-minutes (assurebor 6347 s, bor_comparator
-31.4 s, bor_reference 16.8 s, bor_bias 15.3 s), with the same figures and the same 7 reruns, so
-the user time of the same CI varied by 14 % between the two runs.
-Its figures equal, value for value, those of the sign-off run `signoff run
-signoff/assurebor.toml` at 8b48f5b (6146 s user, 14.6 min wall), and its reruns are the same 7.
-Before, at fd286f6, the same CI took 10279 s user (171.3 CPU-minutes), and the sign-off run took
-8987 s at b8d7019 and 20478 s at 143ec8e; the same command's user time has varied by up to 17 %
-between runs on this machine. The five costliest benches are lv_yield, power_cycle, model,
-holder_ramp and supervisor (table; the CI run's spans were within 1 minute of these except
-lv_yield, 40.9 min).
+budget of 150 CPU-minutes of user time. With both channels in one top cell (about 480 MOS in place
+of 312) and the retention rows at every corner, CI is over that budget. Measured with `signoff
+sim` on this machine, user CPU of each command: ret_function 27 min at fast and over 51 min at
+slow (stopped at its 60-minute limit), ret_threshold 7.3 min at fast and 19.7 min at slow,
+power_cycle 17 to 18.5 min at each corner, lv_yield about 2.4 min a sample (30 samples), the
+supervisor bench 13 min. The user time of the whole CI is printed by `make test` for each
+configuration (`== signoff/NAME.toml: N s user`); the run named under Results was stopped before
+its end, so its total is not given here. The design notes ("CI time, third round") give what was
+changed and tried; ci_cpu stays open in signoff/pending.
 
-| Bench, minutes (sum of its run folders' spans; each run is one thread) | 143ec8e | b8d7019 | 8b48f5b |
-|---|---|---|---|
-| lv_yield (30 samples) | 253.1 | 85.8 | 48.7 |
-| power_cycle (3 corners) | 38.7 | 12.1 | 10.3 |
-| model | 9.6 | 9.7 | 6.6 |
-| holder_ramp | 14.8 | 6.5 | 6.1 |
-| supervisor | 14.9 | 6.6 | 5.9 |
-| trimmed (3 corners, 3 temperatures) | 8.4 | 7.6 | 4.8 |
-| dip | 5.6 | 5.8 | 4.7 |
-| untrimmed (30 samples) | 4.3 | 4.1 | 4.3 |
-| trim_sweep | 5.5 | 4.0 | 4.2 |
-| the rest | 7.2 | 7.1 | 5.0 |
-
-What brought the last column: the trim search runs in one ngspice, with the bisection's steps
-as plain sweeps to 1.050 V (section Trim); lv_yield places its fine-step windows on each sample's
-own DC levels (benches/lv_events.sp), 92 us of windows in place of 367 us; holder_timer runs
-750 us in place of 1.2 ms; trim_sweep's 32 codes share one ngspice. Every figure of the results
-table repeated at 8b48f5b: thresholds to 0.01 mV, lv_release's lowest 1.0503 V, detection delays
-1.4717 / 2.0755 / 1.0729 us. A sample's release repeats to about 2 mV between runs whose step
-sequences differ (design notes, "CI time, second round").
-
-The longest single run was 5.9 min (the supervisor bench at tt), under a third of its 60-minute
-limit. Reruns after a stop at a too small time step, the last resort: 7 in the run at 8b48f5b
-(lv_yield samples 3, 8, 15, 23 and 26 once each, power_cycle at slow, dip at tt), 5 at b8d7019,
-96 at 143ec8e. The design notes ("CI time and whole-circuit transients that run through" and
-"CI time, second round") give what was tried. When the stimuli were shortened at b8d7019 two
-figures moved: lv_release's lowest sample from 1.0497 to 1.0503 V (1.2 mV/us ramps in place of
-1 mV/us), and detection_delay at fast from 0.963 to 1.073 us; the new deck gives 1.067 to
-1.074 us at fast whatever its step, so the old figure came from the coarser step.
+The stimuli shortened for this top: lv_yield ramps at the 1 ms ramp's slope only around its
+events and at 10 mV/us between them (542.7 us in place of 1024 us), with windows 4 mV wider than
+the spreads seen on 30 slow samples; power_cycle starts at 0.05 us largest step, where every
+corner ran through at the first try; the supervisor's enable deck has a window at RESET_N's
+fall.
 
 ## Model
 
