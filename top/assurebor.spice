@@ -1,8 +1,8 @@
 * assurebor top cell: main channel on VDD, retention channel on VRET
 .subckt assurebor VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RESET_N VRET RET_EN RTRIM4 RTRIM3
 + RTRIM2 RTRIM1 RTRIM0 RET_N
-* The second comparator and its bias branch run whenever EN is high: disabling them on RET_EN
-* left the tail floating in DC and kicked VREF through the input pair.
+* The second comparator and its bias branch run whenever EN is high: disabled on RET_EN, the
+* comparator's tail floated in DC. RET_EN still kicks VREF through VTAP_RET's clamp (pending).
 Xbias VDD VSS EN EN IB_REF IB_COMP IB_HOLD IB_RET bor_bias
 Xref VDD VSS IB_REF VREF bor_reference
 Xdiv VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HYS VTAP bor_divider
