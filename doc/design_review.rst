@@ -257,3 +257,9 @@ blocks on schematics; "sim" means ``signoff sim signoff/assurebor.toml BENCH --c
      - tt 0.7830 to 0.7883 V; fast 0.78925 to 0.80385 V (rising at most 0.8353 V, hysteresis 30.8
        to 31.4 mV); slow open (a sweep does not converge at -40 C). Budget -22.3 mV linear at slow,
        125 C, 12.6 mV root sum of squares.
+   * - R37
+     - Datasheet, sigma split and drift figures predated the retention channel and enable clamps.
+     - minor
+     - Brought to the design on main; temperatures named.
+     - documents
+     - threshold_sigma 7.292 mV, quiescent 4.3464 uA (run at 012f0d7).

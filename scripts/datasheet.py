@@ -81,6 +81,31 @@ def load_report(run):
     return report
 
 
+def front_page(path):
+    """(diagram lines, port rows) from the README: its first fenced block and its Port table."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    fences = [k for k, line in enumerate(lines) if line.startswith("```")]
+    if len(fences) < 2:
+        raise DatasheetError(f"{path} has no fenced block diagram")
+    diagram = lines[fences[0] + 1:fences[1]]
+    start = next((k for k, line in enumerate(lines) if line.startswith("| Port |")), None)
+    if start is None:
+        raise DatasheetError(f"{path} has no Port table")
+    ports = []
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 3:
+            raise DatasheetError(f"{path}: port row {line!r} has {len(cells)} cells, not 3")
+        ports.append(tuple(cells))
+    if not diagram or not ports:
+        raise DatasheetError(f"{path}: empty block diagram or Port table")
+    return diagram, ports
+
+
 def pending_rows():
     lines = (ROOT / "signoff" / "pending").read_text().splitlines()
     return [line for line in lines if line.strip() and not line.lstrip().startswith("#")]
@@ -118,6 +143,20 @@ def status(entries, low, high):
     return "met" if met else "missed"
 
 
+def temperatures(entries):
+    """The temperatures in C that a row's figures were taken at, lowest first, from 'temp=' in where."""
+    found = set()
+    for where, _, _ in entries:
+        match = re.search(r"temp=(-?\d+(?:\.\d+)?)", where)
+        if match:
+            found.add(float(match.group(1)))
+    return [f"{t:g}" for t in sorted(found)]
+
+
+def listed(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def characteristics(rows, values):
     table = [("Row", "Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Where min / max", "Netlist", "Status")]
     for name, about, low, high, unit, stretch in rows:
@@ -131,6 +170,9 @@ def characteristics(rows, values):
         else:
             where = netlist = least = most = ""
         state = status(entries, low, high) + (" (stretch)" if stretch else "")
+        temps = temperatures(entries)
+        if temps:
+            about = f"{about}; figures at {listed(temps)} C only"
         table.append((name, about, limit_text(low, high), least, number(typical(entries)), most, unit,
                       where, netlist, state))
     return table
@@ -167,7 +209,7 @@ def budget(values):
             raise DatasheetError(f"threshold_trimmed has {len(temps)} temperatures at {corner}")
         at27 = temps[f"{corner} temp=27"]
         cold, hot = temps[f"{corner} temp=-40"], temps[f"{corner} temp=125"]
-        lines.append((f"Trimmed drift at {corner}, -40 / 125 C from 27 C",
+        lines.append((f"Trimmed drift at {corner}, at -40 / 125 C from 27 C",
                       f"{(cold - at27) * 1e3:+.1f} / {(hot - at27) * 1e3:+.1f} mV", "threshold_trimmed"))
     return lines
 
@@ -182,6 +224,7 @@ def stopped_points(path):
 # DOCUMENT
 def write(run, run_name, out):
     rows, values, report = load_rows(), load_values(run), load_report(run)
+    diagram, ports = front_page(ROOT / "README.md")
     drawn = drawn_blocks()
     missing = [name for name, _ in CURVES if not (out.parent / "curves" / name).is_file()]
     if missing:
@@ -201,6 +244,8 @@ def write(run, run_name, out):
     add("powered from the rail it watches. RESET_N is low while VDD is under the falling threshold,")
     add("trimmed to 1.050 V, or while EN is low. The reference is an NMOS near its zero-temperature-")
     add("coefficient point, biased by a beta multiplier; a 5-bit trim switches the taps of an rppd divider.")
+    add("A second channel, also powered from VDD, watches a 0.9 V retention rail at VRET against a")
+    add("programmable falling threshold of 0.790 V and drives RET_N.")
     add("")
     add(f"Source of every figure: {run_name}, signoff {report['version']}, verdict SIGNOFF {report['verdict']}.")
     add(f"Drawn blocks simulated from their extracted layouts (wiring capacitance): {', '.join(drawn)}; the")
@@ -211,24 +256,15 @@ def write(run, run_name, out):
     add("Pinout")
     add("------")
     add("")
-    add(rst_table([("Pin", "Direction", "Description"),
-                   ("VDD", "supply", "monitored rail, 0 to 1.32 V"),
-                   ("VSS", "ground", ""),
-                   ("EN", "input", "enable, active high"),
-                   ("TRIM4..TRIM0", "input", "threshold trim, binary; the threshold rises with the code"),
-                   ("RESET_N", "output", "push-pull, low while VDD is under the threshold or EN is low")]))
+    add(rst_table([("Pin", "Direction", "Description")] + ports))
     add("")
     add("Block diagram")
     add("-------------")
     add("")
     add("::")
     add("")
-    for line in ("bor_bias --IB_REF--> bor_reference --VREF--> bor_comparator --OUT--> bor_output --> RESET_N",
-                 "   |                                            ^ VTAP              ^ HOLD_N   |",
-                 "   +--IB_COMP-----------------------------------+                   |          | HYS",
-                 "   +--IB_HOLD--> bor_holder --HOLD_N----------------------------------+          |",
-                 "                 bor_divider (rppd ladder, TRIM4..0) --VTAP  <-------------------+"):
-        add("    " + line)
+    for line in diagram:
+        add("    " + line if line else "")
     add("")
     add("Electrical characteristics")
     add("--------------------------")
@@ -237,6 +273,11 @@ def write(run, run_name, out):
     add("")
     add(rst_table(characteristics(rows, values)))
     add("")
+    temps = temperatures(values.get("threshold_trimmed", []))
+    if len(temps) > 1:
+        add(f"The trimmed falling threshold is not monotonic in temperature, so its figures at {listed(temps)} C")
+        add("do not bound it at the temperatures between them.")
+        add("")
     add("Power-up default code")
     add("---------------------")
     add("")
@@ -248,6 +289,8 @@ def write(run, run_name, out):
     add("------------")
     add("")
     add(rst_table(budget(values)))
+    add("")
+    add("The drift terms are taken at -40, 27 and 125 C only and do not bound the drift between them.")
     add("")
     add("How to trim")
     add("-----------")

@@ -70,3 +70,66 @@ def test_budget_missing_temperature_fails(tmp_path):
             "threshold_trimmed,tt temp=27,1.05,V,schematic\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.budget(datasheet.load_values(values_csv(tmp_path, body)))
+
+
+# TEMPERATURES
+
+def test_temperatures_known_answer(tmp_path):
+    # unequal temperatures, hottest first, then coldest first
+    for k, order in enumerate(((125, 27, -40), (-40, 27, 125))):
+        body = "".join(f"threshold_trimmed,tt temp={t},1.05,V,schematic\n" for t in order)
+        values = datasheet.load_values(values_csv(tmp_path / str(k), body))
+        assert datasheet.temperatures(values["threshold_trimmed"]) == ["-40", "27", "125"]
+        rows = [("threshold_trimmed", "Falling threshold after trim", 1.025, 1.075, "V", False)]
+        about = datasheet.characteristics(rows, values)[1][1]
+        assert about == "Falling threshold after trim; figures at -40, 27 and 125 C only"
+
+
+def test_row_without_temperatures_has_no_note(tmp_path):
+    run = values_csv(tmp_path, "hysteresis,tt,34.3,mV,schematic\n")
+    table = datasheet.characteristics(ROWS, datasheet.load_values(run))
+    assert table[1][1] == "Rising minus falling threshold"
+
+
+# FRONT PAGE
+
+README = """# ip
+
+```
+ A --> B
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | Rail |
+| RET_N | output | Push-pull |
+
+## Results
+"""
+
+
+def test_front_page_known_answer(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text(README)
+    diagram, ports = datasheet.front_page(path)
+    assert diagram == [" A --> B"]
+    assert ports == [("VDD", "supply", "Rail"), ("RET_N", "output", "Push-pull")]
+
+
+def test_front_page_without_diagram_fails(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text(README.replace("```\n A --> B\n```\n", ""))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.front_page(path)
+
+
+def test_front_page_garbled_port_row_fails(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text(README.replace("| RET_N | output | Push-pull |", "| RET_N | output |"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.front_page(path)
+
+
+def test_front_page_missing_readme_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.front_page(tmp_path / "README.md")

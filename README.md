@@ -18,7 +18,7 @@ from VDD, watches a 0.9 V retention rail at VRET against a programmable falling 
                          bor_divider ────────────────┘ ◄── HYS                         │
           TRIM4..TRIM0, EN ─► (rppd ladder, tap tree)                                  │
                                              │                                         │
-           ──IB_RET (steered by RET_EN)──────┼──► bor_comparator ──OUT_RET──► bor_output ──► RET_N
+           ──IB_RET (on with EN)─────────────┼──► bor_comparator ──OUT_RET──► bor_output ──► RET_N
                                              └──►  (2nd)  ▲ VTAP_RET           (2nd) ▲ HOLD_N = RESET_N
  VRET ──► bor_divider_ret (rppd ladder, decoded tap select) ┘ ◄── HYS_RET            │
           RTRIM4..RTRIM0, EN_RET = EN and RET_EN ─────────────────────────────────────┘ EN input
@@ -128,6 +128,10 @@ Locked rows of the specification first, then the project's own rows:
 | ret_divider_enable_under | at most 0.1 | 1.8283e-06 | 1.659e-06 | 1.4619e-05 |
 | ret_divider_enable_070 | at most 0.1 | 4.7862e-07 | 6.0987e-07 | 1.4617e-05 |
 
+threshold_trimmed and its stretch row are run at -40, 27 and 125 C only. The trimmed falling
+threshold is not monotonic in temperature, so these figures do not bound it at the temperatures
+between them.
+
 Rows open (signoff/pending): bias_loop_sigma (6.5 nA against 3.0 nA, three attempts),
 holder_rise_v and holder_fall_v (the holder switches under the slow comparator's valid supply
 plus 50 mV), ret_crosstalk_enable_vref and ret_crosstalk (RET_EN's edges kick VREF; one RESET_N
@@ -178,7 +182,7 @@ channel's own code, the RTRIM code whose falling threshold on VRET lies nearest 
 signoff header; one ngspice serves the main search and the RTRIM search). The threshold is
 VTH_RET = (VREF + offset) / k(code), k the tap ratio.
 
-Current: VDD draws 4.0 uA at tt with RET_EN low (iq; the IB_RET branch and the second
+Current: VDD draws 4.35 uA at tt with RET_EN low (quiescent; the IB_RET branch and the second
 comparator run), 4.75 uA with RET_EN high (ret_quiescent_vdd, our line 5.0 uA); VRET draws
 0.72 uA at 0.9 V with RET_EN high and 0.02 nA with it low.
 
@@ -210,28 +214,33 @@ simulator's restart fault down to an eighth of its step.
 
 G is the divider's ratio VDD / VTAP at the trimmed code and s is VREF's rise with VDD: the trip
 satisfies VTAP = VREF(VDD), so an error at the comparator input reaches the threshold multiplied
-by G / (1 - G * s).
+by G / (1 - G * s). "Results run" is the run named under Results.
 
 | Term | tt | slow | fast | Run |
 |---|---|---|---|---|
-| VREF at the trip, 1.05 V | 413.8 mV | 437.6 mV | 391.4 mV | vref_supply (extracted) |
+| VREF at the trip, 1.05 V | 413.8 mV | 437.6 mV | 391.4 mV | vref_supply, release run at 3d87bcb (extracted) |
 | G | 2.54 | 2.40 | 2.68 | 1.05 V / VREF |
-| s | 0.0080 V/V | 0.0142 V/V | 0.0109 V/V | vref_supply |
+| s | 0.0080 V/V | 0.0142 V/V | 0.0110 V/V | vref_supply, results run |
 | magnification G / (1 - G s) | 2.59 | 2.48 | 2.76 | |
-| ZTC drift of VREF, -40 / 125 C from 27 C | -1.1 / -1.8 mV | -2.4 / -5.8 mV | +0.1 / +4.9 mV | make crossings (schematic) |
-| Trimmed threshold drift, all terms, -40 / 125 C | -3.2 / -4.7 mV | -6.6 / -13.7 mV | +0.3 / +12.9 mV | trimmed |
-| Trim quantisation, half a step | +-3.9 mV | | | trim_sweep |
+| ZTC drift of VREF, at -40 / 125 C from 27 C | -1.1 / -1.8 mV | -2.4 / -5.8 mV | +0.1 / +4.9 mV | make crossings (schematic) |
+| Trimmed threshold drift, all terms, at -40 / 125 C from 27 C | -3.1 / -4.9 mV | -6.6 / -13.8 mV | +0.4 / +12.2 mV | `signoff sim signoff/assurebor.toml trimmed --corner C` at bd3a4be |
+| Trim quantisation, half a step | +-3.9 mV | | | trim_sweep, results run |
 | Ramp-rate error | 0 (DC sweeps) | | | benches/threshold.sp |
 
-Untrimmed threshold sigma at tt, split by block from block Monte Carlo runs (30 samples each at
-tt; the runs draw different samples, so the split is approximate):
+The drift rows are taken at -40, 27 and 125 C only. The threshold is not monotonic in
+temperature, so they do not bound the drift at the temperatures between them.
+
+Untrimmed threshold sigma at tt from Monte Carlo runs of 30 samples at tt:
 
 | Block | Sigma at its output | At the threshold (x 2.59) | Run |
 |---|---|---|---|
-| Bias and reference leg | VREF 3.61 mV | 9.35 mV | bias_mc, extracted |
-| Comparator | offset 0.625 mV | 1.62 mV | `signoff sim signoff/bor_comparator.toml bor_comparator_offset --corner tt --samples 30`, extracted |
-| Divider and the rest, by difference | | 3.5 mV | |
-| Whole supervisor | | 10.12 mV | untrimmed (CI run) |
+| Bias and reference leg | VREF 2.925 mV | 7.58 mV | bias_mc (bias_vref_sigma), results run, extracted |
+| Comparator | offset 0.509 mV | 1.32 mV | `signoff sim signoff/bor_comparator.toml bor_comparator_offset --corner tt --samples 30` at bd3a4be, extracted |
+| Whole supervisor | | 7.292 mV | untrimmed (threshold_sigma), results run |
+
+The bias and comparator terms alone give 7.69 mV as a root sum of squares, over the whole
+supervisor's 7.29 mV. A sigma of 30 samples is uncertain by about 13 % and the runs draw
+different samples, so the split by difference does not resolve and no divider figure is given.
 
 ## Use
 
@@ -331,6 +340,7 @@ of 0.93 V + 7.9 mV per code) with ngspice and no kit. Every command bench repeat
   attempts, the divider tuning, the drawn blocks, each design failure with its cause and fix, and
   the threshold_sigma attempts.
 - doc/design_review.rst: one row per review finding with its fix, run and measured figure.
-- doc/datasheet.rst: the datasheet, written by `make datasheet RUN_NAME='...'` from a finished
-  sign-off run (scripts/datasheet.py) with its curves (scripts/curves.py, `make curves`), which
-  simulate on that run's netlists and headers.
+- doc/datasheet.rst: the datasheet, now edited by hand to carry the run named under Results (its
+  header and source paragraph say which figure comes from which run). `make datasheet
+  RUN_NAME='...'` rewrites it from a finished sign-off run (scripts/datasheet.py) with its curves
+  (scripts/curves.py, `make curves`), which simulate on that run's netlists and headers.
