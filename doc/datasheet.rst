@@ -104,7 +104,7 @@ the run gives one figure there.
 +-----------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------+----------------+------------+------------+------------+------+-------------------------+-------------------------------------+
 | function_typical                  | Whole supervisor at typical: 1 ms and 1 us ramps, the 0.9 V dip and its recovery; events missed                                                                           | at most 0      | 0          | 0          | 0          |      | tt                      | met                                 |
 +-----------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------+----------------+------------+------------+------------+------+-------------------------+-------------------------------------+
-| function_corners                  | Whole supervisor at every corner, trimmed code: 1 us ramp, dip and recovery; events missed                                                                                | at most 0      | 0          | 0          | 0          |      | tt                      | met                                 |
+| function_corners                  | Whole supervisor at every corner, trimmed code: 1 us ramp, dip and recovery; events missed                                                                                | at most 0      | 0          | 0          | 0          |      | tt, slow, fast          | met                                 |
 +-----------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------+----------------+------------+------------+------------+------+-------------------------+-------------------------------------+
 | bias_startup                      | Beta-multiplier current within 2 % of its final value after start from the zero-current state                                                                             | at most 20     | 8.7667     | 10.987     | 12.119     | us   | fast / slow             | met                                 |
 +-----------------------------------+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------+----------------+------------+------------+------------+------+-------------------------+-------------------------------------+
