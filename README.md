@@ -130,7 +130,8 @@ Locked rows of the specification first, then the project's own rows:
 
 threshold_trimmed and its stretch row are run at -40, 27 and 125 C only. The trimmed falling
 threshold is not monotonic in temperature, so these figures do not bound it at the temperatures
-between them.
+between them. default_code_rise and the ret_threshold, ret_rise and ret_hysteresis rows are
+likewise run at those three temperatures only (the retention rows at two supplies each).
 
 Rows open (signoff/pending): bias_loop_sigma (6.5 nA against 3.0 nA, three attempts),
 holder_rise_v and holder_fall_v (the holder switches under the slow comparator's valid supply
@@ -186,7 +187,7 @@ Current: VDD draws 4.35 uA at tt with RET_EN low (quiescent; the IB_RET branch a
 comparator run), 4.75 uA with RET_EN high (ret_quiescent_vdd, our line 5.0 uA); VRET draws
 0.72 uA at 0.9 V with RET_EN high and 0.02 nA with it low.
 
-Retention error budget after programming, -40 to 125 C, VDD from the main falling threshold to
+Retention error budget after programming, at -40, 27 and 125 C, VDD from the main falling threshold to
 1.32 V, limit +-20 mV around 0.790 V, with G_RET = 1 / k = 1.91 at code 16:
 
 | Term | Value | Source |
