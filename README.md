@@ -282,8 +282,12 @@ sim` on this machine, user CPU of each command: ret_function 27 min at fast and 
 slow (stopped at its 60-minute limit), ret_threshold 7.3 min at fast and 19.7 min at slow,
 power_cycle 17 to 18.5 min at each corner, lv_yield about 2.4 min a sample (30 samples), the
 supervisor bench 13 min. The user time of the whole CI is printed by `make test` for each
-configuration (`== signoff/NAME.toml: N s user`); the run named under Results was stopped before
-its end, so its total is not given here. The design notes ("CI time, third round") give what was
+configuration (`== signoff/NAME.toml: N s user`). The clean-clone CI run `bash .ci/run` at
+4956318 (this 8-core machine, 2026-12-24, empty HOME) exited 0 in 111.7 min wall with 31637 s
+user, 527 CPU-minutes against the budget of 150: assurebor 31543 s (SIGNOFF OPEN, 52 of 63 spec
+items passed, the rest in signoff/pending), bor_comparator 37 s, bor_bias 19 s and bor_reference
+18 s (SIGNOFF PASS each). Its wall time ends with ret_function at slow, which started 49 minutes
+into the run and ran into its 60-minute time-out. The design notes ("CI time, third round") give what was
 changed and tried; ci_cpu stays open in signoff/pending.
 
 The stimuli shortened for this top: lv_yield ramps at the 1 ms ramp's slope only around its
