@@ -321,7 +321,7 @@ Rows still open in the sign-off (signoff/pending):
 - ret_threshold_stretch: 0.80385 V at fast, 125 C against our stretch window 0.778 to 0.802 V
 - ret_crosstalk_vref: 6.27 mV at fast on the VRET toggles against our stretch line 5 mV (3.73 mV at tt)
 - quiescent_stretch: 4.346 uA with RET_EN low (iq at tt in the sign-off run at 012f0d7) against our 4 uA stretch: the IB_RET branch and the second comparator run whenever EN is high
-- ci_cpu: CI over its 150 CPU-minute budget: with the retention channel in the one top cell the main transients cost about 1.6 to 1.8 times as much, and ret_function about 27 CPU-minutes at fast with reruns (signoff sim); the whole CI's total was not measured (README, CI time)
+- ci_cpu: CI over its 150 CPU-minute budget: with the retention channel in the one top cell the main transients cost about 1.6 to 1.8 times as much, and ret_function about 27 CPU-minutes at fast with reruns (signoff sim); the clean-clone CI run at 4956318 used 31637 s user (527 CPU-minutes) in 111.7 min wall (README, CI time)
 - assurebor:spec:ret_function: at slow the ret_function run (one 590 us transient from power-up) stops on the restart fault at every step down to 0.125 of its own and exceeds the bench's 60 minutes (3603 s wall, 3064 s CPU); tt and fast met, 0 errors
 - assurebor:spec:ret_delay: at slow ret_function exceeds its 60 minutes (ret_function); tt 1.585 us, fast 1.214 us
 - assurebor:spec:ret_enable: at slow ret_function exceeds its 60 minutes (ret_function); tt 3e-5, fast 4e-5 of VDD; the block deck ret_divider_enable_* holds it at slow
